@@ -1,0 +1,18 @@
+* duccalmix_analog: mixer, LO limiter, bias and offset trim
+.subckt duccalmix_analog VCC VDDL VSS RFP RFN LOP LON IFP IFN STROBE AZ C5 C4 C3 C2 C1 C0 DEC
+
+XBIAS VCC VSS VBQ VBRF VBLO VBT VBN bias
+XLO VCC VSS LOP LON VBLO VBQ VBN LOQP LOQN lo_limiter
+XCORE VCC VSS RFP RFN LOQP LOQN IFP IFN VBT VBRF gilbert_core
+XDAC VCC VDDL VSS IFP IFN VBN C5 C4 C3 C2 C1 C0 offset_dac
+XCMP VCC VDDL VSS IFP IFN STROBE AZ VBN DEC offset_comparator
+
+* WIRE LOADS
+* Bias lines run the length of the macro; the IF pins also reach the comparator.
+XCWT VBT VSS cparasitic c=40f
+XCWN VBN VSS cparasitic c=60f
+XCWQ VBQ VSS cparasitic c=30f
+XCWR VBRF VSS cparasitic c=30f
+XCWIP IFP VSS cparasitic c=40f
+XCWIN IFN VSS cparasitic c=40f
+.ends duccalmix_analog

@@ -1,0 +1,59 @@
+* offset_dac: signed 6-bit current DAC on the IF nodes
+.subckt offset_dac VCC VDDL VSS IFP IFN VBN C5 C4 C3 C2 C1 C0
+
+* COMPLEMENTS
+XI5 C5B C5 VDDL VSS sg13g2_inv_1
+XI4 C4B C4 VDDL VSS sg13g2_inv_1
+XI3 C3B C3 VDDL VSS sg13g2_inv_1
+XI2 C2B C2 VDDL VSS sg13g2_inv_1
+XI1 C1B C1 VDDL VSS sg13g2_inv_1
+XI0 C0B C0 VDDL VSS sg13g2_inv_1
+
+* LEVEL SHIFTERS
+XL5 VCC VSS C5 C5B SP SN dac_level_up
+XL4 VCC VSS C4 C4B B4 D4 dac_level_up
+XL3 VCC VSS C3 C3B B3 D3 dac_level_up
+XL2 VCC VSS C2 C2B B2 D2 dac_level_up
+XL1 VCC VSS C1 C1B B1 D1 dac_level_up
+XL0 VCC VSS C0 C0B B0 D0 dac_level_up
+
+* SINKS
+* 0.7 um of the bias diode's 5 uA/um gives the 3.5 uA LSB, 1.7 mV on the IF node.
+* l=2u keeps the output resistance high at the 2.2 V drain.
+XM4 K4 VBN VSS VSS sg13_hv_nmos w=11.2u l=2u ng=2 as=3.4p ad=2.8p ps=14.4u pd=11.6u
+XM3 K3 VBN VSS VSS sg13_hv_nmos w=5.6u l=2u ng=1 as=2.8p ad=2.8p ps=12.2u pd=12.2u
+XM2 K2 VBN VSS VSS sg13_hv_nmos w=2.8u l=2u ng=1 as=1.4p ad=1.4p ps=6.6u pd=6.6u
+XM1 K1 VBN VSS VSS sg13_hv_nmos w=1.4u l=2u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
+XM0 K0 VBN VSS VSS sg13_hv_nmos w=0.7u l=2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+
+* MAGNITUDE STEERING
+* A bit that is off dumps to VCC, so its sink never leaves saturation.
+XS4 SUM B4 K4 VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
+XD4 VCC D4 K4 VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
+XS3 SUM B3 K3 VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+XD3 VCC D3 K3 VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+XS2 SUM B2 K2 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XD2 VCC D2 K2 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XS1 SUM B1 K1 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XD1 VCC D1 K1 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XS0 SUM B0 K0 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XD0 VCC D0 K0 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+
+* SIGN STEERING
+* Sign high sinks the sum from IFP.
+XSP IFP SP SUM VSS sg13_hv_nmos w=8u l=0.45u ng=2 as=2.4p ad=2p ps=10.4u pd=8.2u
+XSN IFN SN SUM VSS sg13_hv_nmos w=8u l=0.45u ng=2 as=2.4p ad=2p ps=10.4u pd=8.2u
+
+* WIRE LOADS
+XCWS SUM VSS cparasitic c=20f
+XCWB VBN VSS cparasitic c=20f
+.ends offset_dac
+
+* dac_level_up: VDDL to VCC, true and complement outputs
+.subckt dac_level_up VCC VSS IN INB OUT OUTB
+* Pull-downs wide enough to overcome the PMOS at 1.08 V and -40 C.
+XN1 OUTB IN VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+XN2 OUT INB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+XP1 OUTB OUT VCC VCC sg13_hv_pmos w=0.3u l=0.9u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XP2 OUT OUTB VCC VCC sg13_hv_pmos w=0.3u l=0.9u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+.ends dac_level_up
