@@ -97,23 +97,35 @@ def conversion_figures(path, small, large, span, rf=450e6, lo=440e6, reference_o
     }
 
 
+def parse_case(text):
+    """[PREFIX:]SMALL,LARGE: window starts in seconds, and a prefix for the figure names."""
+    prefix, _, windows = text.rpartition(":")
+    try:
+        small, large = (float(field) for field in windows.split(","))
+    except ValueError:
+        raise SpectrumError(f"case '{text}' is not [PREFIX:]SMALL,LARGE")
+    return (prefix + "_" if prefix else ""), small, large
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--data", required=True, help="wrdata record, relative to SIGNOFF_DIR when set")
-    parser.add_argument("--small", type=float, required=True, help="start of the small-signal window, s")
-    parser.add_argument("--large", type=float, required=True, help="start of the -10 dBm window, s")
     parser.add_argument("--span", type=float, default=200e-9, help="window length, s")
-    parser.add_argument("--prefix", default="", help="put before every figure name")
+    parser.add_argument("cases", nargs="+", help="[PREFIX:]SMALL,LARGE window starts, s")
     options = parser.parse_args(argv)
 
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), options.data)
     try:
-        figures = conversion_figures(path, options.small, options.large, options.span)
+        results = []
+        for case in options.cases:
+            prefix, small, large = parse_case(case)
+            figures = conversion_figures(path, small, large, options.span)
+            results.extend((prefix + name, value) for name, value in figures.items())
     except SpectrumError as error:
         print(f"spectrum: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{options.prefix}{name} = {value:.4f}")
+    for name, value in results:
+        print(f"{name} = {value:.4f}")
     return 0
 
 

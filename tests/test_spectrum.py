@@ -117,12 +117,39 @@ class ConversionTest(unittest.TestCase):
 
     def test_command_fails_on_missing_record(self):
         result = subprocess.run(
-            [sys.executable, os.path.join(ROOT, "benches", "spectrum.py"), "--data", "absent.dat",
-             "--small", "100e-9", "--large", "500e-9"],
+            [sys.executable, os.path.join(ROOT, "benches", "spectrum.py"), "--data", "absent.dat", "100e-9,500e-9"],
             capture_output=True, text=True, env=dict(os.environ, SIGNOFF_DIR=self.folder.name))
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("no such file", result.stderr)
         self.assertNotIn("gain_db", result.stdout)
+
+
+class CommandTest(unittest.TestCase):
+
+    def run_command(self, folder, *arguments):
+        return subprocess.run(
+            [sys.executable, os.path.join(ROOT, "benches", "spectrum.py"), *arguments],
+            capture_output=True, text=True, env=dict(os.environ, SIGNOFF_DIR=folder))
+
+    def test_two_cases_with_prefixes(self):
+        with tempfile.TemporaryDirectory() as folder:
+            time = uneven_time(1400e-9, count=100000)
+            late = time >= 700e-9
+            radio = 0.01414 * np.sin(2 * math.pi * 450e6 * time)
+            intermediate = np.where(late, 0.01414, 0.02828) * np.sin(2 * math.pi * 10e6 * time)
+            write_record(os.path.join(folder, "record.dat"), time, intermediate, radio)
+            result = self.run_command(folder, "--data", "record.dat", "one:100e-9,400e-9",
+                                      "two:800e-9,1100e-9")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+        self.assertAlmostEqual(float(figures["one_gain_db"]), 6.02, delta=0.05)
+        self.assertAlmostEqual(float(figures["two_gain_db"]), 0.0, delta=0.05)
+
+    def test_garbled_case_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result = self.run_command(folder, "--data", "record.dat", "one:100e-9")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("not [PREFIX:]SMALL,LARGE", result.stderr)
 
 
 if __name__ == "__main__":

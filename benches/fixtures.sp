@@ -1,0 +1,45 @@
+* Bench sources and loads shared by the macro benches
+
+* LO SOURCE
+* 100 ohm differential, AC coupled; level in dBm referred to 100 ohm at the pins.
+.subckt lo_source LOP LON level=0 delay=0
+BP SP 0 V={sqrt(200e-3*pow(10, level/10))/2}*sin(2*3.14159265*440e6*(time-{delay}))
+BN SN 0 V={-sqrt(200e-3*pow(10, level/10))/2}*sin(2*3.14159265*440e6*(time-{delay}))
+RP SP CP 50
+RN SN CN 50
+CP CP LOP 10p
+CN CN LON 10p
+.ends lo_source
+
+* RF SOURCE
+* Off until start, at small (dBm) until step, then at large. The gates fall on
+* whole RF periods, so the tone starts and changes level at a zero crossing.
+.subckt rf_source RFP RFN start=1 step=1 small=-30 large=-10
+BS S 0 V=(time < {start} ? 0 : (time < {step} ? {sqrt(200e-3*pow(10, small/10))} :
++ {sqrt(200e-3*pow(10, large/10))})) * sin(2*3.14159265*450e6*time)
+BP SP 0 V=v(S)/2
+BN SN 0 V=-v(S)/2
+RP SP CP 50
+RN SN CN 50
+CP CP RFP 100p
+CN CN RFN 100p
+.ends rf_source
+
+* IF LOAD
+* Input of the following filter.
+.subckt if_load IFP IFN
+R IFP IFN 20k
+CP IFP 0 1p
+CN IFN 0 1p
+.ends if_load
+
+* CLOCK AND RESET
+* 10 MHz with 1 ns edges; reset is released 1 ns after the rising edge at release.
+.subckt clock_reset CLK RST_N VDDL release=300n
+VC SC 0 PULSE(0 1 0 1n 1n 49n 100n)
+BC SCL 0 V=v(SC)*v(VDDL)
+RC SCL CLK 50
+VR SR 0 PWL(0 0 {release+1n} 0 {release+2n} 1)
+BR SRL 0 V=v(SR)*v(VDDL)
+RR SRL RST_N 50
+.ends clock_reset
