@@ -1,5 +1,6 @@
 duccalmix calibration from reset, RF muted
 .include $ROOT/benches/fixtures.sp
+.include $ROOT/circuits/gilbert_core.sp
 .include $ROOT/circuits/duccalmix_analog.sp
 .include $ROOT/circuits/duccalmix.sp
 .param lo_delay=0

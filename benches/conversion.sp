@@ -1,5 +1,6 @@
 duccalmix conversion gain after calibration
 .include $ROOT/benches/fixtures.sp
+.include $ROOT/circuits/gilbert_core.sp
 .include $ROOT/circuits/duccalmix_analog.sp
 .include $ROOT/circuits/duccalmix.sp
 
@@ -7,7 +8,7 @@ VCC vcc 0 {vdd}
 VDL vddl 0 {vddl}
 XCLK clk rst_n vddl clock_reset release=300n
 XLO lop lon lo_source level=0
-XRF rfp rfn rf_source start=1200n step=1500n small=-30 large=-10
+XRF rfp rfn rf_source start=1200n step=300n period=1 small=-30 large=-10
 XLOAD ifp ifn if_load
 X1 vcc vddl 0 rfp rfn lop lon ifp ifn clk rst_n done c5 c4 c3 c2 c1 c0 duccalmix
 

@@ -1,10 +1,11 @@
 * Bench sources and loads shared by the macro benches
 
 * LO SOURCE
-* 100 ohm differential, AC coupled; level in dBm referred to 100 ohm at the pins.
+* 100 ohm differential, AC coupled; level is the available power in dBm, which
+* the macro's 100 ohm termination receives.
 .subckt lo_source LOP LON level=0 delay=0
-BP SP 0 V={sqrt(200e-3*pow(10, level/10))/2}*sin(2*3.14159265*440e6*(time-{delay}))
-BN SN 0 V={-sqrt(200e-3*pow(10, level/10))/2}*sin(2*3.14159265*440e6*(time-{delay}))
+BP SP 0 V={sqrt(800e-3*pow(10, level/10))/2}*sin(2*3.14159265*440e6*(time-{delay}))
+BN SN 0 V={-sqrt(800e-3*pow(10, level/10))/2}*sin(2*3.14159265*440e6*(time-{delay}))
 RP SP CP 50
 RN SN CN 50
 CP CP LOP 10p
@@ -12,11 +13,12 @@ CN CN LON 10p
 .ends lo_source
 
 * RF SOURCE
-* Off until start, at small (dBm) until step, then at large. The gates fall on
-* whole RF periods, so the tone starts and changes level at a zero crossing.
-.subckt rf_source RFP RFN start=1 step=1 small=-30 large=-10
-BS S 0 V=(time < {start} ? 0 : (time < {step} ? {sqrt(200e-3*pow(10, small/10))} :
-+ {sqrt(200e-3*pow(10, large/10))})) * sin(2*3.14159265*450e6*time)
+* Off until start, then small (dBm) for step and large for the rest of each
+* period. The gates fall on whole RF periods, so the tone starts and changes
+* level at a zero crossing.
+.subckt rf_source RFP RFN start=1 step=1 period=1 small=-30 large=-10
+BS S 0 V=(time < {start} ? 0 : ((time-{start}) - {period}*floor((time-{start})/{period}) < {step} ?
++ {sqrt(200e-3*pow(10, small/10))} : {sqrt(200e-3*pow(10, large/10))})) * sin(2*3.14159265*450e6*time)
 BP SP 0 V=v(S)/2
 BN SN 0 V=-v(S)/2
 RP SP CP 50
@@ -24,6 +26,22 @@ RN SN CN 50
 CP CP RFP 100p
 CN CN RFN 100p
 .ends rf_source
+
+* TRIM CODE
+* Codes 0, +31 and -31 in turn through kit buffers, auto-zero open and the strobe
+* stopped, as the macro stands after calibration.
+.subckt code_sequence C5 C4 C3 C2 C1 C0 AZ STROBE VDDL VSS first=300n second=600n
+BSIGN SS 0 V=(time > {first} & time < {second}) ? v(VDDL) : 0
+BMAG SM 0 V=(time > {first}) ? v(VDDL) : 0
+XB5 C5 SS VDDL VSS sg13g2_buf_1
+XB4 C4 SM VDDL VSS sg13g2_buf_1
+XB3 C3 SM VDDL VSS sg13g2_buf_1
+XB2 C2 SM VDDL VSS sg13g2_buf_1
+XB1 C1 SM VDDL VSS sg13g2_buf_1
+XB0 C0 SM VDDL VSS sg13g2_buf_1
+XBA AZ VSS VDDL VSS sg13g2_buf_1
+XBS STROBE VSS VDDL VSS sg13g2_buf_2
+.ends code_sequence
 
 * IF LOAD
 * Input of the following filter.
