@@ -2,7 +2,7 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 CONFIG = signoff/duccalmix.toml
 
-.PHONY: all rtl test main signoff clean
+.PHONY: all rtl test check main clean
 
 all: rtl
 
@@ -14,12 +14,14 @@ build/offset_search.vvp: rtl/offset_search.sv
 
 test: rtl
 	$(PYTHON) -m unittest discover -s tests -v
+	$(PYTHON) scripts/stress_deck.py --check
+
+# Tests first, then the whole sign-off; SIGNOFF FAIL exits non-zero.
+check: test
+	signoff run $(CONFIG)
 
 main: rtl
 	signoff sim $(CONFIG) conversion --corner tt
-
-signoff: rtl
-	signoff run $(CONFIG)
 
 clean:
 	rm -rf build

@@ -3,17 +3,20 @@ duccalmix offset DAC span at the IF pins
 .include $ROOT/circuits/gilbert_core.sp
 .include $ROOT/circuits/duccalmix_analog.sp
 
-VCC vcc 0 {vdd}
-VDL vddl 0 {vddl}
-XLO lop lon lo_source level=0
+* Both supplies rise from zero, so the operating point is the trivial one at
+* zero supply, and the macro has settled by 1 us. A full-supply operating point
+* of the whole macro does not converge in ngspice at 3.6 V or at -40 C.
+VCC vcc 0 PWL(0 0 200n {vdd})
+VDL vddl 0 PWL(0 0 200n {vddl})
+XLO lop lon lo_source level=0 start=1u
 XRF rfp rfn rf_source
 XLOAD ifp ifn if_load
-XCODE c5 c4 c3 c2 c1 c0 az strobe vddl 0 code_sequence first=300n second=600n
+XCODE c5 c4 c3 c2 c1 c0 az strobe vddl 0 code_sequence first=1300n second=1600n
 X1 vcc vddl 0 rfp rfn lop lon ifp ifn strobe az c5 c4 c3 c2 c1 c0 dec duccalmix_analog
 
 .control
 save v(ifp) v(ifn)
-tran 20p 900n 0 20p
+tran 20p 1.9u 0 40p
 let vif = v(ifp) - v(ifn)
 wrdata dac.dat vif
 .endc

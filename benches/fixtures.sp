@@ -2,15 +2,29 @@
 
 * LO SOURCE
 * 100 ohm differential, AC coupled; level is the available power in dBm, which
-* the macro's 100 ohm termination receives.
-.subckt lo_source LOP LON level=0 delay=0
-BP SP 0 V={sqrt(800e-3*pow(10, level/10))/2}*sin(2*3.14159265*440e6*(time-{delay}))
-BN SN 0 V={-sqrt(800e-3*pow(10, level/10))/2}*sin(2*3.14159265*440e6*(time-{delay}))
+* the macro's 100 ohm termination receives. Off until start.
+.subckt lo_source LOP LON level=0 delay=0 start=1u
+BP SP 0 V=(time < {start} ? 0 : {sqrt(800e-3*pow(10, level/10))/2}*sin(2*3.14159265*440e6*(time-{delay})))
+BN SN 0 V=-v(SP)
 RP SP CP 50
 RN SN CN 50
 CP CP LOP 10p
 CN CN LON 10p
 .ends lo_source
+
+* LO LEVEL STEPS
+* -3, 0 and +3 dBm available, 300 ns each from start, repeating.
+.subckt lo_steps LOP LON start=1u
+BT T 0 V=max(time - {start}, 0)
+BS S 0 V=(time < {start} ? 0 : sqrt(800e-3*pow(10, (3*floor((v(T) - 900e-9*floor(v(T)/900e-9))/300e-9) - 3)/10))
++ * sin(2*3.14159265*440e6*time))
+BP SP 0 V=v(S)/2
+BN SN 0 V=-v(S)/2
+RP SP CP 50
+RN SN CN 50
+CP CP LOP 10p
+CN CN LON 10p
+.ends lo_steps
 
 * RF SOURCE
 * Off until start, then small (dBm) for step and large for the rest of each
@@ -31,7 +45,7 @@ CN CN RFN 100p
 * Codes 0, +31 and -31 in turn through kit buffers, auto-zero open and the strobe
 * stopped, as the macro stands after calibration.
 .subckt code_sequence C5 C4 C3 C2 C1 C0 AZ STROBE VDDL VSS first=300n second=600n
-BSIGN SS 0 V=(time > {first} & time < {second}) ? v(VDDL) : 0
+BSIGN SS 0 V=(time > {first} && time < {second}) ? v(VDDL) : 0
 BMAG SM 0 V=(time > {first}) ? v(VDDL) : 0
 XB5 C5 SS VDDL VSS sg13g2_buf_1
 XB4 C4 SM VDDL VSS sg13g2_buf_1

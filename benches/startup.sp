@@ -22,10 +22,11 @@ meas tran vbn_v find v(x1.xa.vbn) at=12u
 meas tran vbq find v(x1.xa.vbq) at=12u
 meas tran vbrf find v(x1.xa.vbrf) at=12u
 meas tran vblo find v(x1.xa.vblo) at=12u
+meas tran supply find v(vcc) at=12u
 let icc_ma = -icc * 1e3
-let kq = vbq / {vdd}
-let krf = vbrf / {vdd}
-let klo = vblo / {vdd}
+let kq = vbq / supply
+let krf = vbrf / supply
+let klo = vblo / supply
 echo "icc_ma = $&icc_ma"
 echo "kq = $&kq"
 echo "krf = $&krf"

@@ -18,8 +18,8 @@ def run(folder):
 
 
 def write_steps(folder, zero, positive, negative):
-    time = np.linspace(0, 900e-9, 9001)
-    value = np.select([time < 300e-9, time < 600e-9], [zero, positive], negative)
+    time = np.linspace(0, 1900e-9, 19001)
+    value = np.select([time < 1300e-9, time < 1600e-9], [zero, positive], negative)
     # A coherent 440 MHz ripple must average out.
     value = value + 5e-3 * np.sin(2 * np.pi * 440e6 * time)
     with open(os.path.join(folder, "dac.dat"), "w") as handle:
@@ -74,7 +74,7 @@ class SpanTest(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             write_steps(folder, zero=0.0, positive=-0.05, negative=0.05)
             with open(os.path.join(folder, "dac.dat"), "a") as handle:
-                handle.write("9.1e-07 ***\n")
+                handle.write("1.91e-06 ***\n")
             result = run(folder)
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("not a number", result.stderr)

@@ -40,10 +40,11 @@ XLOAD dec_load dec vddl_bench 0 sg13g2_buf_1
 CWD dec 0 20f
 
 .control
-save v(dec) i(VCC) i(VDL)
+save v(dec) i(VCC) i(VDL) v(xdut.prep) v(xdut.pren) v(xdut.tail)
 
 * OFFSET SEARCH
-* DEC is read at the end of each run, after the strobe at 700 ns.
+* Each run leaves its last DEC in a string variable and drops its plot, so the search vectors
+* stay in the constant plot. DEC is read after the strobe at 700 ns.
 let low = -8m
 let high = 8m
 let pass = 0
@@ -53,15 +54,16 @@ while pass < 10
   alterparam vtest = $&mid
   reset
   tran 0.2n 790n
-  let decision = v(dec)
-  let last = decision[length(decision) - 1]
+  let decision = v(dec)[length(v(dec)) - 1]
+  set decision = "$&decision"
   if pass = 0
     meas tran vcc_avg avg i(VCC) from=100n to=500n
     meas tran vddl_avg avg i(VDL) from=590n to=790n
-    let icc_ma = -vcc_avg*1e3
-    let iddl_ua = -vddl_avg*1e6
+    set vcc_avg = "$&vcc_avg"
+    set vddl_avg = "$&vddl_avg"
   end
-  if last > 0.5
+  destroy all
+  if $decision gt 0.5
     let high = mid
   else
     let low = mid
@@ -70,6 +72,8 @@ while pass < 10
 end
 let offset = (low + high)/2
 let offset_mv = offset*1e3
+let icc_ma = -$vcc_avg*1e3
+let iddl_ua = -$vddl_avg*1e6
 echo "offset_mv = $&offset_mv"
 echo "icc_ma = $&icc_ma"
 echo "iddl_ua = $&iddl_ua"
@@ -82,28 +86,65 @@ alterparam vfirst = $&vstart
 alterparam vtest = $&vend
 reset
 tran 0.2n 790n
-let decision = v(dec)
-let rise_ok = decision[length(decision) - 1] > 0.5
+let decision = v(dec)[length(v(dec)) - 1]
+set rise_decision = "$&decision"
+let vce_p = vecmax(v(xdut.prep) - v(xdut.tail))
+let vce_n = vecmax(v(xdut.pren) - v(xdut.tail))
+set vce_rise = "$&vce_p $&vce_n"
+destroy all
 let vstart = offset + 51.8m
 let vend = offset - 0.2m
 alterparam vfirst = $&vstart
 alterparam vtest = $&vend
 reset
 tran 0.2n 790n
-let decision = v(dec)
-let fall_ok = decision[length(decision) - 1] < 0.5
-let step_ok = rise_ok*fall_ok
+let decision = v(dec)[length(v(dec)) - 1]
+set fall_decision = "$&decision"
+let vce_p = vecmax(v(xdut.prep) - v(xdut.tail))
+let vce_n = vecmax(v(xdut.pren) - v(xdut.tail))
+set vce_fall = "$&vce_p $&vce_n"
+destroy all
+let step_ok = ($rise_decision gt 0.5)*($fall_decision lt 0.5)
 echo "step_ok = $&step_ok"
+compose vce values $vce_rise $vce_fall
+let vce_max_v = vecmax(vce)
+echo "vce_max_v = $&vce_max_v"
+
+* AUTO-ZERO WITH AN IF OFFSET
+* A 10 mV untrimmed offset during auto-zero drives current through the short, and part of it is stored.
+alterparam vaz = 10m
+let low = offset - 0.64m
+let high = offset + 0.64m
+let pass = 0
+while pass < 6
+  let mid = (low + high)/2
+  alterparam vfirst = $&mid
+  alterparam vtest = $&mid
+  reset
+  tran 0.2n 790n
+  let decision = v(dec)[length(v(dec)) - 1]
+  set decision = "$&decision"
+  destroy all
+  if $decision gt 0.5
+    let high = mid
+  else
+    let low = mid
+  end
+  let pass = pass + 1
+end
+let az_shift_mv = ((low + high)/2 - offset)*1e3
+echo "az_shift_mv = $&az_shift_mv"
+alterparam vaz = 0
 
 * RIPPLE
-* Search again around the offset with the ripple on, at two LO phases.
+* Search again around the offset with the ripple on, at two LO phases a quarter period apart.
 alterparam ripple = 6m
 let worst = 0
 let phase = 0
 while phase < 180
   alterparam rphase = $&phase
-  let low = offset - 0.4m
-  let high = offset + 0.4m
+  let low = offset - 0.32m
+  let high = offset + 0.32m
   let pass = 0
   while pass < 5
     let mid = (low + high)/2
@@ -111,9 +152,10 @@ while phase < 180
     alterparam vtest = $&mid
     reset
     tran 0.2n 790n 0 50p
-    let decision = v(dec)
-    let last = decision[length(decision) - 1]
-    if last > 0.5
+    let decision = v(dec)[length(v(dec)) - 1]
+    set decision = "$&decision"
+    destroy all
+    if $decision gt 0.5
       let high = mid
     else
       let low = mid
@@ -121,7 +163,7 @@ while phase < 180
     let pass = pass + 1
   end
   let shift = abs((low + high)/2 - offset)
-  if shift > worst
+  if shift gt worst
     let worst = shift
   end
   let phase = phase + 90

@@ -1,0 +1,88 @@
+.subckt bias VCC VSS VBQ VBRF VBLO VBT VBN
+
+* SUPPLY DIVIDER
+* The taps sit slightly high so that they are on target with the nominal base currents
+* of the quad, the RF pair and the limiter. About 300 uA keeps their drift over
+* temperature within 10 mV.
+XRD1 VCC VBLO VSS rppd w=2u l=12.15u b=0
+XRD2 VBLO VBQ VSS rppd w=2u l=11.81u b=0
+XRD3 VBQ cascode_high VSS rppd w=2u l=5.22u b=0     ; 0.64 of VCC, replica cascode
+XRD4 cascode_high VBRF VSS rppd w=2u l=9.03u b=0
+XRD5 VBRF cascode_low VSS rppd w=2u l=2.3u b=0      ; 0.50 of VCC, core cascodes
+XRD6 cascode_low VSS VSS rppd w=2u l=42.59u b=0
+XCQ VBQ VSS cap_cmim w=36u l=36u                    ; 2 pF against LO kickback
+XCRF VBRF VSS cap_cmim w=36u l=36u
+XCLO VBLO VSS cap_cmim w=36u l=36u
+
+* DELTA-VBE CORE
+XMP1 ptat_gate ptat_gate VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=5p ad=5p ps=20.6u pd=20.6u  ; unit, long for matching
+XMP2 base ptat_gate VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=5p ad=5p ps=20.6u pd=20.6u
+XQ1A base base VSS VSS npn13G2 Nx=1                    ; 2 against 16 cuts the area error
+XQ1B base base VSS VSS npn13G2 Nx=1
+XMC2 ptat_gate cascode_low wide_collector VSS sg13_hv_nmos w=10u l=0.5u ng=1 as=5p ad=5p ps=20.6u pd=20.6u  ; wide, Vgs near threshold
+XQ2A wide_collector base wide_emitter VSS npn13G2 Nx=1
+XQ2B wide_collector base wide_emitter VSS npn13G2 Nx=1
+XQ2C wide_collector base wide_emitter VSS npn13G2 Nx=1
+XQ2D wide_collector base wide_emitter VSS npn13G2 Nx=1
+XQ2E wide_collector base wide_emitter VSS npn13G2 Nx=1
+XQ2F wide_collector base wide_emitter VSS npn13G2 Nx=1
+XQ2G wide_collector base wide_emitter VSS npn13G2 Nx=1
+XQ2H wide_collector base wide_emitter VSS npn13G2 Nx=1
+XQ2I wide_collector base wide_emitter VSS npn13G2 Nx=1
+XQ2J wide_collector base wide_emitter VSS npn13G2 Nx=1
+XQ2K wide_collector base wide_emitter VSS npn13G2 Nx=1
+XQ2L wide_collector base wide_emitter VSS npn13G2 Nx=1
+XQ2M wide_collector base wide_emitter VSS npn13G2 Nx=1
+XQ2N wide_collector base wide_emitter VSS npn13G2 Nx=1
+XQ2O wide_collector base wide_emitter VSS npn13G2 Nx=1
+XQ2P wide_collector base wide_emitter VSS npn13G2 Nx=1
+XR1 wide_emitter VSS VSS rppd w=2u l=24u b=3          ; 55 mV over 13 kohm, 4.2 uA
+
+* VBE OVER RPPD
+* Qa takes a copy of the PTAT current, and the follower holds its Vbe across R2.
+XMP3 follower_gate ptat_gate VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=5p ad=5p ps=20.6u pd=20.6u
+XMCA follower_gate cascode_low vbe_collector VSS sg13_hv_nmos w=10u l=0.5u ng=1 as=5p ad=5p ps=20.6u pd=20.6u
+XQA vbe_collector vbe_node VSS VSS npn13G2 Nx=1
+XMF ctat_gate follower_gate vbe_node VSS sg13_hv_nmos w=10u l=1u ng=1 as=5p ad=5p ps=20.6u pd=20.6u  ; hv, so no HBT faces the CTAT mirror
+XR2 vbe_node VSS VSS rppd w=1u l=31.8u b=9            ; 8.3 uA, twice the PTAT share for zero TC
+XMPC ctat_gate ctat_gate VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=5p ad=5p ps=20.6u pd=20.6u
+
+* VBN
+XMPNP VBN ptat_gate VCC VCC sg13_hv_pmos w=40u l=4u ng=1 as=20p ad=20p ps=80.6u pd=80.6u  ; 4 units of each share, 50 uA
+XMPNC VBN ctat_gate VCC VCC sg13_hv_pmos w=40u l=4u ng=1 as=20p ad=20p ps=80.6u pd=80.6u
+XMNN VBN VBN VSS VSS sg13_hv_nmos w=10u l=2u ng=1 as=5p ad=5p ps=20.6u pd=20.6u
+
+* TAIL REPLICA
+* The follower closes the loop around the replica, so the tail base current never
+* reaches the 375 uA leg. The capacitor on the high-impedance drain sets the dominant pole.
+XMPRP replica_drain ptat_gate VCC VCC sg13_hv_pmos w=300u l=4u ng=1 as=150p ad=150p ps=600.6u pd=600.6u  ; 30 units of each share, 375 uA
+XMPRC replica_drain ctat_gate VCC VCC sg13_hv_pmos w=300u l=4u ng=1 as=150p ad=150p ps=600.6u pd=600.6u
+XMCR replica_drain cascode_high replica_collector VSS sg13_hv_nmos w=40u l=0.5u ng=1 as=20p ad=20p ps=80.6u pd=80.6u  ; collector 0.8 to 1.2 V
+XQR replica_collector VBT replica_emitter VSS npn13G2 Nx=2    ; one tail device
+XRR replica_emitter VSS VSS rppd w=2u l=1u b=0
+XMB VCC replica_drain VBT VSS sg13_hv_nmos w=20u l=1u ng=1 as=10p ad=10p ps=40.6u pd=40.6u
+XMBS VBT VBN VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=1p ad=1p ps=4.6u pd=4.6u  ; 10 uA follower bias
+XCR replica_drain VSS cap_cmim w=50u l=50u                ; 3.7 pF, settles in 6 ns without ringing
+
+* START-UP
+* The kick stays high until the sensed PTAT current outweighs the pull-up, at a quarter
+* to a half of its final value. The loop regenerates from there, so the kick cannot release
+* a half-started core.
+XMPSS sense ptat_gate VCC VCC sg13_hv_pmos w=5u l=4u ng=1 as=2.5p ad=2.5p ps=10.6u pd=10.6u
+XMSS sense sense VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.5p ad=0.5p ps=2.6u pd=2.6u
+XMSK kick sense VSS VSS sg13_hv_nmos w=8u l=2u ng=1 as=4p ad=4p ps=16.6u pd=16.6u  ; 8 times the sensed 2 uA
+XMSU kick VSS VCC VCC sg13_hv_pmos w=0.5u l=10u ng=1 as=0.25p ad=0.25p ps=1.6u pd=1.6u   ; 3 to 6 uA pull-up
+XMSI ptat_gate kick kick_source VSS sg13_hv_nmos w=1u l=4u ng=1 as=0.5p ad=0.5p ps=2.6u pd=2.6u
+XRSI kick_source VSS VSS rppd w=1u l=20u b=0              ; limits the kick current
+
+* WIRE LOADS
+XCW1 VBQ VSS cparasitic c=20f
+XCW2 VBRF VSS cparasitic c=20f
+XCW3 VBLO VSS cparasitic c=20f
+XCW4 VBT VSS cparasitic c=20f
+XCW5 VBN VSS cparasitic c=20f
+XCW6 ptat_gate VSS cparasitic c=20f
+XCW7 ctat_gate VSS cparasitic c=20f
+XCW8 replica_drain VSS cparasitic c=20f
+
+.ends bias

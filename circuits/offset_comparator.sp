@@ -1,0 +1,85 @@
+.subckt offset_comparator VCC VDDL VSS IFP IFN STROBE AZ VBN DEC
+
+* INPUT LOW-PASS
+* 1 kohm plus the 485 ohm source against about 4.3 pF puts the pole near 25 MHz.
+* A larger resistor would add base-current offset that auto-zero does not store.
+XRFP IFP inp VSS rppd w=2u l=7.5u b=0
+XRFN IFN inn VSS rppd w=2u l=7.5u b=0
+XCFP inp VSS cap_cmim w=50u l=50u
+XCFN inn VSS cap_cmim w=50u l=50u
+XCWIP inp VSS cparasitic c=20f
+XCWIN inn VSS cparasitic c=20f
+
+* AUTO-ZERO SHORT
+* About 40 ohm on, so the stored error stays near 1.3% of the IF offset present during auto-zero.
+XMSH inp short_gate inn VCC sg13_hv_pmos w=200u l=0.45u ng=20 as=50p ad=50p ps=220u pd=220u
+
+* PREAMP
+* Two repeated instances a side halve the stored offset and its base-current error.
+XQ1A pren inp tail VSS npn13G2 Nx=1
+XQ1B pren inp tail VSS npn13G2 Nx=1
+XQ2A prep inn tail VSS npn13G2 Nx=1
+XQ2B prep inn tail VSS npn13G2 Nx=1
+XMT tail VBN VSS VSS sg13_hv_nmos w=60u l=2u ng=1 as=30p ad=30p ps=121u pd=121u  ;* 6x the bias diode, 0.3 mA
+
+* PREAMP LOAD
+* The shared resistor drops 0.39 V at any split, so an HBT switched off by a large step stays under 1.5 V Vce.
+XRCM VCC load_top VSS rppd w=2u l=9.8u b=0  ;* 1.3 kohm
+XRLN load_top pren VSS rppd w=2u l=23u b=0  ;* 3 kohm, gain near 16
+XRLP load_top prep VSS rppd w=2u l=23u b=0
+* Each output has its own capacitor to VSS rather than one across the pair, because the latch
+* kickback through the storage capacitors is common mode and lifted the outputs by 0.3 V.
+XCLP prep VSS cap_cmim w=28u l=28u  ;* second pole near 40 MHz
+XCLN pren VSS cap_cmim w=28u l=28u
+XCWPP prep VSS cparasitic c=20f
+XCWPN pren VSS cparasitic c=20f
+
+* OFFSET STORAGE
+XCCP prep latp cap_cmim w=26u l=26u  ;* 1 pF against about 80 fF at the latch gate
+XCCN pren latn cap_cmim w=26u l=26u
+XCWLP latp VSS cparasitic c=20f
+XCWLN latn VSS cparasitic c=20f
+XMRP latp az_n ref VDDL sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMRN latn az_n ref VDDL sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+
+* LATCH REFERENCE
+* Set at 0.65 VDDL so the largest preamp swing stays between the rails at the latch gates.
+XRREFT VDDL ref VSS rppd w=1u l=80u b=0
+XRREFB ref VSS VSS rppd w=1u l=150u b=0
+XCREF ref VSS cap_cmim w=20u l=20u
+
+* CONTROL
+* The latch clock is gated off during auto-zero so no kickback lands on the stored charge.
+XIAZ az_n AZ VDDL VSS sg13g2_inv_1
+XNCK clk_n STROBE az_n VDDL VSS sg13g2_nand2_1
+XICK clk clk_n VDDL VSS sg13g2_inv_1
+
+* LEVEL SHIFTER
+XMLN1 short_gate AZ VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=5p ad=5p ps=21u pd=21u
+XMLN2 shift_n az_n VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=5p ad=5p ps=21u pd=21u
+XMLP1 short_gate shift_n VCC VCC sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+XMLP2 shift_n short_gate VCC VCC sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+
+* STRONGARM LATCH
+XMCT latch_tail clk VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XMIP dp latp latch_tail VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u  ;* 4 um2 a side, about 2.8 mV pair offset
+XMIN dn latn latch_tail VSS sg13_lv_nmos w=8u l=0.5u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+XMXP outp outn dp VSS sg13_lv_nmos w=2u l=0.26u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMXN outn outp dn VSS sg13_lv_nmos w=2u l=0.26u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMPP outp outn VDDL VDDL sg13_lv_pmos w=2u l=0.26u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMPN outn outp VDDL VDDL sg13_lv_pmos w=2u l=0.26u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMSP outp clk VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMSN outn clk VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMDP dp clk VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMDN dn clk VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* DECISION HOLD
+* Equal buffers keep the held state off the latch outputs. A NAND input loads its driver by an
+* amount that depends on the other input, which made the latch favour its previous decision.
+XBSP set_n outp VDDL VSS sg13g2_buf_1
+XBSN reset_n outn VDDL VSS sg13g2_buf_1
+XNSET DEC set_n dec_n VDDL VSS sg13g2_nand2_1
+XNRST dec_n reset_n DEC VDDL VSS sg13g2_nand2_1
+XCWD DEC VSS cparasitic c=20f
+
+.ends offset_comparator

@@ -1,0 +1,87 @@
+# Design notes
+
+Failures met while building the first cut, each with its cause and fix. Figures are from
+`signoff sim` runs at the corner named, on the schematic with the kit's models.
+
+## Bias
+
+- **Vbe/R current drawn from the core's own base node.** A resistor from the delta-Vbe base node to
+  ground only gives a zero TC when Q1 carries about 45% of the current. The positive-feedback loop
+  gain is then 0.97, and a second equilibrium near 56% of the final current traps a half start.
+  Found by hand analysis. We use a pure 1:8 PTAT core and a separate Vbe/R branch, in which an
+  sg13_hv NMOS follower holds the Vbe of a PTAT-fed HBT across R2 and feeds its own PMOS mirror.
+- **Too little Vbe/R share.** With I_ctat/I_ptat at 1.2 the tail rose 10% from -40 to 125 C,
+  because a Vbe biased by a PTAT current falls only about 1.1 mV/K. I_ctat is now about twice
+  I_ptat (8.3 against 4.2 uA at 27 C), and the tail moves by 2%.
+- **Bench load HBTs in avalanche.** The base-current loads first had their collectors at VCC, about
+  1.75 V Vce. Their base current went negative and kq read 0.733. The loads now sit at their
+  circuit levels.
+- **Tail collector source up before VCC.** A fixed 1.6 V on the tail collectors forward-biased the
+  base-collector junctions and held VBT at 0.37 V with no supply. That bench source now ramps with VCC.
+- **Weak start-up pull-up.** With a 0.5u/20u pull-up the sense leg's subthreshold current beat it
+  during the ramp and released the kick early; the core came up only through ramp coupling. A
+  0.5u/10u pull-up (3 to 6 uA) against an 8:1 sense sink releases the kick at 25 to 50% of the
+  final PTAT current.
+- **The start-up is not exercised by a clean ramp.** Without leakage the simulated core starts from
+  the ramp alone. In a scratch copy with 1 Mohm from the base node to ground, the reference stayed
+  half-started without the kick (tail 0.65 mA) and reached 2.90 mA with it. That copy is not a
+  bench of the project yet.
+- **Tail mismatch.** A single HBT copying the PTAT current, with 5u/2u PMOS mirrors, gave 8% sigma
+  of tail current over 8 draws. Separate PMOS legs (l = 4u) for the PTAT and Vbe/R shares and a
+  2:16 core brought it to 4%. The single replica HBT is now the largest term.
+- **Divider drift with base current.** The model's beta falls when hot, so the quad's base current
+  is 2.1, 3.9 and 6.8 uA at -40, 27 and 125 C. A 15 kohm string drifted by 13.5 mV at VBQ; the
+  string is now 11 kohm (about 300 uA) for 10 mV.
+
+## LO limiter
+
+- **Open input doubles the LO at the pins.** With only the bias resistors, the 100 ohm source
+  delivers nearly its open-circuit voltage (0.63 V per side at +3 dBm), which lifts the stage 1 base
+  above VCC at 3.0 V and saturates the on device. A 99 ohm rppd across LOP/LON terminates the
+  input, so 0 dBm gives 447 mV differential peak at the pins.
+- **Coupling droop at the quad bases.** 1.9 pF into the 2 kohm bias (3.8 ns) let each half period
+  fall from 0.30 to 0.23 V. The coupling is now 4 pF, leaving about 13% tilt.
+- **Swing follows the rppd sheet** (264 mV at fast_hot, 332 mV at slow_cold, 303 mV at tt in the
+  block bench with an ideal 50 uA reference). It must be read again with the real bias.
+
+## Offset comparator
+
+- **Preamp HBT Vce with one side switched off.** With the bases at VCC - 0.8 V, an HBT whose
+  collector sits at VCC sees 0.8 V plus Vbe, 1.66 V at -40 C. A shared 1.3 kohm resistor from VCC
+  to both loads drops 0.39 V at any split, so the worst Vce is 1.3 V.
+- **Auto-zero short on-resistance.** The IF offset present during auto-zero drives current through
+  the short, and the short's share is stored as offset. A 100 um hv PMOS (80 ohm) stored 2.6% of
+  it; 200 um (about 40 ohm) with a 1 kohm filter resistor stores 0.13 mV for 10 mV at tt.
+- **Latch clock during auto-zero.** The last strobe before the first decision ends on the edge on
+  which AZ falls, so kickback landed while the offset was being stored. The latch clock is now the
+  strobe gated with AZ low.
+- **Latch kickback lifted the preamp outputs.** With the second-pole capacitor across the pair, the
+  StrongARM's reset edge kicked the outputs up by 0.3 V and took an HBT to 1.54 V Vce at fast_hot,
+  3.6 V and -40 C. One capacitor from each output to VSS gives the same pole and leaves 1.24 V.
+- **NAND load favoured the previous decision.** A NAND input loads its driver by an amount that
+  depends on the other input. Equal buffers now sit between the latch outputs and the SR latch.
+
+## Whole macro
+
+- **Operating point of the whole macro.** With AZ high the auto-zero short ties the preamp inputs
+  together, and ngspice found no operating point at tt. Raising VDDL after the operating point
+  fixed tt, but at 3.6 V and at -40 C it still failed, in the first Newton iteration ("temperature
+  limiting function received NaN") and then in gmin and source stepping. Removing the offset DAC
+  made it converge, and its level shifters alone were enough to break it. The transient
+  operating point with a supply ramp failed too, on bias HBTs at zero current. The macro benches
+  now raise both supplies from zero over 200 ns and start the LO and the search at 1 us, when the
+  bias has settled (VBT within 10 mV at slow_cold, 3.6 V, -40 C). The start-up overshoot on such a
+  fast ramp (32 mA at 300 ns) is part of the stress run.
+- **Noise bench with the quad held.** Holding the LO pins apart with a DC current did not hold the
+  quad, because the limiter is AC coupled to it, and the gain read zero. The noise bench now drives
+  the quad bases from VBQ plus and minus 0.15 V through 600 ohm and leaves the limiter out.
+
+## Benches and tools
+
+- **`meas` on `v(a,b)` inside `.control`** fails with "no such vector". The benches form the
+  difference with `let` first.
+- **`>` inside `let` is read as an output redirect.** The benches use `gt`.
+- **`&` in a B-source expression** is a syntax error; ngspice wants `&&`.
+- **A `[[spec]]` row with `samples`** makes a plain `signoff sim --corner tt` run every sample;
+  `--samples 0` leaves them out.
+- **`{vdd}` is not expanded inside `.control`.** The benches read the supply from the simulation.
