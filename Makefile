@@ -20,8 +20,9 @@ test: rtl
 check: test
 	signoff run $(CONFIG)
 
+# The whole macro at tt, 3.3 V, 27 C: calibration from reset, then conversion.
 main: rtl
-	signoff sim $(CONFIG) conversion --corner tt
+	signoff sim $(CONFIG) calibration conversion --corner tt --samples 0 --at vdd=3.3 --at temp=27
 
 clean:
 	rm -rf build

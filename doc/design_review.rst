@@ -31,13 +31,18 @@ so far; a row that names a corner other than tt has not been run there yet unles
      - Two poles in the comparator path (near 25 MHz before the preamp, near 40 MHz at its load);
        four repeated instances a side in the RF pair.
      - One calibration run at tt on mismatch sample 1 with the LO delayed by a quarter period
-       against the first run: same code and offset within 0.3 mV (result below).
+       (0.568 ns) against the first run must give the same code and an offset within 0.3 mV.
+       Result: code -2 in both, offset after calibration -0.397 and -0.387 mV, a difference of
+       0.011 mV (``signoff sim signoff/duccalmix.toml calibration --corner tt --samples 2
+       --at lo_delay=0,0.5682e-9``, 2026-12-25).
    * - DR3
      - In a self-biased delta-Vbe core the HBT whose collector faces the PMOS mirror sees about
        2.6 V at 3.6 V.
      - Serious
      - sg13_hv NMOS cascodes over every such HBT, gates from divider taps.
-     - Row ``hbt_vce_max_v``; the stress bench takes every HBT of the macro, bias included.
+     - Row ``hbt_vce_max_v``; the stress bench takes every HBT of the macro, bias included. The
+       bias HBTs stay under 1 V. The row is still missed on the quad (1.60 V at tt, 3.6 V,
+       -40 C) and is pending.
    * - DR4
      - Without the model's ohmic emitter resistance the gain is 5.9 dB at tt and 4.2 dB at
        slow_cold with Nx = 1.

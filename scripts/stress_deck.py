@@ -93,11 +93,11 @@ def deck(found):
     for index, (name, collector, emitter) in enumerate(found):
         lines += [
             f"let vce = {voltage(collector)} - {voltage(emitter)}",
-            "meas tran ramp max vce from=0 to=1u",
-            "meas tran settled max vce from=1u",
-            f"let ramps[{index}] = ramp",
-            f"let peaks[{index}] = settled",
-            f"echo \"device {name} ramp $&ramp settled $&settled\"",
+            f"meas tran ramp{index} max vce from=0 to=1u",
+            f"meas tran settled{index} max vce from=1u",
+            f"let ramps[{index}] = ramp{index}",
+            f"let peaks[{index}] = settled{index}",
+            f"echo \"device {name} ramp $&ramp{index} settled $&settled{index}\"",
         ]
     lines += [
         "let vce_max_v = vecmax(peaks)",
@@ -115,7 +115,10 @@ def main():
     paths = sorted(glob.glob(os.path.join(ROOT, "circuits", "*.sp")))
     subcircuits = read_subcircuits(paths)
     top = dict(zip(subcircuits["duccalmix_analog"]["ports"], TOP_NETS))
-    found = devices(subcircuits, "duccalmix_analog", "x1.", top)
+
+    # Dummies have collector and emitter on one net, so their Vce is zero by construction.
+    found = [device for device in devices(subcircuits, "duccalmix_analog", "x1.", top)
+             if voltage(device[1]) != voltage(device[2])]
     if not found:
         print("stress_deck: no npn13G2 found under duccalmix_analog", file=sys.stderr)
         return 1

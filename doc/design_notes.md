@@ -72,6 +72,13 @@ Failures met while building the first cut, each with its cause and fix. Figures 
   now raise both supplies from zero over 200 ns and start the LO and the search at 1 us, when the
   bias has settled (VBT within 10 mV at slow_cold, 3.6 V, -40 C). The start-up overshoot on such a
   fast ramp (32 mA at 300 ns) is part of the stress run.
+- **Ramp start stalled with reltol 1e-4.** With the supplies ramping from zero and reltol at
+  1e-4, the transient stopped at 251 ns with "timestep too small" on a bias core HBT at a few
+  nA. At the default reltol the same run passes in 3.3 minutes and the calibration figures agree
+  to 0.1 mW and 1 uV, so the configuration keeps gear integration and the default reltol.
+- **Quad Vce over 1.5 V at 3.6 V and -40 C (open).** The stress run reads 1.60 V on the quad once
+  the macro has settled (1.53 V at 125 C), where the plan's headroom table gives 1.40 V. The
+  cause has not been traced yet; the row is pending.
 - **Noise bench with the quad held.** Holding the LO pins apart with a DC current did not hold the
   quad, because the limiter is AC coupled to it, and the gain read zero. The noise bench now drives
   the quad bases from VBQ plus and minus 0.15 V through 600 ohm and leaves the limiter out.
