@@ -109,4 +109,6 @@ so far; a row that names a corner other than tt has not been run there yet unles
      - Minor
      - LO feedthrough is also measured over the fixed-seed mismatch draws, and the worst draw is
        the stretch result.
-     - Own row ``lo_feedthrough_mismatch_dbc``.
+     - Own row ``lo_feedthrough_mismatch_dbc``. The case held: over 8 draws at tt the feedthrough
+       is -28.4 to -9.9 dBc (CI run of commit 2b376d0), a miss of the stretch goal that stays
+       listed as pending.

@@ -17,28 +17,35 @@ successive-approximation loop trims the output offset through a current DAC on t
 
 ## Results
 
-First cut, schematic netlists with the kit's models and estimated wire loads; nothing is drawn
-yet. Each figure names the run that made it: `signoff sim signoff/duccalmix.toml BENCH --corner C`
-on 2026-12-25, with `--samples 0` unless draws are given. Rows that are not met, or not yet run at
-every corner, are listed in `signoff/pending`.
+First cut, on schematic netlists with the kit's models and estimated wire loads; nothing is drawn
+yet. Every figure below comes from one run, the CI run of commit 2b376d0 on 2026-12-25
+(`.ci/run`, which runs `signoff run signoff/duccalmix.toml`), and its verdict was SIGNOFF OPEN
+with only pending items open. Rows that are not met are listed in `signoff/pending`.
 
-| Figure | Limit | tt | slow_cold | fast_hot | Run (bench) |
-|---|---|---|---|---|---|
-| Conversion gain, -30 dBm | 5 to 9 dB | 7.38 dB | SC_GAIN | FH_GAIN | conversion |
-| Gain at -10 dBm less small-signal gain | within 1 dB | 0.02 dB | SC_DROP | FH_DROP | conversion |
-| Gain at trim codes 0, +31, -31 | 5 to 9 dB | 7.37, 7.38, 7.38 dB | SC_CODES | FH_CODES | conversion_codes |
-| LO feedthrough, nominal netlist | -40 dBc (stretch) | -66.9 dBc | | | conversion |
-| Offset before trim, 8 draws | printed | -3.5 to 5.2 mV | | | calibration, `--samples 8` |
-| Offset after trim, 8 draws | within 4 mV | -1.66 to 1.81 mV | | | calibration, `--samples 8` |
-| Calibration time from reset release | 1 us | 0.851 us | SC_CAL | FH_CAL | calibration |
-| Supply power, LO running | 30 mW | 23.45 mW | | | calibration |
-| DAC span, smaller direction | 50 mV min | 52.7 mV | SC_DAC | FH_DAC | dac |
-| Highest HBT Vce at 3.6 V, 125 C | 1.5 V | 1.22 V | SC_VCE | FH_VCE | stress |
-| VCC current after a 10 us ramp | 4 mA min | 7.10 mA | 6.43 mA | 7.84 mA | startup |
-| DSB noise figure (.noise estimate) | 14 dB (stretch) | 7.8 dB | | | noise |
+| Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Conversion gain, -30 dBm, after calibration | 5 to 9 dB | 7.37 dB | 7.45 dB | 7.10 dB |
+| Gain over 3.0 to 3.6 V and -40 to 125 C (tt) | 5 to 9 dB | 6.90 to 7.65 dB | | |
+| Small-signal gain less gain at -10 dBm | within 1 dB | 0.03 dB | 0.01 dB | 0.06 dB |
+| Gain at trim codes 0, +31, -31 | 5 to 9 dB | 7.39, 7.41, 7.41 dB | 7.44, 7.50, 7.50 dB | 7.05, 7.12, 7.12 dB |
+| Offset after calibration, nominal | within 4 mV | -0.005 mV | -0.005 mV | 0.002 mV |
+| Offset after calibration, 24 draws at the three corners | within 4 mV | -1.38 to 1.79 mV | | |
+| Offset before trim, 24 draws (printed) | | -4.6 to 8.4 mV | | |
+| Calibration time from reset release | 1 us | 0.851 us | 0.851 us | 0.851 us |
+| Supply power, LO running | 30 mW | 23.5 mW | | |
+| DAC span, smaller direction | 50 mV min | 53.1 mV | 53.3 mV | 52.4 mV |
+| Highest HBT Vce at 3.6 V, -40 and 125 C | 1.5 V | 1.60, 1.53 V | 1.64, 1.59 V | 1.56, 1.47 V |
+| VCC current after a 10 us ramp | 4 mA min | 7.10 mA | 6.43 mA | 7.84 mA |
+| Comparator offset at the IF pins, sigma of 8 draws | 0.5 mV | 0.19 mV | | |
+| LO feedthrough, nominal netlist (stretch) | -40 dBc | -63.0 dBc | -64.1 dBc | -61.9 dBc |
+| LO feedthrough, 8 draws at code 0 (stretch) | -40 dBc | -28.4 to -9.9 dBc | | |
+| DSB noise figure, .noise estimate (stretch) | 14 dB | 7.8 dB | 8.1 dB | 7.7 dB |
 
-The noise figure is a .noise estimate with the quad held switched, scaled by pi^2/8 for folding.
-It does not yet include the quad's transition noise, so it reads low.
+The HBT stress row is missed on the quad devices and is pending. The LO feedthrough of the
+nominal netlist passes only because a matched double-balanced core cancels the LO; over mismatch
+draws it misses the stretch goal by up to 30 dB. The noise figure is a .noise estimate with the quad
+held switched, scaled by pi^2/8 for folding. It does not yet include the quad's transition noise,
+so it reads low.
 
 ## Use
 
@@ -68,7 +75,7 @@ sign-off. The two commands below do their own set-up (the Icarus build of the re
     make check    # the project's tests, then signoff run signoff/duccalmix.toml, whole
 
 `.ci/run` installs the Python packages in a local venv, builds everything from source and runs
-`make check`. A whole run took CI_TIME on this 8-core machine, against an aim of 30 minutes.
+`make check`. A whole run took 36.5 minutes on this 8-core machine (the run above), against an aim of 30 minutes.
 
 ## Layout of the repository
 

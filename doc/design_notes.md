@@ -79,6 +79,9 @@ Failures met while building the first cut, each with its cause and fix. Figures 
 - **Quad Vce over 1.5 V at 3.6 V and -40 C (open).** The stress run reads 1.60 V on the quad once
   the macro has settled (1.53 V at 125 C), where the plan's headroom table gives 1.40 V. The
   cause has not been traced yet; the row is pending.
+- **LO feedthrough under mismatch (open).** The nominal netlist gives -62 to -64 dBc, but over
+  8 draws at tt the trimmed macro gives -28.4 to -9.9 dBc, so about 10 mV of 440 MHz reaches the
+  IF pins in the worst draw. The stretch goal is missed and listed as pending.
 - **Noise bench with the quad held.** Holding the LO pins apart with a DC current did not hold the
   quad, because the limiter is AC coupled to it, and the gain read zero. The noise bench now drives
   the quad bases from VBQ plus and minus 0.15 V through 600 ohm and leaves the limiter out.
