@@ -94,4 +94,8 @@ Failures met while building the first cut, each with its cause and fix. Figures 
 - **`&` in a B-source expression** is a syntax error; ngspice wants `&&`.
 - **A `[[spec]]` row with `samples`** makes a plain `signoff sim --corner tt` run every sample;
   `--samples 0` leaves them out.
+- **A search loop over repeated transients lost its vectors.** Vectors made with `let` after a
+  `tran` belong to that run's plot and vanish after the next one, so the comparator's offset
+  search mixed old values. Each result is now kept in a string variable and the plots are
+  destroyed after every run.
 - **`{vdd}` is not expanded inside `.control`.** The benches read the supply from the simulation.
