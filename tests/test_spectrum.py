@@ -101,19 +101,18 @@ class ConversionTest(unittest.TestCase):
         with self.assertRaisesRegex(spectrum.SpectrumError, "no such file"):
             spectrum.conversion_figures(self.path, 100e-9, 500e-9, 200e-9)
 
-    def test_garbled_line_fails(self):
+    def append_and_expect(self, line, message):
         self.record(if_small=0.02828, if_large=0.2)
         with open(self.path, "a") as handle:
-            handle.write("7.0e-07 nan? 7.0e-07 0.0\n")
-        with self.assertRaisesRegex(spectrum.SpectrumError, "not a number"):
+            handle.write(line)
+        with self.assertRaisesRegex(spectrum.SpectrumError, message):
             spectrum.conversion_figures(self.path, 100e-9, 500e-9, 200e-9)
 
+    def test_garbled_line_fails(self):
+        self.append_and_expect("7.0e-07 nan? 7.0e-07 0.0\n", "not a number")
+
     def test_short_row_fails(self):
-        self.record(if_small=0.02828, if_large=0.2)
-        with open(self.path, "a") as handle:
-            handle.write("7.0e-07 0.0 7.0e-07\n")
-        with self.assertRaisesRegex(spectrum.SpectrumError, "columns"):
-            spectrum.conversion_figures(self.path, 100e-9, 500e-9, 200e-9)
+        self.append_and_expect("7.0e-07 0.0 7.0e-07\n", "columns")
 
     def test_command_fails_on_missing_record(self):
         result = subprocess.run(
