@@ -15,11 +15,6 @@ XQ4 IFN LOQP CN VSS npn13G2 Nx=2
 XRLP VCC IFP VSS rppd w=4u l=7.6u b=0
 XRLN VCC IFN VSS rppd w=4u l=7.6u b=0
 
-* IF POLE
-* 1 pF with the devices and the filter input puts the pole near 130 MHz.
-XCIFP IFP VSS cap_cmim w=25.8u l=25.8u
-XCIFN IFN VSS cap_cmim w=25.8u l=25.8u
-
 * WIRE LOADS
 XCWP IFP VSS cparasitic c=30f
 XCWN IFN VSS cparasitic c=30f
