@@ -29,7 +29,7 @@ CN CN LON 10p
 * RF SOURCE
 * Off until start, then small (dBm) for step and large for the rest of each
 * period. The gates fall on whole RF periods, so the tone starts and changes
-* level at a zero crossing.
+* level at a zero crossing. The coupling is the macro's largest allowed, 5 pF a pin.
 .subckt rf_source RFP RFN start=1 step=1 period=1 small=-30 large=-10
 BS S 0 V=(time < {start} ? 0 : ((time-{start}) - {period}*floor((time-{start})/{period}) < {step} ?
 + {sqrt(200e-3*pow(10, small/10))} : {sqrt(200e-3*pow(10, large/10))})) * sin(2*3.14159265*450e6*time)
@@ -37,8 +37,8 @@ BP SP 0 V=v(S)/2
 BN SN 0 V=-v(S)/2
 RP SP CP 50
 RN SN CN 50
-CP CP RFP 100p
-CN CN RFN 100p
+CP CP RFP 5p
+CN CN RFN 5p
 .ends rf_source
 
 * TRIM CODE
