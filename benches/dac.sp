@@ -3,20 +3,21 @@ duccalmix offset DAC span at the IF pins
 .include $ROOT/circuits/gilbert_core.sp
 .include $ROOT/circuits/duccalmix_analog.sp
 
-* Both supplies rise from zero, so the operating point is the trivial one at
-* zero supply, and the macro has settled by 1 us. A full-supply operating point
-* of the whole macro does not converge in ngspice at 3.6 V or at -40 C.
+* Both supplies rise from zero, so the operating point is the trivial one at zero
+* supply; a full-supply operating point of the whole macro does not converge in
+* ngspice at 3.6 V or at -40 C. The LO starts once the macro's 0.5 us settle time
+* has passed after the supplies are up.
 VCC vcc 0 PWL(0 0 200n {vdd})
 VDL vddl 0 PWL(0 0 200n {vddl})
-XLO lop lon lo_source level=0 start=1u
+XLO lop lon lo_source level=0 start=700n
 XRF rfp rfn rf_source
 XLOAD ifp ifn if_load
-XCODE c5 c4 c3 c2 c1 c0 az strobe vddl 0 code_sequence first=1300n second=1600n
+XCODE c5 c4 c3 c2 c1 c0 az strobe vddl 0 code_sequence first=900n second=1200n
 X1 vcc vddl 0 rfp rfn lop lon ifp ifn strobe az c5 c4 c3 c2 c1 c0 dec duccalmix_analog
 
 .control
 save v(ifp) v(ifn)
-tran 20p 1.9u 0 40p
+tran 20p 1.5u 0 40p
 let vif = v(ifp) - v(ifn)
 wrdata dac.dat vif
 .endc

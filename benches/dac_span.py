@@ -9,9 +9,9 @@ import numpy as np
 
 from spectrum import SpectrumError, read_wrdata
 
-# Each code holds for 300 ns after the macro has settled at 1 us; the last 100 ns
-# of each (44 LO periods) is averaged.
-WINDOWS = {"zero": (1200e-9, 1300e-9), "pos": (1500e-9, 1600e-9), "neg": (1800e-9, 1900e-9)}
+# The LO starts at 0.7 us, after the macro's settle time, and each code holds
+# until 0.9, 1.2 and 1.5 us; the last 100 ns of each (44 LO periods) is averaged.
+WINDOWS = {"zero": (800e-9, 900e-9), "pos": (1100e-9, 1200e-9), "neg": (1400e-9, 1500e-9)}
 
 
 def window_mean(time, value, start, stop, points=4096):
