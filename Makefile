@@ -15,6 +15,7 @@ build/offset_search.vvp: rtl/offset_search.sv
 test: rtl
 	$(PYTHON) -m unittest discover -s tests -v
 	$(PYTHON) scripts/stress_deck.py --check
+	$(PYTHON) scripts/stability_deck.py --check
 
 # Tests first, then the whole sign-off; SIGNOFF FAIL exits non-zero.
 check: test

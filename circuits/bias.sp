@@ -46,6 +46,7 @@ XQA vbe_collector vbe_node VSS VSS npn13G2 Nx=1
 XMF ctat_gate follower_gate vbe_node VSS sg13_hv_nmos w=10u l=1u ng=1 as=5p ad=5p ps=20.6u pd=20.6u  ; hv, so no HBT faces the CTAT mirror
 XR2 vbe_node VSS VSS rppd w=1u l=31.8u b=9            ; 8.3 uA, twice the PTAT share for zero TC
 XMPC ctat_gate ctat_gate VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=5p ad=5p ps=20.6u pd=20.6u
+XCF follower_gate VSS cap_cmim w=11.5u l=11.5u              ; 0.2 pF, the loop's only compensation
 
 * VBN
 XMPNP VBN ptat_gate VCC VCC sg13_hv_pmos w=40u l=4u ng=1 as=20p ad=20p ps=80.6u pd=80.6u  ; 4 units of each share, 50 uA
