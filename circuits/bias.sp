@@ -15,8 +15,15 @@ XCRF VBRF VSS cap_cmim w=36u l=36u
 XCLO VBLO VSS cap_cmim w=36u l=36u
 
 * DELTA-VBE CORE
-XMP1 ptat_gate ptat_gate VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=5p ad=5p ps=20.6u pd=20.6u  ; unit, long for matching
-XMP2 base ptat_gate VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=5p ad=5p ps=20.6u pd=20.6u
+* Each leg is three repeated units and R1 three repeated strips, so the core runs at
+* 12.6 uA a leg. The diode's gm then settles the 4.7 pF of mirror gates on ptat_gate
+* three times as fast after power-up, and the copies still take 4.2 uA a unit.
+XMP1A ptat_gate ptat_gate VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=5p ad=5p ps=20.6u pd=20.6u  ; unit, long for matching
+XMP1B ptat_gate ptat_gate VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=5p ad=5p ps=20.6u pd=20.6u
+XMP1C ptat_gate ptat_gate VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=5p ad=5p ps=20.6u pd=20.6u
+XMP2A base ptat_gate VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=5p ad=5p ps=20.6u pd=20.6u
+XMP2B base ptat_gate VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=5p ad=5p ps=20.6u pd=20.6u
+XMP2C base ptat_gate VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=5p ad=5p ps=20.6u pd=20.6u
 XQ1A base base VSS VSS npn13G2 Nx=1                    ; 2 against 16 cuts the area error
 XQ1B base base VSS VSS npn13G2 Nx=1
 XMC2 ptat_gate cascode_low wide_collector VSS sg13_hv_nmos w=10u l=0.5u ng=1 as=5p ad=5p ps=20.6u pd=20.6u  ; wide, Vgs near threshold
@@ -36,7 +43,9 @@ XQ2M wide_collector base wide_emitter VSS npn13G2 Nx=1
 XQ2N wide_collector base wide_emitter VSS npn13G2 Nx=1
 XQ2O wide_collector base wide_emitter VSS npn13G2 Nx=1
 XQ2P wide_collector base wide_emitter VSS npn13G2 Nx=1
-XR1 wide_emitter VSS VSS rppd w=2u l=24u b=3          ; 55 mV over 13 kohm, 4.2 uA
+XR1A wide_emitter VSS VSS rppd w=2u l=24u b=3         ; 55 mV over 13 kohm, 4.2 uA
+XR1B wide_emitter VSS VSS rppd w=2u l=24u b=3
+XR1C wide_emitter VSS VSS rppd w=2u l=24u b=3
 
 * VBE OVER RPPD
 * Qa takes a copy of the PTAT current, and the follower holds its Vbe across R2.
@@ -44,8 +53,16 @@ XMP3 follower_gate ptat_gate VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=5p ad=5p ps
 XMCA follower_gate cascode_low vbe_collector VSS sg13_hv_nmos w=10u l=0.5u ng=1 as=5p ad=5p ps=20.6u pd=20.6u
 XQA vbe_collector vbe_node VSS VSS npn13G2 Nx=1
 XMF ctat_gate follower_gate vbe_node VSS sg13_hv_nmos w=10u l=1u ng=1 as=5p ad=5p ps=20.6u pd=20.6u  ; hv, so no HBT faces the CTAT mirror
-XR2 vbe_node VSS VSS rppd w=1u l=31.8u b=9            ; 8.3 uA, twice the PTAT share for zero TC
-XMPC ctat_gate ctat_gate VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=5p ad=5p ps=20.6u pd=20.6u
+
+* R2 and the CTAT diode are three repeated units each. Their 25 uA slews the 4.7 pF of
+* mirror gates on ctat_gate three times as fast as one unit would after power-up;
+* the copies still take 8.3 uA a unit.
+XR2A vbe_node VSS VSS rppd w=1u l=31.8u b=9           ; 8.3 uA, twice the PTAT share for zero TC
+XR2B vbe_node VSS VSS rppd w=1u l=31.8u b=9
+XR2C vbe_node VSS VSS rppd w=1u l=31.8u b=9
+XMPCA ctat_gate ctat_gate VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=5p ad=5p ps=20.6u pd=20.6u
+XMPCB ctat_gate ctat_gate VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=5p ad=5p ps=20.6u pd=20.6u
+XMPCC ctat_gate ctat_gate VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=5p ad=5p ps=20.6u pd=20.6u
 XCF follower_gate VSS cap_cmim w=11.5u l=11.5u              ; 0.2 pF, the loop's only compensation
 
 * VBN
