@@ -63,7 +63,7 @@ XR2C vbe_node VSS VSS rppd w=1u l=31.8u b=9
 XMPCA ctat_gate ctat_gate VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=5p ad=5p ps=20.6u pd=20.6u
 XMPCB ctat_gate ctat_gate VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=5p ad=5p ps=20.6u pd=20.6u
 XMPCC ctat_gate ctat_gate VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=5p ad=5p ps=20.6u pd=20.6u
-XCF follower_gate VSS cap_cmim w=11.5u l=11.5u              ; 0.2 pF, the loop's only compensation
+XCF follower_gate VSS cap_cmim w=11.5u l=11.5u        ; 0.2 pF, dominant pole of the Vbe follower loop
 
 * VBN
 XMPNP VBN ptat_gate VCC VCC sg13_hv_pmos w=40u l=4u ng=1 as=20p ad=20p ps=80.6u pd=80.6u  ; 4 units of each share, 50 uA
