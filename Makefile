@@ -1,8 +1,9 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 IVERILOG ?= iverilog
 CONFIG = signoff/duccalmix.toml
 
-.PHONY: all rtl test check main clean
+.PHONY: all rtl test test-layout layout-rules layout-png check main clean
 
 all: rtl
 
@@ -12,8 +13,13 @@ build/offset_search.vvp: rtl/offset_search.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -o $@ $<
 
-test: rtl
-	$(PYTHON) -m unittest discover -s tests -v
+# The layout tests need klayout, which only $(PYTHON_EXE) has.
+LAYOUT_TESTS = tests/test_layout_rules.py
+PLAIN_TESTS = $(filter-out $(LAYOUT_TESTS),$(wildcard tests/test_*.py))
+CORE_GDS = build/layout/gilbert_core.gds
+
+test: rtl test-layout
+	$(PYTHON) -m unittest -v $(PLAIN_TESTS)
 	$(PYTHON) scripts/stress_deck.py --check
 
 # Tests first, then the whole sign-off; SIGNOFF FAIL exits non-zero.
@@ -23,6 +29,16 @@ check: test
 # The whole macro at tt, 3.3 V, 27 C: calibration from reset, then conversion.
 main: rtl
 	signoff sim $(CONFIG) calibration conversion --corner tt --samples 0 --at vdd=3.3 --at temp=27
+
+test-layout:
+	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) -m unittest -v $(LAYOUT_TESTS)
+
+# LU.b and the wide-line spacing rules on the core's GDS
+layout-rules:
+	$(PYTHON_EXE) scripts/layout_rules.py $(CORE_GDS) gilbert_core
+
+layout-png:
+	$(PYTHON_EXE) scripts/layout_png.py $(CORE_GDS) gilbert_core doc/gilbert_core_layout.png
 
 clean:
 	rm -rf build
