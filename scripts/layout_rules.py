@@ -50,6 +50,8 @@ WIDE_RULES = [
 # Neighbours are searched out to this multiple of the rule's space
 SEARCH_FACTOR = 10
 
+# Between its corners the 256-gon falls short of the circle by at most 0.008 %,
+# so a distance reads at most that much high.
 CIRCLE_POINTS = 256
 
 
@@ -162,7 +164,8 @@ def latchup(shapes):
     # (nact_fet and ptap). Its PWell is the layout minus PWell.block, NWell and
     # a 1 nm border inside DigiSub.
     digisub = shapes.region("digisub")
-    no_pwell = shapes.region("nwell") + shapes.region("pwell_block") + (digisub - digisub.sized(-1))
+    border = max(1, round(0.001 / shapes.layout.dbu))
+    no_pwell = shapes.region("nwell") + shapes.region("pwell_block") + (digisub - digisub.sized(-border))
     activ = shapes.region("activ")
     psd = shapes.region("psd")
     nplus = (activ - (psd + shapes.region("nsd_block")) - no_pwell).merged()
