@@ -15,8 +15,7 @@ CN CN LON 10p
 * LO LEVEL STEPS
 * -3, 0 and +3 dBm available, dwell each from start, repeating.
 .subckt lo_steps LOP LON start=1u dwell=300n
-BT T 0 V=max(time - {start}, 0)
-BS S 0 V=(time < {start} ? 0 : sqrt(800e-3*pow(10, (3*floor((v(T) - {3*dwell}*floor(v(T)/{3*dwell}))/{dwell}) - 3)/10))
+BS S 0 V=(time < {start} ? 0 : sqrt(800e-3*pow(10, (3*floor(((time - {start}) - {3*dwell}*floor((time - {start})/{3*dwell}))/{dwell}) - 3)/10))
 + * sin(2*3.14159265*440e6*time))
 BP SP 0 V=v(S)/2
 BN SN 0 V=-v(S)/2
