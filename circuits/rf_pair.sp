@@ -8,7 +8,8 @@ XRBN VBRF RFN VSS rppd w=1u l=7.5u b=0
 
 * POSITIVE HALF
 * Four repeated Nx=2 instances a side, each with its own 414 ohm emitter resistor,
-* so RE plus the ohmic 14.3 ohm per instance is 107 ohm a side.
+* so RE plus the ohmic 14.3 ohm per instance is 107 ohm a side. The row is drawn
+* QP1 QN1 QN2 QP2 QP3 QN3 QN4 QP4, and the emitter resistors follow it.
 XQP1 CP RFP EP1 VSS npn13G2 Nx=2
 XQP2 CP RFP EP2 VSS npn13G2 Nx=2
 XQP3 CP RFP EP3 VSS npn13G2 Nx=2
@@ -47,9 +48,4 @@ XRET5 ET5 VSS VSS rppd w=2u l=1u b=0
 XRET6 ET6 VSS VSS rppd w=2u l=1u b=0
 XRET7 ET7 VSS VSS rppd w=2u l=1u b=0
 XRET8 ET8 VSS VSS rppd w=2u l=1u b=0
-
-* WIRE LOADS
-XCWT TAIL VSS cparasitic c=30f
-XCWP CP VSS cparasitic c=20f
-XCWN CN VSS cparasitic c=20f
 .ends rf_pair
