@@ -1,0 +1,322 @@
+"""Draws gilbert_core with the kit's PCells and writes it as GDS."""
+
+import os
+import sys
+
+PDK_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path += [PDK_PYTHON, os.path.join(PDK_PYTHON, "pycell4klayout-api", "source", "python")]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+LIBRARY = "SG13_dev"
+
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+METAL3 = (30, 0)
+METAL4 = (50, 0)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+VIA3 = (49, 0)
+METALS = [METAL1, METAL2, METAL3, METAL4]
+VIAS = [VIA1, VIA2, VIA3]
+PIN = {METAL1: (8, 2), METAL3: (30, 2)}
+TEXT = {METAL1: (8, 25), METAL3: (30, 25), METAL4: (50, 25)}
+
+VIA_SIZE = 0.19
+VIA_PITCH = 0.49
+VIA_MARGIN = 0.1
+
+# ROW PITCHES
+QUAD_PITCH = 7.7
+PAIR_PITCH = 9.55
+LOAD_POSITIONS = [-23.1, -15.4, -7.7, 7.7, 15.4, 23.1]
+
+# PCELL GEOMETRY
+# Terminal strips of the npn13G2 PCell, relative to its origin, for Nx = 1 and 2.
+HBT_CENTRE = {1: 0.0, 2: 0.925}
+HBT_COLLECTOR_TOP = {1: 1.25, 2: 1.46}
+HBT_COLLECTOR_BOTTOM = {1: 1.01, 2: 1.02}
+HBT_BASE_BOTTOM = -1.26
+HBT_BASE_TOP = -1.02
+HBT_BOTTOM = -3.33
+HBT_TOP = 3.78
+HBT_HALF_WIDTH = {1: 3.35, 2: 4.275}
+RESISTOR_BOTTOM = -0.61
+RESISTOR_TERMINAL = 0.3  # M1 terminal height, 0.13 um outside the body
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("gilbert_core")
+        self.cells = {}
+
+    def layer(self, spec):
+        return self.layout.layer(*spec)
+
+    def box(self, spec, left, bottom, right, top):
+        self.top.shapes(self.layer(spec)).insert(
+            db.DBox(min(left, right), min(bottom, top), max(left, right), max(bottom, top)))
+
+    def place(self, name, params, x, y):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.cells:
+            self.cells[key] = self.layout.create_cell(name, LIBRARY, params)
+        self.top.insert(db.DCellInstArray(self.cells[key].cell_index(), db.DTrans(x, y)))
+
+    def vias(self, spec, left, bottom, right, top):
+        columns = max(1, int((right - left - 2 * VIA_MARGIN - VIA_SIZE) / VIA_PITCH) + 1)
+        rows = max(1, int((top - bottom - 2 * VIA_MARGIN - VIA_SIZE) / VIA_PITCH) + 1)
+        x0 = (left + right - (columns - 1) * VIA_PITCH - VIA_SIZE) / 2
+        y0 = (bottom + top - (rows - 1) * VIA_PITCH - VIA_SIZE) / 2
+        for column in range(columns):
+            for row in range(rows):
+                x = x0 + column * VIA_PITCH
+                y = y0 + row * VIA_PITCH
+                self.box(spec, x, y, x + VIA_SIZE, y + VIA_SIZE)
+
+    def stack(self, lower, upper, left, bottom, right, top):
+        """Pads on every metal from lower to upper over one area, with via arrays between."""
+        first = METALS.index(lower)
+        last = METALS.index(upper)
+        for index in range(first, last + 1):
+            self.box(METALS[index], left, bottom, right, top)
+        for index in range(first, last):
+            self.vias(VIAS[index], left, bottom, right, top)
+
+    def label(self, name, spec, x, y):
+        self.top.shapes(self.layer(TEXT[spec])).insert(db.DText(name, db.DTrans(x, y)))
+
+    def port(self, name, spec, left, bottom, right, top):
+        self.box(PIN[spec], left, bottom, right, top)
+        self.label(name, spec, (left + right) / 2, (bottom + top) / 2)
+
+
+class Track:
+    def __init__(self, net, bottom, width, left, right):
+        self.net = net
+        self.bottom = bottom
+        self.top = bottom + width
+        self.left = left
+        self.right = right
+
+    def draw(self, drawing):
+        drawing.box(METAL3, self.left, self.bottom, self.right, self.top)
+
+
+def stub(drawing, x, width, start, track):
+    """M1 from a terminal at start to a track, stacked up to the track's M3."""
+    end = track.top if track.bottom > start else track.bottom
+    drawing.box(METAL1, x - width / 2, start, x + width / 2, end)
+    drawing.stack(METAL1, METAL2, x - width / 2, track.bottom, x + width / 2, track.top)
+    drawing.vias(VIA2, x - width / 2, track.bottom, x + width / 2, track.top)
+
+
+def drop(drawing, x, width, start, end):
+    """M4 between two stacks, crossing every M3 track and M1 row on its way."""
+    drawing.box(METAL4, x - width / 2, start, x + width / 2, end)
+
+
+def drop_to_track(drawing, x, width, start, track):
+    end = track.bottom if track.bottom > start else track.top
+    drawing.box(METAL4, x - width / 2, start, x + width / 2, end)
+    drawing.stack(METAL3, METAL4, x - width / 2, track.bottom, x + width / 2, track.top)
+
+
+def dummy_strap(drawing, x, y, bottom, top, fingers):
+    """C, B and E of a dummy on one M1 strap; with two fingers E is reached through its M2."""
+    drawing.box(METAL1, x - 0.35, bottom, x + 0.35, top)
+    if fingers == 2:
+        drawing.vias(VIA1, x - 0.35, y - 0.35, x + 0.35, y + 0.35)
+
+
+def emitter_stack(drawing, x, y):
+    drawing.stack(METAL2, METAL4, x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+
+
+def resistor_top_stack(drawing, x, top_terminal):
+    """M1 pad above a resistor's top terminal, stacked to M4."""
+    drawing.box(METAL1, x - 0.5, top_terminal, x + 0.5, top_terminal + 0.3)
+    drawing.stack(METAL1, METAL4, x - 0.5, top_terminal + 0.3, x + 0.5, top_terminal + 1.3)
+    return top_terminal + 0.8
+
+
+def tie_row(drawing, left, right, bottom, height=1.0):
+    drawing.place("ptap1", {"w": f"{right - left:.2f}u", "l": f"{height:.2f}u"}, left, bottom)
+
+
+def tie_column(drawing, x, bottom, top, width=1.0):
+    drawing.place("ptap1", {"w": f"{width:.2f}u", "l": f"{top - bottom:.2f}u"}, x, bottom)
+
+
+def build():
+    drawing = Drawing()
+
+    quad_x = [(index - 4.5) * QUAD_PITCH for index in range(10)]
+    pair_x = [(index - 4.5) * PAIR_PITCH for index in range(10)]
+    outer = pair_x[-1] + HBT_HALF_WIDTH[2]
+    bias_x = outer + 2.2
+    ring_inner = bias_x + 2.2
+    ring_outer = ring_inner + 1.0
+    active_quad = quad_x[1:-1]
+    active_pair = pair_x[1:-1]
+
+    # ROW HEIGHTS
+    bottom_ties = 0.0
+    tail_resistors = 2.61
+    vbt = Track("VBT", 5.5, 1.0, -ring_outer, active_pair[-1] + 0.5)
+    tail_row = 10.33
+    tail = Track("TAIL", 15.0, 4.0, active_pair[0] - 0.5, active_pair[-1] + 0.5)
+    vbrf = Track("VBRF", 19.8, 1.0, -ring_outer, bias_x + 0.5)
+    emitter_resistors = 22.41
+    middle_ties = 31.5
+    rfn = Track("RFN", 33.5, 1.0, pair_x[0] - 0.5, ring_outer)
+    rfp = Track("RFP", 35.3, 1.0, -ring_outer, -pair_x[0] + 0.5)
+    pair_row = 40.83
+    cn = Track("CN", 45.6, 2.0, active_pair[0] - 0.5, active_pair[-1] + 0.5)
+    cp = Track("CP", 48.4, 2.0, active_pair[0] - 0.5, active_pair[-1] + 0.5)
+    upper_ties = 51.4
+    loqn = Track("LOQN", 53.4, 1.0, quad_x[0] - 0.5, ring_outer)
+    loqp = Track("LOQP", 55.2, 1.0, -ring_outer, -quad_x[0] + 0.5)
+    quad_row = 60.73
+    ifn = Track("IFN", 65.5, 2.0, quad_x[0] - 0.5, ring_outer)
+    ifp = Track("IFP", 68.3, 2.0, -ring_outer, -quad_x[0] + 0.5)
+    load_row = 71.91
+    vcc = Track("VCC", 81.0, 3.0, -ring_outer, LOAD_POSITIONS[-2] + 1.0)
+    top_ties = 84.6
+    height = top_ties + 1.0
+    for track in (vbt, tail, vbrf, rfn, rfp, cn, cp, loqn, loqp, ifn, ifp, vcc):
+        track.draw(drawing)
+
+    # SUBSTRATE TIES
+    # A ring of ptap plus rows between the device rows keeps every HBT within
+    # about 11 um of a tie, inside the 20 um of LU.b.
+    tie_row(drawing, -ring_inner, ring_inner, bottom_ties)
+    tie_row(drawing, -ring_inner, ring_inner, top_ties)
+    tie_column(drawing, -ring_outer, bottom_ties, height)
+    tie_column(drawing, ring_inner, bottom_ties, height)
+    for row in (middle_ties, upper_ties):
+        tie_row(drawing, -ring_inner + 0.6, ring_inner - 0.6, row)
+        drawing.box(METAL1, -ring_outer + 0.5, row + 0.1, ring_outer - 0.5, row + 0.9)
+    drawing.box(METAL1, -ring_outer + 0.5, bottom_ties + 0.1, ring_outer - 0.5, bottom_ties + 0.9)
+    drawing.box(METAL1, -ring_outer + 0.5, top_ties + 0.1, ring_outer - 0.5, top_ties + 0.9)
+
+    # QUAD
+    # Collector, base and emitter nets of each half, left to right between dummies.
+    quad = [
+        ("IFP", "LOQP", "CP"),  # Q1
+        ("IFN", "LOQN", "CP"),  # Q2
+        ("IFN", "LOQP", "CN"),  # Q4
+        ("IFP", "LOQN", "CN"),  # Q3
+        ("IFP", "LOQN", "CN"),  # Q3
+        ("IFN", "LOQP", "CN"),  # Q4
+        ("IFN", "LOQN", "CP"),  # Q2
+        ("IFP", "LOQP", "CP"),  # Q1
+    ]
+    tracks = {"IFP": ifp, "IFN": ifn, "LOQP": loqp, "LOQN": loqn, "CP": cp, "CN": cn}
+    for x in quad_x:
+        drawing.place("npn13G2", {"Nx": 1}, x, quad_row)
+    for x, (collector, base, emitter) in zip(active_quad, quad):
+        stub(drawing, x, 1.0, quad_row + HBT_COLLECTOR_BOTTOM[1], tracks[collector])
+        stub(drawing, x, 1.0, quad_row + HBT_BASE_TOP, tracks[base])
+        emitter_stack(drawing, x, quad_row)
+        drop_to_track(drawing, x, 1.2, quad_row, tracks[emitter])
+    for x in (quad_x[0], quad_x[-1]):
+        dummy_strap(drawing, x, quad_row, upper_ties + 0.5, quad_row + HBT_COLLECTOR_TOP[1], 1)
+
+    # LOADS
+    # Two parallel segments a side, P N N P between dummy segments.
+    load_nets = [None, "IFP", "IFN", "IFN", "IFP", None]
+    load_length = 7.6
+    load_top = load_row + load_length + 0.13
+    for x, net in zip(LOAD_POSITIONS, load_nets):
+        drawing.place("rppd", {"w": "2u", "l": f"{load_length}u", "b": 0}, x - 1.0, load_row)
+        if net is None:
+            drawing.box(METAL1, x - 0.5, load_top, x + 0.5, top_ties + 0.5)
+            side = x + 1.6 if x > 0 else x - 1.6
+            drawing.box(METAL1, x - 0.98, load_row - 0.43, side, load_row - 0.13)
+            drawing.box(METAL1, side - 0.25, load_row - 0.43, side + 0.25, top_ties + 0.5)
+            continue
+        stub(drawing, x, 1.5, load_row - 0.13, tracks[net])
+        stub(drawing, x, 1.5, load_top, vcc)
+
+    # RF PAIR
+    # ABBAABBA between dummies; each device has its own emitter resistor below it.
+    pair_order = [("CP", "RFP", "EP1"), ("CN", "RFN", "EN1"), ("CN", "RFN", "EN2"), ("CP", "RFP", "EP2"),
+                  ("CP", "RFP", "EP3"), ("CN", "RFN", "EN3"), ("CN", "RFN", "EN4"), ("CP", "RFP", "EP4")]
+    tracks.update({"RFP": rfp, "RFN": rfn})
+    emitter_length = 2.92
+    emitter_top = emitter_resistors + emitter_length + 0.13
+    for x in pair_x:
+        drawing.place("npn13G2", {"Nx": 2}, x - HBT_CENTRE[2], pair_row)
+        drawing.place("rppd", {"w": "2u", "l": f"{emitter_length}u", "b": 0}, x - 1.0, emitter_resistors)
+    for x, (collector, base, emitter) in zip(active_pair, pair_order):
+        stub(drawing, x, 1.0, pair_row + HBT_COLLECTOR_BOTTOM[2], tracks[collector])
+        stub(drawing, x, 1.0, pair_row + HBT_BASE_TOP, tracks[base])
+        emitter_stack(drawing, x, pair_row)
+        landing = resistor_top_stack(drawing, x, emitter_top)
+        drop(drawing, x, 1.2, landing - 0.5, pair_row)
+        drawing.label(f"xrf_{emitter.lower()}", METAL4, x, middle_ties + 0.5)
+        stub(drawing, x, 1.0, emitter_resistors - 0.13, tail)
+    for x in (pair_x[0], pair_x[-1]):
+        dummy_strap(drawing, x, pair_row, middle_ties + 0.5, pair_row + HBT_COLLECTOR_TOP[2], 2)
+        drawing.box(METAL1, x - 0.5, emitter_top, x + 0.5, middle_ties + 0.5)
+        side = x + 1.6 if x > 0 else x - 1.6
+        drawing.box(METAL1, x - 0.98, emitter_resistors - 0.43, side, emitter_resistors - 0.13)
+        drawing.box(METAL1, side - 0.25, emitter_resistors - 0.43, side + 0.25, middle_ties + 0.5)
+
+    # INPUT BIAS
+    # 2 kohm from VBRF to each RF input, outside the RF pair's dummies.
+    bias_length = 7.5
+    for x, track in ((-bias_x, rfp), (bias_x, rfn)):
+        drawing.place("rppd", {"w": "1u", "l": f"{bias_length}u", "b": 0}, x - 0.5, emitter_resistors)
+        stub(drawing, x, 0.9, emitter_resistors - 0.13, vbrf)
+        landing = resistor_top_stack(drawing, x, emitter_resistors + bias_length + 0.13)
+        drop_to_track(drawing, x, 1.0, landing - 0.5, track)
+
+    # TAIL
+    # Eight devices under the RF pair, each over its own emitter resistor.
+    tail_length = 1.0
+    tail_top = tail_resistors + tail_length + 0.13
+    for x in pair_x:
+        drawing.place("npn13G2", {"Nx": 2}, x - HBT_CENTRE[2], tail_row)
+        drawing.place("rppd", {"w": "2u", "l": f"{tail_length}u", "b": 0}, x - 1.0, tail_resistors)
+        drawing.box(METAL1, x - 0.5, bottom_ties + 0.5, x + 0.5, tail_resistors - 0.13)
+    for number, x in enumerate(active_pair, 1):
+        stub(drawing, x, 1.0, tail_row + HBT_COLLECTOR_BOTTOM[2], tail)
+        stub(drawing, x, 1.0, tail_row + HBT_BASE_TOP, vbt)
+        emitter_stack(drawing, x, tail_row)
+        landing = resistor_top_stack(drawing, x, tail_top)
+        drop(drawing, x, 1.2, landing - 0.5, tail_row)
+        drawing.label(f"xrf_et{number}", METAL4, x, landing)
+    for x in (pair_x[0], pair_x[-1]):
+        dummy_strap(drawing, x, tail_row, tail_top, tail_row + HBT_COLLECTOR_TOP[2], 2)
+        side = x + 1.6 if x > 0 else x - 1.6
+        drawing.box(METAL1, x - 0.98, tail_top, side, tail_top + 0.3)
+        drawing.box(METAL1, side - 0.25, bottom_ties + 0.5, side + 0.25, tail_top + 0.3)
+
+    # PORTS
+    for track in (vbt, vbrf, rfp, loqp, ifp, vcc):
+        drawing.port(track.net, METAL3, -ring_outer, track.bottom, -ring_outer + 1.0, track.top)
+    for track in (rfn, loqn, ifn):
+        drawing.port(track.net, METAL3, ring_outer - 1.0, track.bottom, ring_outer, track.top)
+    drawing.port("VSS", METAL1, -ring_inner, bottom_ties + 0.1, -ring_inner + 4.0, bottom_ties + 0.9)
+    return drawing
+
+
+def main():
+    if len(sys.argv) != 2:
+        print("usage: gilbert_core.py OUTPUT.gds", file=sys.stderr)
+        return 2
+    drawing = build()
+    os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
+    drawing.layout.write(sys.argv[1])
+    box = drawing.top.dbbox()
+    print(f"gilbert_core: {box.width():.2f} um by {box.height():.2f} um")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
