@@ -1,0 +1,33 @@
+duccalmix core conversion gain, drawn core with the bias and the LO limiter
+.include $ROOT/benches/fixtures.sp
+.include $ROOT/circuits/bias.sp
+.include $ROOT/circuits/lo_limiter.sp
+
+* The supply rises from zero, so the operating point is the trivial one; a
+* full-supply operating point of the bias does not converge at every corner.
+VCC vcc 0 PWL(0 0 200n {vdd})
+XBIAS vcc 0 vbq vbrf vblo vbt vbn bias
+XLO lop lon lo_source level=0 start=700n
+XLIM vcc 0 lop lon vblo vbq vbn loqp loqn lo_limiter
+XRF rfp rfn rf_source start=900n step=150n period=1 small=-30 large=-10
+XCORE vcc 0 rfp rfn loqp loqn ifp ifn vbt vbrf gilbert_core
+XCIFP ifp 0 cap_cmim w=57u l=57u
+XCIFN ifn 0 cap_cmim w=57u l=57u
+XLOAD ifp ifn if_load
+
+* STEP PACER
+* A behavioural sine sets no breakpoints, so this pulse puts sixteen on every LO
+* period once the LO runs, and the 1 ns cap alone holds before it. With eight a
+* period the bias core stalled ('timestep too small') at fast_hot.
+VPACE pace 0 PULSE(0 1 700n 142.045p 142.045p 142.045p 568.18p)
+RPACE pace 0 1k
+
+.control
+save v(ifp) v(ifn) v(rfp) v(rfn)
+tran 1n 1.2u 0 1n
+let vif = v(ifp) - v(ifn)
+let vrf = v(rfp) - v(rfn)
+wrdata core.dat vif vrf
+rusage totiter traniter tranpoints
+.endc
+.end
