@@ -1,5 +1,3 @@
-"""Draws gilbert_core with the kit's PCells and writes it as GDS."""
-
 import os
 import sys
 
@@ -37,13 +35,8 @@ LOAD_POSITIONS = [-23.1, -15.4, -7.7, 7.7, 15.4, 23.1]
 HBT_CENTRE = {1: 0.0, 2: 0.925}
 HBT_COLLECTOR_TOP = {1: 1.25, 2: 1.46}
 HBT_COLLECTOR_BOTTOM = {1: 1.01, 2: 1.02}
-HBT_BASE_BOTTOM = -1.26
 HBT_BASE_TOP = -1.02
-HBT_BOTTOM = -3.33
-HBT_TOP = 3.78
 HBT_HALF_WIDTH = {1: 3.35, 2: 4.275}
-RESISTOR_BOTTOM = -0.61
-RESISTOR_TERMINAL = 0.3  # M1 terminal height, 0.13 um outside the body
 
 
 class Drawing:
