@@ -2,10 +2,12 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 IVERILOG ?= iverilog
 CONFIG = signoff/duccalmix.toml
+CORE_CONFIG = signoff/gilbert_core.toml
+CORE_GDS = build/layout/gilbert_core.gds
 
-.PHONY: all rtl test test-layout layout-rules layout-png check main clean
+.PHONY: all rtl layout test test-layout layout-rules layout-png check main clean
 
-all: rtl
+all: rtl layout
 
 rtl: build/offset_search.vvp
 
@@ -13,33 +15,40 @@ build/offset_search.vvp: rtl/offset_search.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -o $@ $<
 
+# The kit's PCells need the klayout module, which $(PYTHON_EXE) has.
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/gilbert_core.py
+	mkdir -p build/layout
+	PYTHONPYCACHEPREFIX=build/pycache $(PYTHON_EXE) layout/gilbert_core.py $@
+
 # The layout tests need klayout, which only $(PYTHON_EXE) has.
 LAYOUT_TESTS = tests/test_layout_rules.py
 PLAIN_TESTS = $(filter-out $(LAYOUT_TESTS),$(wildcard tests/test_*.py))
-CORE_GDS = build/layout/gilbert_core.gds
 
 test: rtl test-layout
 	$(PYTHON) -m unittest -v $(PLAIN_TESTS)
 	$(PYTHON) scripts/stress_deck.py --check
 	$(PYTHON) scripts/stability_deck.py --check
 
-# Tests first, then the whole sign-off; SIGNOFF FAIL exits non-zero.
-check: test
-	signoff run $(CONFIG)
-
-# The whole macro at tt, 3.3 V, 27 C: calibration from reset, then conversion.
-main: rtl
-	signoff sim $(CONFIG) calibration conversion --corner tt --samples 0 --at vdd=3.3 --at temp=27
-
 test-layout:
 	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) -m unittest -v $(LAYOUT_TESTS)
 
 # LU.b and the wide-line spacing rules on the core's GDS
-layout-rules:
+layout-rules: layout
 	$(PYTHON_EXE) scripts/layout_rules.py $(CORE_GDS) gilbert_core
 
-layout-png:
+layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(CORE_GDS) gilbert_core doc/gilbert_core_layout.png
+
+# Tests first, then the whole sign-off of both configurations; SIGNOFF FAIL exits non-zero.
+check: test layout-rules
+	signoff run $(CORE_CONFIG)
+	signoff run $(CONFIG)
+
+# The whole macro at tt, 3.3 V, 27 C: calibration from reset, then conversion.
+main: rtl layout
+	signoff sim $(CONFIG) calibration conversion --corner tt --samples 0 --at vdd=3.3 --at temp=27
 
 clean:
 	rm -rf build
