@@ -17,10 +17,11 @@ XLO lop lon lo_source level=0 delay={lo_delay} start=700n
 XRF rfp rfn rf_source start=10u step=10u
 XLOAD ifp ifn if_load
 X1 vcc vddl 0 rfp rfn lop lon ifp ifn clk rst_n done c5 c4 c3 c2 c1 c0 duccalmix
+XPACE step_pacer start=700n
 
 .control
 save v(ifp) v(ifn) v(rst_n) v(done) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vcc) i(vdl) v(vcc) v(vddl)
-tran 50p 1.8u 0 50p
+tran 1n 1.8u 0 1n
 let vif = v(ifp) - v(ifn)
 
 * MEASURE

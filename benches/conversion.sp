@@ -15,10 +15,11 @@ XRF rfp rfn rf_source start=760n step=200n period=1 small=-30 large=-10
 XLOAD ifp ifn if_load
 XCODE c5 c4 c3 c2 c1 c0 az strobe vddl 0 code_sequence first=1 second=1
 X1 vcc vddl 0 rfp rfn lop lon ifp ifn strobe az c5 c4 c3 c2 c1 c0 dec duccalmix_analog
+XPACE step_pacer start=700n
 
 .control
 save v(ifp) v(ifn) v(rfp) v(rfn)
-tran 20p 1.15u 0 40p
+tran 1n 1.15u 0 1n
 let vif = v(ifp) - v(ifn)
 let vrf = v(rfp) - v(rfn)
 wrdata conversion.dat vif vrf

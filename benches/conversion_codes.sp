@@ -14,10 +14,11 @@ XRF rfp rfn rf_source start=760n step=200n period=400n small=-30 large=-10
 XLOAD ifp ifn if_load
 XCODE c5 c4 c3 c2 c1 c0 az strobe vddl 0 code_sequence first=700n second=1160n
 X1 vcc vddl 0 rfp rfn lop lon ifp ifn strobe az c5 c4 c3 c2 c1 c0 dec duccalmix_analog
+XPACE step_pacer start=700n
 
 .control
 save v(ifp) v(ifn) v(rfp) v(rfn)
-tran 20p 1.55u 0 40p
+tran 1n 1.55u 0 1n
 let vif = v(ifp) - v(ifn)
 let vrf = v(rfp) - v(rfn)
 wrdata codes.dat vif vrf

@@ -15,12 +15,7 @@ XCIFP ifp 0 cap_cmim w=57u l=57u
 XCIFN ifn 0 cap_cmim w=57u l=57u
 XLOAD ifp ifn if_load
 
-* STEP PACER
-* A behavioural sine sets no breakpoints, so this pulse puts sixteen on every LO
-* period once the LO runs, and the 1 ns cap alone holds before it. With eight a
-* period the bias core stalled ('timestep too small') at fast_hot.
-VPACE pace 0 PULSE(0 1 700n 142.045p 142.045p 142.045p 568.18p)
-RPACE pace 0 1k
+XPACE step_pacer start=700n
 
 .control
 save v(ifp) v(ifn) v(rfp) v(rfn)
@@ -28,6 +23,5 @@ tran 1n 1.2u 0 1n
 let vif = v(ifp) - v(ifn)
 let vrf = v(rfp) - v(rfn)
 wrdata core.dat vif vrf
-rusage totiter traniter tranpoints
 .endc
 .end

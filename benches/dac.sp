@@ -14,10 +14,11 @@ XRF rfp rfn rf_source
 XLOAD ifp ifn if_load
 XCODE c5 c4 c3 c2 c1 c0 az strobe vddl 0 code_sequence first=900n second=1200n
 X1 vcc vddl 0 rfp rfn lop lon ifp ifn strobe az c5 c4 c3 c2 c1 c0 dec duccalmix_analog
+XPACE step_pacer start=700n
 
 .control
 save v(ifp) v(ifn)
-tran 20p 1.5u 0 40p
+tran 1n 1.5u 0 1n
 let vif = v(ifp) - v(ifn)
 wrdata dac.dat vif
 .endc

@@ -13,10 +13,16 @@ CN CN LON 10p
 .ends lo_source
 
 * LO LEVEL STEPS
-* -3, 0 and +3 dBm available, dwell each from start, repeating.
+* -3, 0 and +3 dBm available, dwell each from start, repeating. Each new level is
+* reached over 10 ns, because an amplitude step in one period stalled the
+* comparator preamp's off HBT ('timestep too small') at 3.6 V.
 .subckt lo_steps LOP LON start=1u dwell=300n
-BS S 0 V=(time < {start} ? 0 : sqrt(800e-3*pow(10, (3*floor(((time - {start}) - {3*dwell}*floor((time - {start})/{3*dwell}))/{dwell}) - 3)/10))
-+ * sin(2*3.14159265*440e6*time))
+.func level_amplitude(k) {sqrt(800e-3)*pow(10, (3*k - 3)/20)}
+BT T 0 V=max(time - {start}, 0)
+BK K 0 V=floor(v(T)/{dwell}) - 3*floor(v(T)/{3*dwell})
+BS S 0 V=(time < {start} ? 0 : ((v(T) < {dwell} ? 0 : level_amplitude(v(K) + 2 - 3*floor((v(K) + 2)/3)))
++ + (level_amplitude(v(K)) - (v(T) < {dwell} ? 0 : level_amplitude(v(K) + 2 - 3*floor((v(K) + 2)/3))))
++ * min((v(T) - {dwell}*floor(v(T)/{dwell}))/10n, 1)) * sin(2*3.14159265*440e6*time))
 BP SP 0 V=v(S)/2
 BN SN 0 V=-v(S)/2
 RP SP CP 50
@@ -74,3 +80,12 @@ VR SR 0 PWL(0 0 {release+1n} 0 {release+2n} 1)
 BR SRL 0 V=v(SR)*v(VDDL)
 RR SRL RST_N 50
 .ends clock_reset
+
+* STEP PACER
+* A behavioural sine sets no breakpoints, so the benches run with a 1 ns step cap
+* and this pulse puts sixteen breakpoints on every LO period from start on. The
+* whole run then costs about half the timepoints of a 40 ps cap.
+.subckt step_pacer start=700n
+VPACE PACE 0 PULSE(0 1 {start} 142.045p 142.045p 142.045p 568.18p)
+RPACE PACE 0 1k
+.ends step_pacer

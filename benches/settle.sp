@@ -20,16 +20,16 @@ RMARK mark 0 1k
 .control
 * Tail current: collector currents of the eight tail HBTs of the RF pair
 save v(x1.xa.vbq) v(x1.xa.vbrf) v(x1.xa.vblo) v(x1.xa.vbt) v(x1.xa.vbn)
-save @q.x1.xa.xcore.xrf.xqt1.qnpn13g2[ic] @q.x1.xa.xcore.xrf.xqt2.qnpn13g2[ic]
-save @q.x1.xa.xcore.xrf.xqt3.qnpn13g2[ic] @q.x1.xa.xcore.xrf.xqt4.qnpn13g2[ic]
-save @q.x1.xa.xcore.xrf.xqt5.qnpn13g2[ic] @q.x1.xa.xcore.xrf.xqt6.qnpn13g2[ic]
-save @q.x1.xa.xcore.xrf.xqt7.qnpn13g2[ic] @q.x1.xa.xcore.xrf.xqt8.qnpn13g2[ic]
+save @q.x1.xa.xcore.xrf_xqt1.qnpn13g2[ic] @q.x1.xa.xcore.xrf_xqt2.qnpn13g2[ic]
+save @q.x1.xa.xcore.xrf_xqt3.qnpn13g2[ic] @q.x1.xa.xcore.xrf_xqt4.qnpn13g2[ic]
+save @q.x1.xa.xcore.xrf_xqt5.qnpn13g2[ic] @q.x1.xa.xcore.xrf_xqt6.qnpn13g2[ic]
+save @q.x1.xa.xcore.xrf_xqt7.qnpn13g2[ic] @q.x1.xa.xcore.xrf_xqt8.qnpn13g2[ic]
 tran 100n 5.7u
 
-let tail = @q.x1.xa.xcore.xrf.xqt1.qnpn13g2[ic] + @q.x1.xa.xcore.xrf.xqt2.qnpn13g2[ic]
-+ + @q.x1.xa.xcore.xrf.xqt3.qnpn13g2[ic] + @q.x1.xa.xcore.xrf.xqt4.qnpn13g2[ic]
-+ + @q.x1.xa.xcore.xrf.xqt5.qnpn13g2[ic] + @q.x1.xa.xcore.xrf.xqt6.qnpn13g2[ic]
-+ + @q.x1.xa.xcore.xrf.xqt7.qnpn13g2[ic] + @q.x1.xa.xcore.xrf.xqt8.qnpn13g2[ic]
+let tail = @q.x1.xa.xcore.xrf_xqt1.qnpn13g2[ic] + @q.x1.xa.xcore.xrf_xqt2.qnpn13g2[ic]
++ + @q.x1.xa.xcore.xrf_xqt3.qnpn13g2[ic] + @q.x1.xa.xcore.xrf_xqt4.qnpn13g2[ic]
++ + @q.x1.xa.xcore.xrf_xqt5.qnpn13g2[ic] + @q.x1.xa.xcore.xrf_xqt6.qnpn13g2[ic]
++ + @q.x1.xa.xcore.xrf_xqt7.qnpn13g2[ic] + @q.x1.xa.xcore.xrf_xqt8.qnpn13g2[ic]
 let vbq = v(x1.xa.vbq)
 let vbrf = v(x1.xa.vbrf)
 let vblo = v(x1.xa.vblo)

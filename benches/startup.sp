@@ -54,32 +54,32 @@ RLEAK x3.xbias.base 0 1meg
 * Tail current: collector currents of the eight tail HBTs of the RF pair. A device
 * that is missing leaves its vector undefined, and the run fails.
 save i(vcc1) v(vcc1) v(x1.xa.vbt) v(x1.xa.vbn) v(x1.xa.vbq) v(x1.xa.vbrf) v(x1.xa.vblo)
-save @q.x1.xa.xcore.xrf.xqt1.qnpn13g2[ic] @q.x1.xa.xcore.xrf.xqt2.qnpn13g2[ic]
-save @q.x1.xa.xcore.xrf.xqt3.qnpn13g2[ic] @q.x1.xa.xcore.xrf.xqt4.qnpn13g2[ic]
-save @q.x1.xa.xcore.xrf.xqt5.qnpn13g2[ic] @q.x1.xa.xcore.xrf.xqt6.qnpn13g2[ic]
-save @q.x1.xa.xcore.xrf.xqt7.qnpn13g2[ic] @q.x1.xa.xcore.xrf.xqt8.qnpn13g2[ic]
-save @q.x2.xcore.xrf.xqt1.qnpn13g2[ic] @q.x2.xcore.xrf.xqt2.qnpn13g2[ic]
-save @q.x2.xcore.xrf.xqt3.qnpn13g2[ic] @q.x2.xcore.xrf.xqt4.qnpn13g2[ic]
-save @q.x2.xcore.xrf.xqt5.qnpn13g2[ic] @q.x2.xcore.xrf.xqt6.qnpn13g2[ic]
-save @q.x2.xcore.xrf.xqt7.qnpn13g2[ic] @q.x2.xcore.xrf.xqt8.qnpn13g2[ic]
-save @q.x3.xcore.xrf.xqt1.qnpn13g2[ic] @q.x3.xcore.xrf.xqt2.qnpn13g2[ic]
-save @q.x3.xcore.xrf.xqt3.qnpn13g2[ic] @q.x3.xcore.xrf.xqt4.qnpn13g2[ic]
-save @q.x3.xcore.xrf.xqt5.qnpn13g2[ic] @q.x3.xcore.xrf.xqt6.qnpn13g2[ic]
-save @q.x3.xcore.xrf.xqt7.qnpn13g2[ic] @q.x3.xcore.xrf.xqt8.qnpn13g2[ic]
+save @q.x1.xa.xcore.xrf_xqt1.qnpn13g2[ic] @q.x1.xa.xcore.xrf_xqt2.qnpn13g2[ic]
+save @q.x1.xa.xcore.xrf_xqt3.qnpn13g2[ic] @q.x1.xa.xcore.xrf_xqt4.qnpn13g2[ic]
+save @q.x1.xa.xcore.xrf_xqt5.qnpn13g2[ic] @q.x1.xa.xcore.xrf_xqt6.qnpn13g2[ic]
+save @q.x1.xa.xcore.xrf_xqt7.qnpn13g2[ic] @q.x1.xa.xcore.xrf_xqt8.qnpn13g2[ic]
+save @q.x2.xcore.xrf_xqt1.qnpn13g2[ic] @q.x2.xcore.xrf_xqt2.qnpn13g2[ic]
+save @q.x2.xcore.xrf_xqt3.qnpn13g2[ic] @q.x2.xcore.xrf_xqt4.qnpn13g2[ic]
+save @q.x2.xcore.xrf_xqt5.qnpn13g2[ic] @q.x2.xcore.xrf_xqt6.qnpn13g2[ic]
+save @q.x2.xcore.xrf_xqt7.qnpn13g2[ic] @q.x2.xcore.xrf_xqt8.qnpn13g2[ic]
+save @q.x3.xcore.xrf_xqt1.qnpn13g2[ic] @q.x3.xcore.xrf_xqt2.qnpn13g2[ic]
+save @q.x3.xcore.xrf_xqt3.qnpn13g2[ic] @q.x3.xcore.xrf_xqt4.qnpn13g2[ic]
+save @q.x3.xcore.xrf_xqt5.qnpn13g2[ic] @q.x3.xcore.xrf_xqt6.qnpn13g2[ic]
+save @q.x3.xcore.xrf_xqt7.qnpn13g2[ic] @q.x3.xcore.xrf_xqt8.qnpn13g2[ic]
 tran 50n 12u uic
 
-let tail1 = @q.x1.xa.xcore.xrf.xqt1.qnpn13g2[ic] + @q.x1.xa.xcore.xrf.xqt2.qnpn13g2[ic]
-+ + @q.x1.xa.xcore.xrf.xqt3.qnpn13g2[ic] + @q.x1.xa.xcore.xrf.xqt4.qnpn13g2[ic]
-+ + @q.x1.xa.xcore.xrf.xqt5.qnpn13g2[ic] + @q.x1.xa.xcore.xrf.xqt6.qnpn13g2[ic]
-+ + @q.x1.xa.xcore.xrf.xqt7.qnpn13g2[ic] + @q.x1.xa.xcore.xrf.xqt8.qnpn13g2[ic]
-let tail2 = @q.x2.xcore.xrf.xqt1.qnpn13g2[ic] + @q.x2.xcore.xrf.xqt2.qnpn13g2[ic]
-+ + @q.x2.xcore.xrf.xqt3.qnpn13g2[ic] + @q.x2.xcore.xrf.xqt4.qnpn13g2[ic]
-+ + @q.x2.xcore.xrf.xqt5.qnpn13g2[ic] + @q.x2.xcore.xrf.xqt6.qnpn13g2[ic]
-+ + @q.x2.xcore.xrf.xqt7.qnpn13g2[ic] + @q.x2.xcore.xrf.xqt8.qnpn13g2[ic]
-let tail3 = @q.x3.xcore.xrf.xqt1.qnpn13g2[ic] + @q.x3.xcore.xrf.xqt2.qnpn13g2[ic]
-+ + @q.x3.xcore.xrf.xqt3.qnpn13g2[ic] + @q.x3.xcore.xrf.xqt4.qnpn13g2[ic]
-+ + @q.x3.xcore.xrf.xqt5.qnpn13g2[ic] + @q.x3.xcore.xrf.xqt6.qnpn13g2[ic]
-+ + @q.x3.xcore.xrf.xqt7.qnpn13g2[ic] + @q.x3.xcore.xrf.xqt8.qnpn13g2[ic]
+let tail1 = @q.x1.xa.xcore.xrf_xqt1.qnpn13g2[ic] + @q.x1.xa.xcore.xrf_xqt2.qnpn13g2[ic]
++ + @q.x1.xa.xcore.xrf_xqt3.qnpn13g2[ic] + @q.x1.xa.xcore.xrf_xqt4.qnpn13g2[ic]
++ + @q.x1.xa.xcore.xrf_xqt5.qnpn13g2[ic] + @q.x1.xa.xcore.xrf_xqt6.qnpn13g2[ic]
++ + @q.x1.xa.xcore.xrf_xqt7.qnpn13g2[ic] + @q.x1.xa.xcore.xrf_xqt8.qnpn13g2[ic]
+let tail2 = @q.x2.xcore.xrf_xqt1.qnpn13g2[ic] + @q.x2.xcore.xrf_xqt2.qnpn13g2[ic]
++ + @q.x2.xcore.xrf_xqt3.qnpn13g2[ic] + @q.x2.xcore.xrf_xqt4.qnpn13g2[ic]
++ + @q.x2.xcore.xrf_xqt5.qnpn13g2[ic] + @q.x2.xcore.xrf_xqt6.qnpn13g2[ic]
++ + @q.x2.xcore.xrf_xqt7.qnpn13g2[ic] + @q.x2.xcore.xrf_xqt8.qnpn13g2[ic]
+let tail3 = @q.x3.xcore.xrf_xqt1.qnpn13g2[ic] + @q.x3.xcore.xrf_xqt2.qnpn13g2[ic]
++ + @q.x3.xcore.xrf_xqt3.qnpn13g2[ic] + @q.x3.xcore.xrf_xqt4.qnpn13g2[ic]
++ + @q.x3.xcore.xrf_xqt5.qnpn13g2[ic] + @q.x3.xcore.xrf_xqt6.qnpn13g2[ic]
++ + @q.x3.xcore.xrf_xqt7.qnpn13g2[ic] + @q.x3.xcore.xrf_xqt8.qnpn13g2[ic]
 
 meas tran icc avg i(vcc1) from=11.5u to=12u
 meas tran tail avg tail1 from=11.5u to=12u

@@ -15,6 +15,9 @@ XCRF VBRF VSS cap_cmim w=36u l=36u
 XCLO VBLO VSS cap_cmim w=36u l=36u
 
 * DELTA-VBE CORE
+* Self-heating is off in every HBT of the core and the Vbe branch. Each dissipates
+* under 15 uW (well under 0.2 K), and near zero current the thermal node stalled
+* ngspice ('timestep too small') in the macro benches.
 * Each leg is three repeated units and R1 three repeated strips, so the core runs at
 * 12.6 uA a leg. The diode's gm then settles the 4.7 pF of mirror gates on ptat_gate
 * three times as fast after power-up, and the copies still take 4.2 uA a unit.
@@ -24,25 +27,25 @@ XMP1C ptat_gate ptat_gate VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=5p ad=5p ps=20
 XMP2A base ptat_gate VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=5p ad=5p ps=20.6u pd=20.6u
 XMP2B base ptat_gate VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=5p ad=5p ps=20.6u pd=20.6u
 XMP2C base ptat_gate VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=5p ad=5p ps=20.6u pd=20.6u
-XQ1A base base VSS VSS npn13G2 Nx=1                    ; 2 against 16 cuts the area error
-XQ1B base base VSS VSS npn13G2 Nx=1
+XQ1A base base VSS VSS npn13G2 Nx=1 selft=0                    ; 2 against 16 cuts the area error
+XQ1B base base VSS VSS npn13G2 Nx=1 selft=0
 XMC2 ptat_gate cascode_low wide_collector VSS sg13_hv_nmos w=10u l=0.5u ng=1 as=5p ad=5p ps=20.6u pd=20.6u  ; wide, Vgs near threshold
-XQ2A wide_collector base wide_emitter VSS npn13G2 Nx=1
-XQ2B wide_collector base wide_emitter VSS npn13G2 Nx=1
-XQ2C wide_collector base wide_emitter VSS npn13G2 Nx=1
-XQ2D wide_collector base wide_emitter VSS npn13G2 Nx=1
-XQ2E wide_collector base wide_emitter VSS npn13G2 Nx=1
-XQ2F wide_collector base wide_emitter VSS npn13G2 Nx=1
-XQ2G wide_collector base wide_emitter VSS npn13G2 Nx=1
-XQ2H wide_collector base wide_emitter VSS npn13G2 Nx=1
-XQ2I wide_collector base wide_emitter VSS npn13G2 Nx=1
-XQ2J wide_collector base wide_emitter VSS npn13G2 Nx=1
-XQ2K wide_collector base wide_emitter VSS npn13G2 Nx=1
-XQ2L wide_collector base wide_emitter VSS npn13G2 Nx=1
-XQ2M wide_collector base wide_emitter VSS npn13G2 Nx=1
-XQ2N wide_collector base wide_emitter VSS npn13G2 Nx=1
-XQ2O wide_collector base wide_emitter VSS npn13G2 Nx=1
-XQ2P wide_collector base wide_emitter VSS npn13G2 Nx=1
+XQ2A wide_collector base wide_emitter VSS npn13G2 Nx=1 selft=0
+XQ2B wide_collector base wide_emitter VSS npn13G2 Nx=1 selft=0
+XQ2C wide_collector base wide_emitter VSS npn13G2 Nx=1 selft=0
+XQ2D wide_collector base wide_emitter VSS npn13G2 Nx=1 selft=0
+XQ2E wide_collector base wide_emitter VSS npn13G2 Nx=1 selft=0
+XQ2F wide_collector base wide_emitter VSS npn13G2 Nx=1 selft=0
+XQ2G wide_collector base wide_emitter VSS npn13G2 Nx=1 selft=0
+XQ2H wide_collector base wide_emitter VSS npn13G2 Nx=1 selft=0
+XQ2I wide_collector base wide_emitter VSS npn13G2 Nx=1 selft=0
+XQ2J wide_collector base wide_emitter VSS npn13G2 Nx=1 selft=0
+XQ2K wide_collector base wide_emitter VSS npn13G2 Nx=1 selft=0
+XQ2L wide_collector base wide_emitter VSS npn13G2 Nx=1 selft=0
+XQ2M wide_collector base wide_emitter VSS npn13G2 Nx=1 selft=0
+XQ2N wide_collector base wide_emitter VSS npn13G2 Nx=1 selft=0
+XQ2O wide_collector base wide_emitter VSS npn13G2 Nx=1 selft=0
+XQ2P wide_collector base wide_emitter VSS npn13G2 Nx=1 selft=0
 XR1A wide_emitter VSS VSS rppd w=2u l=24u b=3         ; 55 mV over 13 kohm, 4.2 uA
 XR1B wide_emitter VSS VSS rppd w=2u l=24u b=3
 XR1C wide_emitter VSS VSS rppd w=2u l=24u b=3
@@ -51,7 +54,7 @@ XR1C wide_emitter VSS VSS rppd w=2u l=24u b=3
 * Qa takes a copy of the PTAT current, and the follower holds its Vbe across R2.
 XMP3 follower_gate ptat_gate VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=5p ad=5p ps=20.6u pd=20.6u
 XMCA follower_gate cascode_low vbe_collector VSS sg13_hv_nmos w=10u l=0.5u ng=1 as=5p ad=5p ps=20.6u pd=20.6u
-XQA vbe_collector vbe_node VSS VSS npn13G2 Nx=1
+XQA vbe_collector vbe_node VSS VSS npn13G2 Nx=1 selft=0
 XMF ctat_gate follower_gate vbe_node VSS sg13_hv_nmos w=10u l=1u ng=1 as=5p ad=5p ps=20.6u pd=20.6u  ; hv, so no HBT faces the CTAT mirror
 
 * R2 and the CTAT diode are three repeated units each. Their 25 uA slews the 4.7 pF of

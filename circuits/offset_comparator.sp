@@ -16,10 +16,13 @@ XMSH inp short_gate inn VCC sg13_hv_pmos w=200u l=0.45u ng=20 as=50p ad=50p ps=2
 
 * PREAMP
 * Two repeated instances a side halve the stored offset and its base-current error.
-XQ1A pren inp tail VSS npn13G2 Nx=1
-XQ1B pren inp tail VSS npn13G2 Nx=1
-XQ2A prep inn tail VSS npn13G2 Nx=1
-XQ2B prep inn tail VSS npn13G2 Nx=1
+* Self-heating is off: a device dissipates at most 0.1 mW (about 1 K, with a 5 ns
+* thermal time constant, gone before the next strobe), and the thermal node of a
+* device driven off stalled ngspice ('timestep too small') at 125 C.
+XQ1A pren inp tail VSS npn13G2 Nx=1 selft=0
+XQ1B pren inp tail VSS npn13G2 Nx=1 selft=0
+XQ2A prep inn tail VSS npn13G2 Nx=1 selft=0
+XQ2B prep inn tail VSS npn13G2 Nx=1 selft=0
 XMT tail VBN VSS VSS sg13_hv_nmos w=60u l=2u ng=1 as=30p ad=30p ps=121u pd=121u  ;* 6x the bias diode, 0.3 mA
 
 * PREAMP LOAD

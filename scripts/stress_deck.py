@@ -7,6 +7,7 @@ import sys
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 DEVICE = "npn13g2"
+DRAWN = {"gilbert_core"}
 TOP_NETS = "vcc vddl 0 rfp rfn lop lon ifp ifn strobe az c5 c4 c3 c2 c1 c0 dec".split()
 
 
@@ -43,7 +44,7 @@ def read_subcircuits(paths):
     return subcircuits
 
 
-def devices(subcircuits, cell, prefix, mapping):
+def devices(subcircuits, cell, prefix, mapping, flat=False):
     def net(name):
         if name in mapping:
             return mapping[name]
@@ -55,7 +56,12 @@ def devices(subcircuits, cell, prefix, mapping):
             found.append((prefix + instance, net(nodes[0]), net(nodes[2])))
         elif model in subcircuits:
             inner = dict(zip(subcircuits[model]["ports"], (net(node) for node in nodes)))
-            found.extend(devices(subcircuits, model, prefix + instance + ".", inner))
+
+            # The drawn core is simulated from its flat extraction, where a net
+            # x/n inside it is named x_n.
+            joiner = "_" if flat or model in DRAWN else "."
+            found.extend(devices(subcircuits, model, prefix + (instance + joiner if flat else instance + "."),
+                                 inner, flat or model in DRAWN))
     return found
 
 
@@ -83,10 +89,11 @@ def deck(found):
         "XLOAD ifp ifn if_load",
         "XCODE c5 c4 c3 c2 c1 c0 az strobe vddl 0 code_sequence first=700n second=1300n",
         "X1 " + " ".join(TOP_NETS) + " duccalmix_analog",
+        "XPACE step_pacer start=700n",
         "",
         ".control",
         "save " + " ".join(f"v({net})" for net in saved),
-        "tran 20p 1.9u 0 40p",
+        "tran 1n 1.9u 0 1n",
         f"let peaks = vector({len(found)})",
         f"let ramps = vector({len(found)})",
     ]
