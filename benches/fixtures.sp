@@ -83,9 +83,9 @@ RR SRL RST_N 50
 
 * STEP PACER
 * A behavioural sine sets no breakpoints, so the benches run with a 1 ns step cap
-* and this pulse puts sixteen breakpoints on every LO period from start on. The
-* whole run then costs about half the timepoints of a 40 ps cap.
-.subckt step_pacer start=700n
-VPACE PACE 0 PULSE(0 1 {start} 142.045p 142.045p 142.045p 568.18p)
+* and this pulse puts steps breakpoints on every LO period from start on. Sixteen
+* cost about half the timepoints of a 40 ps cap and read the gain within 0.02 dB.
+.subckt step_pacer start=700n steps=16
+VPACE PACE 0 PULSE(0 1 {start} {2.272727n/steps} {2.272727n/steps} {2.272727n/steps} {4*2.272727n/steps})
 RPACE PACE 0 1k
 .ends step_pacer

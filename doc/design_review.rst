@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design by reading and hand calculation, and a second reading of the
-plan and the specification added cases R1 and R2. Each row gives the failing case, its severity,
-the fix that the design carries, and the run or row that covers it. Status says what has been run
-so far; a row that names a corner other than tt has not been run there yet unless it says so.
+plan and the specification added cases R1 and R2. The first cut was then rerun and read as a
+whole, which gave R3 to R8 and R16, and the changed plan was read again by hand for R9 to R15.
+Each row gives the failing case, its severity, the fix that the design carries, and the run or
+row that covers it. A figure names the run that made it.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +113,112 @@ so far; a row that names a corner other than tt has not been run there yet unles
      - Own row ``lo_feedthrough_mismatch_dbc``. The case held: over 8 draws at tt the feedthrough
        is -28.4 to -9.9 dBc (CI run of commit 2b376d0), a miss of the stretch goal that stays
        listed as pending.
+   * - R3
+     - Every macro bench measured during the power-up settle: 100 pF of RF coupling charged
+       through the 2 kohm input resistors held VBQ at 2.19 V and VBRF at 1.35 V 0.9 us after the
+       supplies (2.54 and 1.91 V settled, slow_cold at 3.6 V and -40 C), and the quad's 1.63 V
+       Vce peak came as the LO started on that low VBQ.
+     - Serious
+     - The macro takes at most 5 pF a pin, and its settle time is 0.5 us after both supplies are
+       up. Every bench starts the LO at 0.7 us (200 ns ramp plus the settle time), releases reset
+       at 0.8 us and measures after that. The reference needed three-unit core and CTAT legs to
+       meet it; VBRF did not need a string of its own.
+     - Own row ``settle_error_pct`` (settle bench, every corner): 0.15, 0.17 and 0.75% at tt,
+       slow_cold and fast_hot against 1% (``signoff sim signoff/duccalmix.toml settle --corner
+       C``). Row ``hbt_vce_max_v``: the quad's worst Vce is now 1.35 V (slow_cold, 3.6 V,
+       -40 C); the ramp's own peak, 2.29 V before the reference is up, is printed beside it.
+   * - R4
+     - CI took 33 minutes and 229 CPU-minutes, so a 2-core machine would pass the 120-minute
+       limit.
+     - Serious
+     - Conversion is measured on the analog top held at the trimmed code; runs start the LO
+       after the settle time and stop after their last window; a pulse source paces the step on
+       the LO only; the calibration deck uses a 100 ps cap; ``xtrtol=7 klu``.
+     - The whole CI run's wall and CPU time in the README.
+   * - R5
+     - LO feedthrough under mismatch was -28.4 to -9.9 dBc over 8 draws at tt, because the
+       130 MHz IF pole took only about 10 dB off 440 MHz.
+     - Stretch
+     - 5 pF cmim from each IF node to VSS puts the IF pole near 50 MHz. The feedthrough ratio is
+       about twice the RF pair's offset over the RF amplitude, so the row stays limited by
+       mismatch.
+     - Own row ``lo_feedthrough_mismatch_dbc`` (8 draws at tt, stretch, printed with its worst
+       draw), and the gain, compression and span rows at every corner.
+   * - R6
+     - The bias loops' stability was not shown.
+     - Serious
+     - A generated ``stability`` bench opens each loop at a high-impedance gate (XMB for the
+       replica follower, XMF for the Vbe follower) in .ac, with the driver side loaded by a copy
+       of the opened device.
+     - Row ``bias_phase_margin_deg``: 71.3, 71.6 and 69.9 degrees at tt, slow_cold and fast_hot
+       (``signoff sim signoff/duccalmix.toml stability --corner C``).
+   * - R7
+     - The start-up circuit was never exercised in a bench.
+     - Serious
+     - The startup bench also starts the core from the zero-current state (supplies stepped up
+       in 10 ns) and with 1 Mohm from the core's base node to ground at 125 C.
+     - Rows ``startup_tail_ma`` (2.95, 2.70, 3.22 mA), ``startup_zero_state_tail_ma`` (2.95, 2.70,
+       3.22 mA) and own row ``startup_leakage_tail_ma`` (2.88, 2.63, 3.20 mA) at tt, slow_cold
+       and fast_hot. A scratch copy without the kick transistor stayed at zero current at 27 C;
+       the planted fault ``kick_gate_on_sense`` must fail ``startup_tail_ma``.
+   * - R8
+     - Probes by schematic names inside the core change on extraction.
+     - Minor
+     - The stress generator names nets inside the drawn core as the flat extraction does
+       (``x1.xcore.xrf_ep1``); the settle and start-up benches probe the tail devices as
+       ``xrf_xqt1`` to ``xrf_xqt8``.
+     - A run of the settle bench with the old names on the extracted core stopped with an
+       ngspice error and no figure, so a lost probe voids the run.
+   * - R9
+     - A two-section IF low-pass costs 1.6 to 3.3 dB.
+     - Serious
+     - One pole near 50 MHz from 5 pF at the load nodes.
+     - Rows ``gain_db`` (7.14 dB at tt on the extracted core), ``compression_db`` and
+       ``dac_span_mv``.
+   * - R10
+     - DAC steps must settle at the latch input before the next strobe.
+     - Serious (to be shown)
+     - None needed. A ``dac_settling`` bench steps the code from +16 and from -8 back to 0 on a
+       falling clock edge and reads the latch input 1 ns before the next strobe.
+     - Own row ``dac_step_error_lsb``, at most 0.25 LSB at every corner: 0.009 LSB at tt and
+       0.046 LSB at slow_cold (``signoff sim signoff/duccalmix.toml dac_settling --corner C``).
+   * - R11
+     - A separate VBRF string of about 30 uA is too soft, and the supply-current bar stops
+       separating a half-started macro.
+     - Serious
+     - 5 pF a pin on the one string; rows on the tail current itself.
+     - Own row ``settle_error_pct`` (VBRF within 0.05% at tt) and rows ``startup_tail_ma`` and
+       ``startup_zero_state_tail_ma``.
+   * - R12
+     - Lifting the step cap alone cannot meet the run-time budget.
+     - Serious
+     - Timepoints were counted: 17,500 of 28,762 points of a 1.15 us conversion run fell before
+       the LO started under a 40 ps cap. The LO pacer takes 56 s against 114 s for that run and
+       reads the gain within 0.012 dB. A full-supply operating point still fails, so no nodeset
+       is used.
+     - The whole CI run's wall and CPU time in the README.
+   * - R13
+     - The Vbe follower loop had only device parasitics at its gate.
+     - Serious (hand estimate)
+     - 0.2 pF cmim at the follower gate. Measured before it at tt: 53 degrees at 214 MHz, not the
+       estimated 20 degrees; with it 71 degrees at 62 MHz.
+     - Row ``bias_phase_margin_deg``.
+   * - R14
+     - Stress during power-up: the quad near 1.66 V and the replica near 1.9 V before the
+       reference is up.
+     - Minor
+     - The stress figure is taken from the settle time on, and the ramp's own peak is printed
+       beside it as ``vce_ramp_max_v``.
+     - Row ``hbt_vce_max_v``.
+   * - R15
+     - Crossing the LO on all four quad devices only swaps the IF polarity.
+     - Minor
+     - The planted layout fault wires the right-hand half of Q4 to LOQN.
+     - Fault ``quad_half_lo_phase`` in the core's configuration, caught by LVS (21 against 20
+       npn13g2).
+   * - R16
+     - The printed offset before trim straddled the end of auto-zero.
+     - Minor
+     - The figure is the mean from 1.09 to 1.14 us, after AZ falls at 1.05 us and before the
+       first trial code at 1.15 us.
+     - Row ``offset_before_mv`` (stretch, printed).

@@ -76,12 +76,71 @@ Failures met while building the first cut, each with its cause and fix. Figures 
   1e-4, the transient stopped at 251 ns with "timestep too small" on a bias core HBT at a few
   nA. At the default reltol the same run passes in 3.3 minutes and the calibration figures agree
   to 0.1 mW and 1 uV, so the configuration keeps gear integration and the default reltol.
-- **Quad Vce over 1.5 V at 3.6 V and -40 C (open).** The stress run reads 1.60 V on the quad once
-  the macro has settled (1.53 V at 125 C), where the plan's headroom table gives 1.40 V. The
-  cause has not been traced yet; the row is pending.
-- **LO feedthrough under mismatch (open).** The nominal netlist gives -62 to -64 dBc, but over
-  8 draws at tt the trimmed macro gives -28.4 to -9.9 dBc, so about 10 mV of 440 MHz reaches the
-  IF pins in the worst draw. The stretch goal is missed and listed as pending.
+- **Quad Vce over 1.5 V at 3.6 V and -40 C.** The first cut's stress run read 1.60 V on the quad
+  from 1 us on. The benches coupled the RF source through 100 pF a pin, which the 2 kohm input
+  resistors charged from the VBRF tap, and that held VBQ 0.35 V low at 0.9 us. The LO then
+  started on a quad whose bases sat low, and calibration and conversion ran on a drifting bias.
+  The macro now takes at most 5 pF a pin, every bench waits for the 0.5 us settle time after the
+  supplies are up, and the quad's worst Vce is 1.34 V at tt, 3.6 V and -40 C.
+- **LO feedthrough under mismatch.** The nominal netlist gives -62 to -64 dBc, but over 8 draws
+  at tt the first cut gave -28.4 to -9.9 dBc, so about 10 mV of 440 MHz reached the IF pins in the
+  worst draw. The 5 pF IF capacitors now put the IF pole near 50 MHz. The ratio of feedthrough to
+  tone is about twice the RF pair's offset over the RF amplitude, so the stretch row stays
+  mismatch-limited.
+
+## Power-up, stability and start-up
+
+- **Settle miss after compensating the Vbe follower.** With 0.2 pF on the follower gate the
+  tail was 26% off, VBN 7% and VBT 2.9% at 0.5 us after the supplies were up (settle bench, tt),
+  while the taps were within 0.17%. The 8.3 uA CTAT diode slews the 4.7 pF of mirror gates from
+  near VCC. Three CTAT units left 7.2% at fast_hot, where the PTAT core itself was slow. Three
+  units in each core leg and three R1 strips (12.6 uA a leg, 34 uA more in all) bring every
+  figure within 0.75% at the three corners.
+- **Zero-current state with the supplies up at t = 0.** `uic` with the supplies at full value
+  from the first point failed at the initial timepoint: every capacitor starts discharged, so
+  nodes coupled to VCC jump and a bias HBT's Vbe runs away. `.ic` without `uic` failed in the
+  transient operating point. The start-up bench sets the core to zero current and steps both
+  supplies up in 10 ns, which leaves 0.044 uA of tail current at 20 ns.
+- **One register per deck.** Two `duccalmix` instances in one deck stop with "mismatched
+  XSPICE/co-simulator input counts", because Icarus serves one register instance per run. The
+  start-up bench's second and third macros are the analog top held at code 0.
+
+## Simulation time and convergence
+
+- **Step cap over the whole run.** With a 40 ps cap, 17,500 of 28,762 timepoints of a 1.15 us
+  conversion run fell before the LO started. A 100 ps cap read the gain 0.04 dB high and showed
+  -53 dBc of LO feedthrough that the 40 ps run did not (-89 dBc on the schematic), and caps of
+  200 ps and 1 ns stalled ('timestep too small') in the bias core once the LO ran. A pulse source
+  now puts sixteen breakpoints on every LO period from the LO start, under a 1 ns cap. On the
+  extracted core at tt it reads the gain 0.012 dB under the 40 ps run and takes 56 s against
+  114 s. The calibration deck keeps a plain 50 ps cap, because its clock and register events
+  already cut the step and the pacer added points there.
+- **Self-heating at near-zero current.** The comparator preamp's HBTs (one is driven off by the
+  10 MHz tone at -10 dBm) and the bias core's HBTs stalled ngspice ('timestep too small') at
+  scattered times in the stress and calibration runs, and the point of failure moved with
+  unrelated changes (stop time, solver, gmin). Turning self-heating off in those four preamp
+  devices alone let a failing calibration run finish. Every HBT that dissipates under 0.1 mW
+  (bias core, Vbe branch, comparator preamp) now has `selft=0`, which costs at most about 1 K of
+  error with a 5 ns thermal time constant. Devices that carry the tail, quad, limiter or replica
+  currents keep the kit's self-heating.
+- **LO level steps in the stress run.** The stress bench steps the LO through -3, 0 and +3 dBm.
+  A step of the amplitude in one period was followed by a stall at 125 C, so each new level is
+  now reached over 10 ns; at 125 C the run still needed 32 breakpoints an LO period.
+- **KLU and xtrtol.** `.options xtrtol=7 klu` cut one calibration run from 238 s to 165 s, with
+  the offsets within 0.01 uV and the calibration time within 0.02 ns. The noise deck takes the
+  Sparse solver back, because KLU breaks .noise.
+
+## Layout of the core
+
+- **Floating dummy emitters.** LVS failed because the Metal1 strap of the Nx=2 dummies missed
+  both emitter fingers; a via down to the emitter's Metal2 closes it.
+- **Via spacing on the Nx=1 dummies.** That via collided with the PCell's own Via1 (V1.b); the
+  Nx=1 dummies need none, since their strap already covers the emitter's Metal1.
+- **Probes after extraction.** The extraction is flat, so a net x/n inside the core becomes
+  x_n and a device keeps its name as xrf_xqt1. The stress, settle and start-up benches probe
+  those names, and a probe that no longer exists is an ngspice error that voids the run. The two
+  halves of each quad device are merged into one Nx=2 instance, so quad mismatch is drawn once
+  per device on the extraction.
 - **Noise bench with the quad held.** Holding the LO pins apart with a DC current did not hold the
   quad, because the limiter is AC coupled to it, and the gain read zero. The noise bench now drives
   the quad bases from VBQ plus and minus 0.15 V through 600 ohm and leaves the limiter out.
