@@ -10,8 +10,8 @@ duccalmix calibration from reset, RF muted
 * supply; a full-supply operating point of the whole macro does not converge in
 * ngspice at 3.6 V or at -40 C. The LO starts once the macro's 0.5 us settle time
 * has passed after the supplies are up, and reset is released 100 ns later. The
-* clock and register events already cut the step here, so a plain 100 ps cap costs
-* fewer points than the LO pacer and reads the offsets within 0.03 mV of a 50 ps cap.
+* clock and register events already cut the step here, so the LO pacer saves nothing,
+* and a 100 ps cap stalled at the LO start at slow_cold and fast_hot.
 VCC vcc 0 PWL(0 0 200n {vdd})
 VDL vddl 0 PWL(0 0 200n {vddl})
 XCLK clk rst_n vddl clock_reset release=800n
@@ -22,7 +22,7 @@ X1 vcc vddl 0 rfp rfn lop lon ifp ifn clk rst_n done c5 c4 c3 c2 c1 c0 duccalmix
 
 .control
 save v(ifp) v(ifn) v(rst_n) v(done) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vcc) i(vdl) v(vcc) v(vddl)
-tran 100p 1.8u 0 100p
+tran 50p 1.8u 0 50p
 let vif = v(ifp) - v(ifn)
 
 * MEASURE

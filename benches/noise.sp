@@ -32,9 +32,6 @@ XLOAD ifp ifn if_load
 XCIFP ifp 0 cap_cmim w=57u l=57u
 XCIFN ifn 0 cap_cmim w=57u l=57u
 
-* KLU breaks .noise, so this deck takes the Sparse solver back.
-.options sparse
-
 .control
 op
 let kelvin = v(tkelvin)

@@ -18,15 +18,20 @@ XCLO VBLO VSS cap_cmim w=36u l=36u
 * Self-heating is off in every HBT of the core and the Vbe branch. Each dissipates
 * under 15 uW (well under 0.2 K), and near zero current the thermal node stalled
 * ngspice ('timestep too small') in the macro benches.
-* Each leg is three repeated units and R1 three repeated strips, so the core runs at
-* 12.6 uA a leg. The diode's gm then settles the 4.7 pF of mirror gates on ptat_gate
-* three times as fast after power-up, and the copies still take 4.2 uA a unit.
+* Each leg is five repeated units and R1 five repeated strips, so the core runs at
+* 21 uA a leg. The diode's gm then settles the 4.7 pF of mirror gates on ptat_gate
+* five times as fast after power-up, and the copies still take 4.2 uA a unit. With
+* three units the tail was still 1.2% low 0.5 us after a 3.0 V supply at 125 C.
 XMP1A ptat_gate ptat_gate VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=5p ad=5p ps=20.6u pd=20.6u  ; unit, long for matching
 XMP1B ptat_gate ptat_gate VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=5p ad=5p ps=20.6u pd=20.6u
 XMP1C ptat_gate ptat_gate VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=5p ad=5p ps=20.6u pd=20.6u
+XMP1D ptat_gate ptat_gate VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=5p ad=5p ps=20.6u pd=20.6u
+XMP1E ptat_gate ptat_gate VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=5p ad=5p ps=20.6u pd=20.6u
 XMP2A base ptat_gate VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=5p ad=5p ps=20.6u pd=20.6u
 XMP2B base ptat_gate VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=5p ad=5p ps=20.6u pd=20.6u
 XMP2C base ptat_gate VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=5p ad=5p ps=20.6u pd=20.6u
+XMP2D base ptat_gate VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=5p ad=5p ps=20.6u pd=20.6u
+XMP2E base ptat_gate VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=5p ad=5p ps=20.6u pd=20.6u
 XQ1A base base VSS VSS npn13G2 Nx=1 selft=0                    ; 2 against 16 cuts the area error
 XQ1B base base VSS VSS npn13G2 Nx=1 selft=0
 XMC2 ptat_gate cascode_low wide_collector VSS sg13_hv_nmos w=10u l=0.5u ng=1 as=5p ad=5p ps=20.6u pd=20.6u  ; wide, Vgs near threshold
@@ -49,6 +54,8 @@ XQ2P wide_collector base wide_emitter VSS npn13G2 Nx=1 selft=0
 XR1A wide_emitter VSS VSS rppd w=2u l=24u b=3         ; 55 mV over 13 kohm, 4.2 uA
 XR1B wide_emitter VSS VSS rppd w=2u l=24u b=3
 XR1C wide_emitter VSS VSS rppd w=2u l=24u b=3
+XR1D wide_emitter VSS VSS rppd w=2u l=24u b=3
+XR1E wide_emitter VSS VSS rppd w=2u l=24u b=3
 
 * VBE OVER RPPD
 * Qa takes a copy of the PTAT current, and the follower holds its Vbe across R2.
@@ -57,15 +64,19 @@ XMCA follower_gate cascode_low vbe_collector VSS sg13_hv_nmos w=10u l=0.5u ng=1 
 XQA vbe_collector vbe_node VSS VSS npn13G2 Nx=1 selft=0
 XMF ctat_gate follower_gate vbe_node VSS sg13_hv_nmos w=10u l=1u ng=1 as=5p ad=5p ps=20.6u pd=20.6u  ; hv, so no HBT faces the CTAT mirror
 
-* R2 and the CTAT diode are three repeated units each. Their 25 uA slews the 4.7 pF of
-* mirror gates on ctat_gate three times as fast as one unit would after power-up;
+* R2 and the CTAT diode are five repeated units each. Their 42 uA slews the 4.7 pF of
+* mirror gates on ctat_gate five times as fast as one unit would after power-up;
 * the copies still take 8.3 uA a unit.
 XR2A vbe_node VSS VSS rppd w=1u l=31.8u b=9           ; 8.3 uA, twice the PTAT share for zero TC
 XR2B vbe_node VSS VSS rppd w=1u l=31.8u b=9
 XR2C vbe_node VSS VSS rppd w=1u l=31.8u b=9
+XR2D vbe_node VSS VSS rppd w=1u l=31.8u b=9
+XR2E vbe_node VSS VSS rppd w=1u l=31.8u b=9
 XMPCA ctat_gate ctat_gate VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=5p ad=5p ps=20.6u pd=20.6u
 XMPCB ctat_gate ctat_gate VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=5p ad=5p ps=20.6u pd=20.6u
 XMPCC ctat_gate ctat_gate VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=5p ad=5p ps=20.6u pd=20.6u
+XMPCD ctat_gate ctat_gate VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=5p ad=5p ps=20.6u pd=20.6u
+XMPCE ctat_gate ctat_gate VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=5p ad=5p ps=20.6u pd=20.6u
 XCF follower_gate VSS cap_cmim w=11.5u l=11.5u        ; 0.2 pF, dominant pole of the Vbe follower loop
 
 * VBN

@@ -133,7 +133,7 @@ row that covers it. A figure names the run that made it.
      - Serious
      - Conversion is measured on the analog top held at the trimmed code; runs start the LO
        after the settle time and stop after their last window; a pulse source paces the step on
-       the LO only; the calibration deck uses a 100 ps cap; ``xtrtol=7 klu``.
+       the LO only; the calibration deck keeps a 50 ps cap; ``xtrtol=7``.
      - The whole CI run's wall and CPU time in the README.
    * - R5
      - LO feedthrough under mismatch was -28.4 to -9.9 dBc over 8 draws at tt, because the

@@ -113,22 +113,28 @@ Failures met while building the first cut, each with its cause and fix. Figures 
   200 ps and 1 ns stalled ('timestep too small') in the bias core once the LO ran. A pulse source
   now puts sixteen breakpoints on every LO period from the LO start, under a 1 ns cap. On the
   extracted core at tt it reads the gain 0.012 dB under the 40 ps run and takes 56 s against
-  114 s. The calibration deck keeps a plain 50 ps cap, because its clock and register events
-  already cut the step and the pacer added points there.
+  114 s. In the calibration deck the clock and register events already cut the step, and the
+  pacer added points there (38,331 against 36,439 for a 50 ps cap), so that deck keeps a plain
+  50 ps cap.
+- **Stalls at the LO start.** A 100 ps cap in the calibration deck stalled 4 to 18 ns after the
+  LO started at slow_cold and at fast_hot, with either solver, right after "The temperature
+  limiting function received NaN" from a self-heating HBT of the tail. The abrupt LO start needs
+  small steps; the 50 ps cap and the pacer both give them.
 - **Self-heating at near-zero current.** The comparator preamp's HBTs (one is driven off by the
-  10 MHz tone at -10 dBm) and the bias core's HBTs stalled ngspice ('timestep too small') at
-  scattered times in the stress and calibration runs, and the point of failure moved with
-  unrelated changes (stop time, solver, gmin). Turning self-heating off in those four preamp
-  devices alone let a failing calibration run finish. Every HBT that dissipates under 0.1 mW
-  (bias core, Vbe branch, comparator preamp) now has `selft=0`, which costs at most about 1 K of
-  error with a 5 ns thermal time constant. Devices that carry the tail, quad, limiter or replica
-  currents keep the kit's self-heating.
+  10 MHz tone at -10 dBm) stalled ngspice ('timestep too small') at scattered times in the stress
+  and calibration runs. Turning self-heating off in those four devices alone let a failing
+  calibration run finish. Every HBT that dissipates under 0.1 mW (bias core, Vbe branch,
+  comparator preamp) now has `selft=0`, which costs at most about 1 K of error with a 5 ns
+  thermal time constant. Devices that carry the tail, quad, limiter or replica currents keep the
+  kit's self-heating.
 - **LO level steps in the stress run.** The stress bench steps the LO through -3, 0 and +3 dBm.
-  A step of the amplitude in one period was followed by a stall at 125 C, so each new level is
-  now reached over 10 ns; at 125 C the run still needed 32 breakpoints an LO period.
-- **KLU and xtrtol.** `.options xtrtol=7 klu` cut one calibration run from 238 s to 165 s, with
-  the offsets within 0.01 uV and the calibration time within 0.02 ns. The noise deck takes the
-  Sparse solver back, because KLU breaks .noise.
+  A step of the amplitude in one period was followed by stalls at 125 C, so each new level is
+  now reached over 10 ns, and the run is paced at 32 breakpoints an LO period, with which all six
+  runs at the three corners finish.
+- **Solver and tolerances.** KLU gave the same figures as Sparse and cut one calibration run from
+  238 s to 165 s with `xtrtol=7`, but one stress run (fast_hot, -40 C) stalled with KLU and
+  finished with Sparse, so the configuration keeps Sparse. `vntol=1e-5` (10 uV) let another
+  stalled stress run finish and moved the conversion gain by 0.0006 dB.
 
 ## Layout of the core
 
