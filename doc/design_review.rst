@@ -121,11 +121,11 @@ row that covers it. A figure names the run that made it.
      - Serious
      - The macro takes at most 5 pF a pin, and its settle time is 0.5 us after both supplies are
        up. Every bench starts the LO at 0.7 us (200 ns ramp plus the settle time), releases reset
-       at 0.8 us and measures after that. The reference needed three-unit core and CTAT legs to
+       at 0.8 us and measures after that. The reference needed five-unit core and CTAT legs to
        meet it; VBRF did not need a string of its own.
-     - Own row ``settle_error_pct`` (settle bench, every corner): 0.15, 0.17 and 0.75% at tt,
-       slow_cold and fast_hot against 1% (``signoff sim signoff/duccalmix.toml settle --corner
-       C``). Row ``hbt_vce_max_v``: the quad's worst Vce is now 1.35 V (slow_cold, 3.6 V,
+     - Own row ``settle_error_pct`` (settle bench, every corner, 3.0 to 3.6 V): 0.022, 0.115 and
+       0.014% at tt, slow_cold and fast_hot against 1% (``signoff sim signoff/duccalmix.toml
+       settle --corner C``), and 0.09% at ff, 3.0 V, 125 C in the crossing runs. Row ``hbt_vce_max_v``: the quad's worst Vce is now 1.35 V (slow_cold, 3.6 V,
        -40 C); the ramp's own peak, 2.29 V before the reference is up, is printed beside it.
    * - R4
      - CI took 33 minutes and 229 CPU-minutes, so a 2-core machine would pass the 120-minute
@@ -187,7 +187,7 @@ row that covers it. A figure names the run that made it.
        separating a half-started macro.
      - Serious
      - 5 pF a pin on the one string; rows on the tail current itself.
-     - Own row ``settle_error_pct`` (VBRF within 0.05% at tt) and rows ``startup_tail_ma`` and
+     - Own row ``settle_error_pct`` (VBRF within 0.05%) and rows ``startup_tail_ma`` and
        ``startup_zero_state_tail_ma``.
    * - R12
      - Lifting the step cap alone cannot meet the run-time budget.

@@ -93,9 +93,11 @@ Failures met while building the first cut, each with its cause and fix. Figures 
 - **Settle miss after compensating the Vbe follower.** With 0.2 pF on the follower gate the
   tail was 26% off, VBN 7% and VBT 2.9% at 0.5 us after the supplies were up (settle bench, tt),
   while the taps were within 0.17%. The 8.3 uA CTAT diode slews the 4.7 pF of mirror gates from
-  near VCC. Three CTAT units left 7.2% at fast_hot, where the PTAT core itself was slow. Three
-  units in each core leg and three R1 strips (12.6 uA a leg, 34 uA more in all) bring every
-  figure within 0.75% at the three corners.
+  near VCC. Three CTAT units left 7.2% at fast_hot, where the PTAT core itself was slow, and three
+  units in each core leg brought the three corners within 0.75%. The crossing run at ff, 3.0 V
+  and 125 C still left the tail 1.22% low; more CTAT units did not help (0.97% with five, 0.95%
+  with seven), and five units in each PTAT leg and R1 brought it to 0.09%. The bias now has five
+  of each, 21 uA a core leg and 42 uA in the Vbe branch.
 - **Zero-current state with the supplies up at t = 0.** `uic` with the supplies at full value
   from the first point failed at the initial timepoint: every capacitor starts discharged, so
   nodes coupled to VCC jump and a bias HBT's Vbe runs away. `.ic` without `uic` failed in the
