@@ -150,7 +150,7 @@ row that covers it. A figure names the run that made it.
      - A generated ``stability`` bench opens each loop at a high-impedance gate (XMB for the
        replica follower, XMF for the Vbe follower) in .ac, with the driver side loaded by a copy
        of the opened device.
-     - Row ``bias_phase_margin_deg``: 71.3, 71.6 and 69.9 degrees at tt, slow_cold and fast_hot
+     - Row ``bias_phase_margin_deg``: 71.1, 71.6 and 69.5 degrees at tt, slow_cold and fast_hot
        (``signoff sim signoff/duccalmix.toml stability --corner C``).
    * - R7
      - The start-up circuit was never exercised in a bench.
@@ -158,8 +158,8 @@ row that covers it. A figure names the run that made it.
      - The startup bench also starts the core from the zero-current state (supplies stepped up
        in 10 ns) and with 1 Mohm from the core's base node to ground at 125 C.
      - Rows ``startup_tail_ma`` (2.95, 2.70, 3.22 mA), ``startup_zero_state_tail_ma`` (2.95, 2.70,
-       3.22 mA) and own row ``startup_leakage_tail_ma`` (2.88, 2.63, 3.20 mA) at tt, slow_cold
-       and fast_hot. A scratch copy without the kick transistor stayed at zero current at 27 C;
+       3.22 mA) and own row ``startup_leakage_tail_ma`` (2.90, 2.65, 3.21 mA) at tt, slow_cold
+       and fast_hot (``signoff sim signoff/duccalmix.toml startup --corner C``). A scratch copy without the kick transistor stayed at zero current at 27 C;
        the planted fault ``kick_gate_on_sense`` must fail ``startup_tail_ma``.
    * - R8
      - Probes by schematic names inside the core change on extraction.

@@ -166,3 +166,11 @@ Failures met while building the first cut, each with its cause and fix. Figures 
   search mixed old values. Each result is now kept in a string variable and the plots are
   destroyed after every run.
 - **`{vdd}` is not expanded inside `.control`.** The benches read the supply from the simulation.
+- **The kit's deck and the two measured rules.** The project's own rule script found that the
+  kit's KLayout deck, run alone (`run_drc.py --table=metal1 --table=metaln`), flagged M1.e only
+  for a wide line beside a narrow one: two 0.5 um Metal1 lines 0.2 um apart, and two 0.4 um Metal2
+  lines 0.23 um apart, passed it, because the wide line's own edges shield the gap. The kit's LU.b
+  also flags an N+ area only when no part of it lies within 20 um of a tie, where our rule wants
+  every part within 20 um. The script reports both, and on the core it gives 2.10 um for LU.b and
+  0.225 um as the closest space beside a wide Metal1 line.
+
