@@ -18,14 +18,22 @@ XLOAD ifp ifn if_load
 X1 vcc vddl 0 rfp rfn lop lon ifp ifn strobe az c5 c4 c3 c2 c1 c0 dec duccalmix_analog
 
 * REGISTER OUTPUTS
-* Kit buffers drive every digital input of the analog top, as the register's do.
+* Kit buffers drive every digital input of the analog top, as the register's do. The
+* levels step through PWL sources, whose breakpoints the solver meets, and the step
+* is capped at 50 ps: with a 200 ps cap the run stalled ('timestep too small') at
+* fast_hot.
 VSTB strobe_src 0 PULSE(0 1 700n 1n 1n 49n 100n)
 BSTB strobe_level 0 V=v(strobe_src)*v(vddl)
-BAZ az_level 0 V=(time < 750n) ? v(vddl) : 0
-B5 sign_level 0 V=((time > 850n && time < 1050n) || time > 1650n) ? v(vddl) : 0
-B4 bit4_level 0 V=(time > 850n && time < 1050n) ? v(vddl) : 0
-B3 bit3_level 0 V=(time > 1250n && time < 1450n) ? v(vddl) : 0
-B0 bit0_level 0 V=(time > 1650n) ? v(vddl) : 0
+VAZ az_src 0 PWL(0 1 750n 1 750.1n 0)
+VB5 sign_src 0 PWL(0 0 850n 0 850.1n 1 1050n 1 1050.1n 0 1650n 0 1650.1n 1)
+VB4 bit4_src 0 PWL(0 0 850n 0 850.1n 1 1050n 1 1050.1n 0)
+VB3 bit3_src 0 PWL(0 0 1250n 0 1250.1n 1 1450n 1 1450.1n 0)
+VB0 bit0_src 0 PWL(0 0 1650n 0 1650.1n 1)
+BAZ az_level 0 V=v(az_src)*v(vddl)
+B5 sign_level 0 V=v(sign_src)*v(vddl)
+B4 bit4_level 0 V=v(bit4_src)*v(vddl)
+B3 bit3_level 0 V=v(bit3_src)*v(vddl)
+B0 bit0_level 0 V=v(bit0_src)*v(vddl)
 XBS strobe strobe_level vddl 0 sg13g2_buf_2
 XBA az az_level vddl 0 sg13g2_buf_1
 XB5 c5 sign_level vddl 0 sg13g2_buf_1
@@ -38,7 +46,7 @@ XLD dec_load dec vddl 0 sg13g2_buf_1
 
 .control
 save v(x1.xcmp.latp) v(x1.xcmp.latn)
-tran 100p 1.9u 0 200p
+tran 50p 1.9u 0 50p
 let latch = v(x1.xcmp.latp) - v(x1.xcmp.latn)
 
 * MEASURE

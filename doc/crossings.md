@@ -33,7 +33,7 @@ step of the bench (0.008 mV) and not a mismatch figure.
 | Tail from zero current (startup) | 2.0 mA min | 2.70 mA | 3.22 mA | 3.32 mA | 2.62 mA |
 | Tail with 1 Mohm leakage, 125 C (startup) | 2.0 mA min | 2.65 mA | 3.20 mA | 3.26 mA | 2.61 mA |
 | DAC span, smaller side (dac) | 50 mV min | 53.3 mV | 52.1 mV | 54.1 mV | 51.8 mV |
-| DAC step error at the latch (dac_settling) | 0.25 LSB max | 0.044 LSB | 0.006 LSB | 0.009 LSB | 0.071 LSB |
+| DAC step error at the latch (dac_settling) | 0.25 LSB max | 0.046 LSB | 0.005 LSB | 0.008 LSB | 0.075 LSB |
 | LO swing at the quad, -3 to +3 dBm (limiter) | | 327 to 332 mV | 261 to 270 mV | 270 to 278 mV | 323 to 334 mV |
 | LO duty cycle (limiter) | | 49.9% | 49.9% | 49.9% | 49.9% |
 | Limiter HBT Vce max (limiter) | 1.5 V | 1.18 V | 1.01 V | 1.20 V | 1.08 V |
@@ -47,3 +47,6 @@ alone brought it to 0.97%, and seven to 0.95%, so the CTAT mirror was not the li
 each PTAT core leg and R1 brought it to 0.09%. That case is kept as a row: `settle_error_pct` now
 runs at 3.0, 3.3 and 3.6 V at every corner. Every other figure above met its limit on the first
 pass.
+
+The DAC step figures are from a rerun of the dac_settling bench alone after its step cap was cut
+to 50 ps and its code edges moved to PWL sources (same commands, bench dac_settling only).
