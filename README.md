@@ -7,7 +7,7 @@ rppd degeneration. The IF output is DC-coupled to the next filter, and at start-
 successive-approximation loop trims the output offset through a current DAC on the IF nodes.
 
 ```
- LOP/LON --> lo_limiter ==AC==> switching_quad --RL--> IFP/IFN --> filter input
+ LOP/LON --> lo_limiter ==AC==> switching_quad --RL || CL--> IFP/IFN --> filter input
                                      ^                    |  ^
  RFP/RFN --> rf_pair (RE, tail) -----+                    |  +-- offset_dac <-- CODE[5:0]
                                                           v                        ^
@@ -15,37 +15,66 @@ successive-approximation loop trims the output offset through a current DAC on t
                                                (auto-zero, strobe)   CLK, RST_N, AZ, DONE
 ```
 
+The Gilbert core (`gilbert_core`: RF pair, tail, degeneration, quad, loads and dummies) is drawn
+by `layout/gilbert_core.py` with the kit's PCells, and every macro figure below is simulated on
+its extraction. The other blocks are schematics with estimated wire loads.
+
+![Layout of gilbert_core, 105 um by 86 um](doc/gilbert_core_layout.png)
+
 ## Results
 
-First cut, on schematic netlists with the kit's models and estimated wire loads; nothing is drawn
-yet. Every figure below comes from one run, the CI run of commit 2b376d0 on 2026-12-25
-(`.ci/run`, which runs `signoff run signoff/duccalmix.toml`), and its verdict was SIGNOFF OPEN
-with only pending items open. Rows that are not met are listed in `signoff/pending`.
+Every figure below comes from one run: `.ci/run` on a clean clone of commit fd2facb with an empty
+HOME, on this 8-core machine on 2026-12-25. It ran `signoff run` on `signoff/gilbert_core.toml`
+(SIGNOFF PASS) and on `signoff/duccalmix.toml` (SIGNOFF OPEN, with only the rows of the model,
+the logic bench and the flow open, which are not built yet and are listed in `signoff/pending`).
+The macro figures are simulated on the extracted `gilbert_core` with every other block as a
+schematic with estimated wire loads; signoff's table calls that "schematic" because not every
+block is drawn. The core row is on the extracted core alone.
 
-| Figure | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| Conversion gain, -30 dBm, after calibration | 5 to 9 dB | 7.37 dB | 7.45 dB | 7.10 dB |
-| Gain over 3.0 to 3.6 V and -40 to 125 C (tt) | 5 to 9 dB | 6.90 to 7.65 dB | | |
-| Small-signal gain less gain at -10 dBm | within 1 dB | 0.03 dB | 0.01 dB | 0.06 dB |
-| Gain at trim codes 0, +31, -31 | 5 to 9 dB | 7.39, 7.41, 7.41 dB | 7.44, 7.50, 7.50 dB | 7.05, 7.12, 7.12 dB |
-| Offset after calibration, nominal | within 4 mV | -0.005 mV | -0.005 mV | 0.002 mV |
-| Offset after calibration, 24 draws at the three corners | within 4 mV | -1.38 to 1.79 mV | | |
-| Offset before trim, 24 draws (printed) | | -4.6 to 8.4 mV | | |
-| Calibration time from reset release | 1 us | 0.851 us | 0.851 us | 0.851 us |
-| Supply power, LO running | 30 mW | 23.5 mW | | |
-| DAC span, smaller direction | 50 mV min | 53.1 mV | 53.3 mV | 52.4 mV |
-| Highest HBT Vce at 3.6 V, -40 and 125 C | 1.5 V | 1.60, 1.53 V | 1.64, 1.59 V | 1.56, 1.47 V |
-| VCC current after a 10 us ramp | 4 mA min | 7.10 mA | 6.43 mA | 7.84 mA |
-| Comparator offset at the IF pins, sigma of 8 draws | 0.5 mV | 0.19 mV | | |
-| LO feedthrough, nominal netlist (stretch) | -40 dBc | -63.0 dBc | -64.1 dBc | -61.9 dBc |
-| LO feedthrough, 8 draws at code 0 (stretch) | -40 dBc | -28.4 to -9.9 dBc | | |
-| DSB noise figure, .noise estimate (stretch) | 14 dB | 7.8 dB | 8.1 dB | 7.7 dB |
+| Figure | Limit | Netlist | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| Core conversion gain, -30 dBm | 5 to 9 dB | extracted core | 7.60 dB | 7.77 dB | 7.26 dB |
+| Conversion gain, -30 dBm, trimmed (code 0) | 5 to 9 dB | extracted core | 7.14 dB | 7.16 dB | 6.92 dB |
+| Gain over 3.0 to 3.6 V and -40 to 125 C (tt) | typical +-1 dB | extracted core | 6.67 to 7.43 dB | | |
+| Small-signal gain less gain at -10 dBm | within 1 dB | extracted core | 0.023 dB | 0.013 dB | 0.054 dB |
+| Gain at trim codes +31, -31 | 5 to 9 dB | extracted core | 7.16, 7.16 dB | 7.18, 7.18 dB | 6.93, 6.92 dB |
+| Offset after calibration, nominal | within 4 mV | extracted core | -0.019 mV | -0.032 mV | -0.013 mV |
+| Offset after calibration, 8 draws a corner | within 4 mV | extracted core | -2.25 to 0.71 mV | -2.86 to 3.44 mV | -1.51 to 2.28 mV |
+| Offset before trim, 8 draws a corner (printed) | | extracted core | -3.12 to 4.08 mV | -2.80 to 3.64 mV | -4.08 to 5.57 mV |
+| Calibration time from reset release | 1 us | extracted core | 0.850 us | 0.850 us | 0.850 us |
+| Supply power, LO running | 30 mW | extracted core | 23.7 mW | | |
+| DAC span, smaller direction | 50 mV min | extracted core | 53.0 mV | 53.3 mV | 52.7 mV |
+| DAC step error at the latch, 16 and 8 LSB | 0.25 LSB | extracted core | 0.009 LSB | 0.046 LSB | 0.011 LSB |
+| Highest HBT Vce at 3.6 V, -40 and 125 C | 1.5 V | extracted core | 1.35, 1.21 V | 1.35, 1.24 V | 1.34, 1.19 V |
+| Bias phase margin, smaller loop | 45 deg min | schematic bias | 71.1 deg | 71.6 deg | 69.5 deg |
+| Settle error 0.5 us after the supplies, 3.0 to 3.6 V | 1% | extracted core | 0.048% | 0.115% | 0.095% |
+| VCC current after a 10 us ramp | 4 mA min | extracted core | 7.18 mA | 6.50 mA | 7.93 mA |
+| Tail current after the ramp, from zero current | 2 mA min | extracted core | 2.95, 2.95 mA | 2.70, 2.70 mA | 3.22, 3.22 mA |
+| Tail current from zero with 1 Mohm leakage, 125 C | 2 mA min | extracted core | 2.90 mA | 2.65 mA | 3.21 mA |
+| Comparator offset at the IF pins, sigma of 8 draws | 0.5 mV | schematic comparator | 0.198 mV | | |
+| LO feedthrough, nominal netlist (stretch) | -40 dBc | extracted core | -57.9 dBc | -59.8 dBc | -58.2 dBc |
+| LO feedthrough, 8 draws at code 0 (stretch) | -40 dBc | extracted core | -37.7 to -21.4 dBc | | |
+| DSB noise figure, .noise estimate (stretch) | 14 dB | schematic | 7.85 dB | 8.10 dB | 7.68 dB |
 
-The HBT stress row is missed on the quad devices and is pending. The LO feedthrough of the
-nominal netlist passes only because a matched double-balanced core cancels the LO; over mismatch
-draws it misses the stretch goal by up to 30 dB. The noise figure is a .noise estimate with the quad
-held switched, scaled by pi^2/8 for folding. It does not yet include the quad's transition noise,
-so it reads low.
+The gain spread goals (highest less typical, typical less lowest) are 0.28 and 0.47 dB against
+1 dB.
+
+The LO feedthrough over mismatch draws misses its stretch goal. The feedthrough ratio is about
+twice the RF pair's offset over the RF amplitude, so moving the IF pole to 50 MHz took the worst
+of 8 draws from -9.9 to -21.4 dBc, and the row stays limited by mismatch. The noise figure is a
+.noise estimate with the quad held switched, scaled by pi^2/8 for folding; it does not yet include
+the quad's transition noise, so it reads low.
+
+Over the 24 mismatch draws the offset after calibration is within 3.44 mV, but some draws show a
+comparator error of one to two LSB: at slow_cold, sample 5 starts at -0.07 mV and ends at code -2
+and +3.44 mV. The comparator bench alone gives 0.198 mV sigma at tt, so this error arises in the
+macro and is not explained yet.
+
+## Run time
+
+The CI run above took 1417 s (23.6 minutes) of wall time and 171 CPU-minutes of user time on
+8 cores. The calibration bench's 27 runs take about half of that CPU time. On a 2-core machine
+the same work needs about 90 minutes, inside CI's 120-minute limit.
 
 ## Use
 
@@ -54,7 +83,7 @@ so it reads low.
 | VCC | supply | 3.0 to 3.6 V | analog blocks |
 | VDDL | supply | 1.08 to 1.32 V | latch, logic and boundary buffers |
 | VSS | ground | 0 V | |
-| RFP, RFN | in | biased inside | AC couple; 100 ohm differential source |
+| RFP, RFN | in | biased inside at about 0.53 VCC | AC coupled through at most 5 pF a pin; 100 ohm differential source |
 | LOP, LON | in | 100 ohm termination inside | 0 dBm (-3 to +3 dBm) at 440 MHz |
 | IFP, IFN | out | DC, about VCC - 0.8 V | filter input, 20 kohm differential, 1 pF a pin |
 | CLK | in | VDDL | 10 MHz, coherent with the LO |
@@ -62,20 +91,35 @@ so it reads low.
 | DONE | out | VDDL | high once the code is set |
 | CODE5..CODE0 | out | VDDL | CODE5 is the sign (sink on IFP), CODE4..CODE0 the magnitude |
 
+The macro needs 0.5 us after both supplies are up before the bias is within 1% of its final
+value (divider taps, tail reference and tail current). The LO may start and RST_N may be
+released only after that settle time, and every bench keeps to it: the supplies ramp over
+200 ns, the LO starts at 0.7 us and RST_N is released at 0.8 us. The RF coupling must stay at
+5 pF a pin or less, because the input bias resistors charge it from the VBRF tap during the
+settle time.
+
 After RST_N rises, the register waits two clock cycles in auto-zero, then decides the sign with the
 magnitude at zero and the magnitude bits 4 to 0, one bit a clock. DONE rises 850 ns after release.
-From then on AZ stays low, the comparator strobe is stopped and the code is held until the next reset.
+From then on AZ stays low, the comparator strobe is stopped and the code is held until the next
+reset.
 
 ## Commands
 
 `signoff` is a required tool, installed on the machine; only its last line SIGNOFF PASS is a
-sign-off. The two commands below do their own set-up (the Icarus build of the register).
+sign-off. The commands below do their own set-up (the Icarus build of the register and the GDS of
+the core).
 
-    make main     # the whole macro at tt: calibration from reset, then conversion, figures printed
-    make check    # the project's tests, then signoff run signoff/duccalmix.toml, whole
+    make main          # the whole macro at tt: calibration from reset, then conversion, figures printed
+    make layout        # build/layout/gilbert_core.gds from layout/gilbert_core.py
+    make layout-rules  # the LU.b and wide-line spacing measurement on the core's GDS
+    make layout-png    # doc/gilbert_core_layout.png from the core's GDS
+    make check         # the project's tests, then signoff run on signoff/gilbert_core.toml and signoff/duccalmix.toml
+
+The crossing runs, which are not part of CI, are listed with their figures in
+`doc/crossings.md`.
 
 `.ci/run` installs the Python packages in a local venv, builds everything from source and runs
-`make check`. A whole run took 36.5 minutes on this 8-core machine (the run above), against an aim of 30 minutes.
+`make check`.
 
 ## Layout of the repository
 
@@ -85,7 +129,9 @@ sign-off. The two commands below do their own set-up (the Icarus build of the re
 | rtl | offset search register (SystemVerilog) |
 | benches | ngspice decks for signoff, their sources, and the measurement scripts |
 | benches/blocks | block benches used while designing |
-| scripts | generator of the stress bench |
+| benches/crossings | configurations of the crossing runs, run by hand outside CI |
+| layout | klayout.db script that draws gilbert_core with the kit's PCells |
+| scripts | generators of the stress and stability benches, the layout-rule measurement and the layout picture |
 | signoff | configuration, locked limits and the pending list |
-| tests | tests of the measurement scripts and generated files |
-| doc | design review and design notes |
+| tests | tests of the measurement scripts and generated files, and the planted faults |
+| doc | design review, design notes, crossing runs and the layout picture |

@@ -88,6 +88,12 @@ Failures met while building the first cut, each with its cause and fix. Figures 
   tone is about twice the RF pair's offset over the RF amplitude, so the stretch row stays
   mismatch-limited.
 
+- **Comparator errors inside the macro (open).** Over the 24 draws of the CI run of fd2facb the
+  offset after calibration stays within 3.44 mV, but several draws end one to two LSB from the
+  best code. At slow_cold, sample 5 starts at -0.07 mV and ends at code -2 and +3.44 mV, so the
+  comparator's threshold sat near +4 mV at the IF pins, against 0.198 mV sigma in the comparator
+  bench at tt. The cause is not traced yet.
+
 ## Power-up, stability and start-up
 
 - **Settle miss after compensating the Vbe follower.** With 0.2 pF on the follower gate the
