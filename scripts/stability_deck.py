@@ -4,6 +4,8 @@
 import os
 import sys
 
+from generated_deck import write_or_check
+
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 SOURCE = os.path.join(ROOT, "circuits", "bias.sp")
 TARGET = os.path.join(ROOT, "benches", "stability.sp")
@@ -148,21 +150,7 @@ def main():
     except (OSError, DeckError) as error:
         print(f"stability_deck: {error}", file=sys.stderr)
         return 1
-    if "--check" in sys.argv[1:]:
-        try:
-            with open(TARGET) as handle:
-                current = handle.read()
-        except OSError as error:
-            print(f"stability_deck: {error}", file=sys.stderr)
-            return 1
-        if current != text:
-            print("stability_deck: benches/stability.sp is out of date", file=sys.stderr)
-            return 1
-        return 0
-    with open(TARGET, "w") as handle:
-        handle.write(text)
-    print(f"stability_deck: {len(LOOPS)} loops")
-    return 0
+    return write_or_check("stability_deck", TARGET, text, f"{len(LOOPS)} loops")
 
 
 if __name__ == "__main__":

@@ -5,6 +5,8 @@ import glob
 import os
 import sys
 
+from generated_deck import write_or_check
+
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 DEVICE = "npn13g2"
 DRAWN = {"gilbert_core"}
@@ -132,16 +134,7 @@ def main():
         return 1
     target = os.path.join(ROOT, "benches", "stress.sp")
     text = deck(found)
-    if "--check" in sys.argv[1:]:
-        with open(target) as handle:
-            if handle.read() != text:
-                print("stress_deck: benches/stress.sp is out of date", file=sys.stderr)
-                return 1
-        return 0
-    with open(target, "w") as handle:
-        handle.write(text)
-    print(f"stress_deck: {len(found)} devices")
-    return 0
+    return write_or_check("stress_deck", target, text, f"{len(found)} devices")
 
 
 if __name__ == "__main__":
