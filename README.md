@@ -73,7 +73,9 @@ macro and is not explained yet.
 ## Run time
 
 The CI run above took 1417 s (23.6 minutes) of wall time and 171 CPU-minutes of user time on
-8 cores. The calibration bench's 27 runs take about half of that CPU time. On a 2-core machine
+8 cores. A second clean-clone run on commit 26289a3, which changes only documents, the pending
+list and the bench generators' shared write step, gave the same figures in 1388 s and
+169 CPU-minutes. The calibration bench's 27 runs take about half of that CPU time. On a 2-core machine
 the same work needs about 90 minutes, inside CI's 120-minute limit.
 
 ## Use
