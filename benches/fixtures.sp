@@ -14,8 +14,7 @@ CN CN LON 10p
 
 * LO LEVEL STEPS
 * -3, 0 and +3 dBm available, dwell each from start, repeating. Each new level is
-* reached over 10 ns, because an amplitude step in one period stalled the
-* comparator preamp's off HBT ('timestep too small') at 3.6 V.
+* reached over 10 ns, so the amplitude never steps inside one LO period.
 .subckt lo_steps LOP LON start=1u dwell=300n
 .func level_amplitude(k) {sqrt(800e-3)*pow(10, (3*k - 3)/20)}
 BT T 0 V=max(time - {start}, 0)

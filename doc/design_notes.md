@@ -136,9 +136,17 @@ Failures met while building the first cut, each with its cause and fix. Figures 
   thermal time constant. Devices that carry the tail, quad, limiter or replica currents keep the
   kit's self-heating.
 - **LO level steps in the stress run.** The stress bench steps the LO through -3, 0 and +3 dBm.
-  A step of the amplitude in one period was followed by stalls at 125 C, so each new level is
-  now reached over 10 ns, and the run is paced at 32 breakpoints an LO period, with which all six
-  runs at the three corners finish.
+  A step of the amplitude in one period was followed by stalls at 125 C. Reaching each new level
+  over 10 ns did not cure that alone; with 32 breakpoints an LO period and the Sparse solver all
+  six runs at the three corners finish.
+- **Stall in the DAC settling run.** One clean-clone CI run (commit 5f7e212) stopped the
+  dac_settling bench at fast_hot at 1.85 us ('timestep too small'), with a 200 ps cap and the
+  code levels stepped by behavioural sources. The code edges now come from PWL sources, whose
+  breakpoints the solver meets, and the cap is 50 ps; the bench then finished at the three
+  corners and the three crossing corners.
+- **Stall in the start-up ramp.** After the bias went to five-unit legs, the 10 us ramp with a
+  50 ns cap stopped ('timestep too small') on a tail HBT of the extracted core at 125 C, at all
+  three corners. A 10 ns cap lets every start-up run finish.
 - **Solver and tolerances.** KLU gave the same figures as Sparse and cut one calibration run from
   238 s to 165 s with `xtrtol=7`, but one stress run (fast_hot, -40 C) stalled with KLU and
   finished with Sparse, so the configuration keeps Sparse. `vntol=1e-5` (10 uV) let another
