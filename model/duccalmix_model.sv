@@ -1,0 +1,142 @@
+// Real-number model of the duccalmix mixer and its start-up offset trim.
+`timescale 1ns / 1ps
+
+module duccalmix_model #(
+    parameter real STEP_NS = 0.02        // 114 steps an LO period
+) (
+    input  real        rf,               // RF pins, differential, V
+    input  real        lo,               // LO pins, differential, V
+    input  logic       clk,
+    input  logic       rst_n,
+    output real        if_out,           // IF pins, differential, V
+    output logic       az,
+    output logic       strobe,
+    output logic       dec,
+    output logic       done,
+    output logic [5:0] code
+);
+
+  // PARAMETERS
+  // Read from the file named by +model_params= at time zero. Every name must
+  // appear exactly once, and an unknown name is an error.
+  localparam int COUNT = 19;
+
+  function automatic string parameter_name(input int index);
+    case (index)
+      0: return "gm_s";
+      1: return "rl_ohm";
+      2: return "eta";
+      3: return "if_tau_s";
+      4: return "if_offset_v";
+      5: return "pair_offset_v";
+      16: return "cmp_tau1_s";
+      17: return "cmp_tau2_s";
+      18: return "cmp_offset_v";
+      default: return $sformatf("dac_%s%0d_a", index < 11 ? "ifp" : "ifn", (index - 6) % 5);
+    endcase
+  endfunction
+
+  real values[COUNT];
+  bit  seen[COUNT];
+
+  real gm;                               // degenerated RF-pair transconductance, S
+  real rl;                               // IF load with the filter input, ohm
+  real eta;                              // switching efficiency at the limited LO
+  real if_tau;                           // IF pole, s
+  real if_offset;                        // IF offset at code 0, V
+  real pair_offset;                      // RF pair offset, input-referred, V
+  real dac_ifp[5];                       // sink weights, sign high, A
+  real dac_ifn[5];                       // sink weights, sign low, A
+  real cmp_tau1;                         // comparator input low-pass, s
+  real cmp_tau2;                         // preamp load pole, s
+  real cmp_offset;                       // comparator threshold after auto-zero, IF-referred, V
+
+  initial begin : read_parameters
+    string path, name;
+    integer file, fields, index;
+    real value;
+
+    if (!$value$plusargs("model_params=%s", path)) $fatal(1, "model: no +model_params=FILE");
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "model: cannot open %s", path);
+    while (!$feof(file)) begin
+      fields = $fscanf(file, "%s %f\n", name, value);
+      if (fields != 2) $fatal(1, "model: unreadable line in %s", path);
+      index = -1;
+      for (int known = 0; known < COUNT; known++) if (name == parameter_name(known)) index = known;
+      if (index < 0) $fatal(1, "model: unknown parameter %s in %s", name, path);
+      if (seen[index]) $fatal(1, "model: %s given twice in %s", name, path);
+      seen[index] = 1'b1;
+      values[index] = value;
+    end
+    $fclose(file);
+    for (int known = 0; known < COUNT; known++)
+      if (!seen[known]) $fatal(1, "model: %s missing from %s", parameter_name(known), path);
+
+    gm = values[0];
+    rl = values[1];
+    eta = values[2];
+    if_tau = values[3];
+    if_offset = values[4];
+    pair_offset = values[5];
+    for (int bit_index = 0; bit_index < 5; bit_index++) begin
+      dac_ifp[bit_index] = values[6 + bit_index];
+      dac_ifn[bit_index] = values[11 + bit_index];
+    end
+    cmp_tau1 = values[16];
+    cmp_tau2 = values[17];
+    cmp_offset = values[18];
+  end
+
+  // REGISTER
+  offset_search search (
+      .clk(clk), .rst_n(rst_n), .dec(dec),
+      .az(az), .strobe(strobe), .done(done), .code(code)
+  );
+
+  // DAC
+  // Sign high sinks from IFP and pulls the difference down.
+  function automatic real dac_current(input logic [5:0] setting);
+    real sum;
+    sum = 0.0;
+    for (int bit_index = 0; bit_index < 5; bit_index++)
+      if (setting[bit_index]) sum += setting[5] ? dac_ifp[bit_index] : dac_ifn[bit_index];
+    return setting[5] ? -sum : sum;
+  endfunction
+
+  // IF NODE AND COMPARATOR POLES
+  // Each pole is stepped exactly for a held input, so the step only has to
+  // resolve the LO, not the poles.
+  real chop, mixer_current, load_target, comparator_in, preamp_out;
+  real if_share, input_share, preamp_share;
+
+  initial begin
+    if_out = 0.0;
+    comparator_in = 0.0;
+    preamp_out = 0.0;
+    #0;
+    if_share = 1.0 - $exp(-STEP_NS * 1e-9 / if_tau);
+    input_share = 1.0 - $exp(-STEP_NS * 1e-9 / cmp_tau1);
+    preamp_share = 1.0 - $exp(-STEP_NS * 1e-9 / cmp_tau2);
+
+    forever begin
+      #(STEP_NS);
+
+      // The limiter switches the quad hard, so only the sign of the LO reaches
+      // it, and eta carries the loss at the real edges.
+      chop = (lo >= 0.0) ? 1.0 : -1.0;
+      mixer_current = gm * eta * (rf + pair_offset) * chop;
+      load_target = rl * (mixer_current + dac_current(code)) + if_offset;
+      if_out += (load_target - if_out) * if_share;
+      comparator_in += (if_out - comparator_in) * input_share;
+      preamp_out += (comparator_in - preamp_out) * preamp_share;
+    end
+  end
+
+  // LATCH
+  // Decides on the rising strobe and holds until the next one.
+  always_ff @(posedge strobe) dec <= (preamp_out > cmp_offset);
+
+  initial dec = 1'b0;
+
+endmodule
