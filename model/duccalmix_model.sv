@@ -18,7 +18,7 @@ module duccalmix_model #(
 
   // PARAMETERS
   // Read from the file named by +model_params= at time zero. Every name must
-  // appear exactly once, and an unknown name is an error.
+  // appear exactly once, an unknown name is an error, and # starts a comment line.
   localparam int COUNT = 19;
 
   function automatic string parameter_name(input int index);
@@ -52,22 +52,24 @@ module duccalmix_model #(
   real cmp_offset;                       // comparator threshold after auto-zero, IF-referred, V
 
   initial begin : read_parameters
-    string path, name;
+    string path, line, name;
     integer file, fields, index;
     real value;
 
     if (!$value$plusargs("model_params=%s", path)) $fatal(1, "model: no +model_params=FILE");
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "model: cannot open %s", path);
-    while (!$feof(file)) begin
-      fields = $fscanf(file, "%s %f\n", name, value);
-      if (fields != 2) $fatal(1, "model: unreadable line in %s", path);
-      index = -1;
-      for (int known = 0; known < COUNT; known++) if (name == parameter_name(known)) index = known;
-      if (index < 0) $fatal(1, "model: unknown parameter %s in %s", name, path);
-      if (seen[index]) $fatal(1, "model: %s given twice in %s", name, path);
-      seen[index] = 1'b1;
-      values[index] = value;
+    while ($fgets(line, file)) begin
+      if (line.len() > 0 && line.substr(0, 0) != "#" && line != "\n") begin
+        fields = $sscanf(line, "%s %f", name, value);
+        if (fields != 2) $fatal(1, "model: unreadable line in %s: %s", path, line);
+        index = -1;
+        for (int known = 0; known < COUNT; known++) if (name == parameter_name(known)) index = known;
+        if (index < 0) $fatal(1, "model: unknown parameter %s in %s", name, path);
+        if (seen[index]) $fatal(1, "model: %s given twice in %s", name, path);
+        seen[index] = 1'b1;
+        values[index] = value;
+      end
     end
     $fclose(file);
     for (int known = 0; known < COUNT; known++)

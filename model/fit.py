@@ -1,0 +1,240 @@
+"""Parameters of the real-number model from the block runs' records."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+from spectrum import SpectrumError, read_wrdata, tone  # noqa: E402
+
+
+class FitError(Exception):
+    pass
+
+
+# CORE RUN TIMELINE
+# Window ends of model/blocks/core_dc.sp, in seconds; each mean is over the last 20 ns.
+CORE_WINDOWS = {
+    "shorted_pos": 760e-9,
+    "shorted_neg": 820e-9,
+    "driven_neg": 880e-9,
+    "driven_pos": 940e-9,
+    "reversed_pos": 1000e-9,
+    "loaded_pos": 1060e-9,
+}
+SWEEP_ENDS = [1090e-9 + 30e-9 * step for step in range(11)]
+RF_STEP = (940e-9, 1000e-9)      # the -20 mV RF step and its window
+RF_EDGE = 1e-9                   # its PWL ramp, whose own first moment is half of it
+TEST_CURRENT = 10e-6             # sunk from IFP in the loaded window
+
+# DAC RUN TIMELINE
+# model/blocks/dac_weights.sp: zero code, then each bit alone, sign high, then sign
+# low. Each mean is over 15 ns ending 1 ns before the slot does.
+DAC_ZERO_END = 740e-9
+DAC_SLOT = 40e-9
+DAC_SPAN = 15e-9
+
+
+def window_mean(time, value, stop, span=20e-9):
+    """Time average of a record over [stop - span, stop], by the trapezoid rule."""
+    start = stop - span
+    if start < time[0] or stop > time[-1] * (1 + 1e-12):
+        raise FitError(f"window {start:g} s to {stop:g} s lies outside the record "
+                       f"({time[0]:g} s to {time[-1]:g} s)")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, value)
+    return float(np.trapezoid(samples, grid) / span)
+
+
+def first_moment(time, value, start, stop, settle=10e-9):
+    """Mean delay of a step response that begins at start: the area between its
+    final level and the response, over the size of the step."""
+    if start < time[0] or stop > time[-1] * (1 + 1e-12):
+        raise FitError(f"step window {start:g} s to {stop:g} s lies outside the record")
+    initial = float(np.interp(start, time, value))
+    final = window_mean(time, value, stop, settle)
+    size = final - initial
+    if abs(size) < 1e-9 or not math.isfinite(size):
+        raise FitError(f"no step between {start:g} s and {stop:g} s")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    remaining = (final - np.interp(grid, time, value)) / size
+    return float(np.trapezoid(remaining, grid))
+
+
+def fit_core(path):
+    """Transconductance, IF load, offsets, poles and the switching curve from the core run."""
+    try:
+        time, columns = read_wrdata(path)
+    except SpectrumError as error:
+        raise FitError(str(error))
+    if len(columns) != 5:
+        raise FitError(f"{path}: {len(columns)} signals, expected vif vinput vpreamp vrf vlo")
+    vif, vinput, vpreamp, vrf, vlo = columns
+    level = {name: window_mean(time, vif, stop) for name, stop in CORE_WINDOWS.items()}
+    drive = {name: window_mean(time, vrf, stop) for name, stop in CORE_WINDOWS.items()}
+
+    swing = drive["driven_pos"] - drive["reversed_pos"]
+    if abs(swing) < 1e-3:
+        raise FitError(f"{path}: the RF pins did not step ({swing:g} V)")
+    gain = (level["driven_pos"] - level["reversed_pos"]) / swing
+    load = (level["shorted_pos"] - level["loaded_pos"]) / TEST_CURRENT
+    if abs(gain) < 0.1 or load <= 0:
+        raise FitError(f"{path}: no gain ({gain:g}) or no load ({load:g} ohm)")
+
+    # Held at +LO the pair's offset adds to the IF offset, held at -LO it subtracts.
+    if_offset = 0.5 * (level["shorted_pos"] + level["shorted_neg"])
+    pair_offset = 0.5 * (level["shorted_pos"] - level["shorted_neg"]) / gain
+
+    # Switching curve: the share of the pair's signal current that the quad steers,
+    # against the DC difference at its bases, +1 at the held +LO level.
+    centre = 0.5 * (level["driven_pos"] + level["driven_neg"])
+    half = 0.5 * (level["driven_pos"] - level["driven_neg"])
+    if abs(half) < 0.5 * abs(gain * 0.5 * swing):
+        raise FitError(f"{path}: reversing the LO did not reverse the IF ({half:g} V)")
+    volts = [window_mean(time, vlo, stop, 10e-9) for stop in SWEEP_ENDS]
+    share = [(window_mean(time, vif, stop, 10e-9) - centre) / half for stop in SWEEP_ENDS]
+    volts.append(window_mean(time, vlo, CORE_WINDOWS["driven_pos"]))
+    share.append(1.0)
+    if np.any(np.diff(volts) <= 0) or np.any(np.diff(share) < -0.01):
+        raise FitError(f"{path}: the switching curve is not monotonic: {volts} {share}")
+    if abs(share[0]) > 0.05:
+        raise FitError(f"{path}: the quad is unbalanced at zero LO (share {share[0]:.3f})")
+
+    # Poles: the mean delays add along the IF node, the comparator's input
+    # low-pass and its preamp load.
+    start, stop = RF_STEP
+    delays = [first_moment(time, signal, start, stop) for signal in (vif, vinput, vpreamp)]
+    if_tau = delays[0] - 0.5 * RF_EDGE
+    taus = [if_tau, delays[1] - delays[0], delays[2] - delays[1]]
+    if min(taus) <= 0:
+        raise FitError(f"{path}: a pole time constant is not positive: {taus}")
+
+    # The sign of the gain is the quad's wiring, which the model's LO phase absorbs.
+    return {
+        "gm_s": abs(gain) / load,
+        "rl_ohm": load,
+        "if_tau_s": taus[0],
+        "if_offset_v": if_offset,
+        "pair_offset_v": pair_offset,
+        "cmp_tau1_s": taus[1],
+        "cmp_tau2_s": taus[2],
+    }, (np.array(volts), np.array(share))
+
+
+def switching_share(volts, curve):
+    """The quad's steered share at a base difference, odd in the voltage, 1 past the curve."""
+    table_volts, table_share = curve
+    magnitude = np.interp(np.abs(volts), table_volts, table_share, right=1.0)
+    return np.sign(volts) * np.minimum(magnitude, 1.0)
+
+
+def fit_eta(path, curve, start, periods=20, frequency=440e6):
+    """Switching efficiency: the fundamental of the steered share over that of a square wave."""
+    try:
+        time, columns = read_wrdata(path)
+        if len(columns) != 1:
+            raise FitError(f"{path}: {len(columns)} signals, expected the LO at the quad bases")
+        share = switching_share(columns[0], curve)
+        amplitude, _ = tone(time, share, frequency, start, periods / frequency)
+    except SpectrumError as error:
+        raise FitError(str(error))
+    swing = 0.5 * (columns[0].max() - columns[0].min())
+    if swing < 0.05:
+        raise FitError(f"{path}: the LO at the quad bases swings only {swing:g} V")
+    return amplitude * math.pi / 4.0
+
+
+def fit_dac(path):
+    """Sink current of each magnitude bit with the sign high (from IFP) and low (from IFN)."""
+    try:
+        time, columns = read_wrdata(path)
+    except SpectrumError as error:
+        raise FitError(str(error))
+    if len(columns) != 2:
+        raise FitError(f"{path}: {len(columns)} signals, expected the IFP and IFN sink currents")
+    sink_ifp, sink_ifn = columns
+    zero_ifp = window_mean(time, sink_ifp, DAC_ZERO_END - 1e-9, DAC_SPAN)
+    zero_ifn = window_mean(time, sink_ifn, DAC_ZERO_END - 1e-9, DAC_SPAN)
+    weights = {}
+    for bit in range(5):
+        high_end = DAC_ZERO_END + DAC_SLOT * (bit + 1) - 1e-9
+        low_end = DAC_ZERO_END + DAC_SLOT * (bit + 6) - 1e-9
+        weights[f"dac_ifp{bit}_a"] = window_mean(time, sink_ifp, high_end, DAC_SPAN) - zero_ifp
+        weights[f"dac_ifn{bit}_a"] = window_mean(time, sink_ifn, low_end, DAC_SPAN) - zero_ifn
+    for side in ("ifp", "ifn"):
+        series = [weights[f"dac_{side}{bit}_a"] for bit in range(5)]
+        if min(series) <= 0:
+            raise FitError(f"{path}: a {side.upper()} weight is not a sink: {series}")
+        for bit in range(1, 5):
+            ratio = series[bit] / series[bit - 1]
+            if not 1.5 < ratio < 2.5:
+                raise FitError(f"{path}: {side.upper()} bit {bit} is {ratio:.2f} times bit {bit - 1}")
+    return weights
+
+
+def read_figure(path, name):
+    """The value of one 'name = number' line of a log; exactly one must be there."""
+    if not os.path.isfile(path):
+        raise FitError(f"{path}: no such file")
+    found = []
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split("=")
+            if len(fields) == 2 and fields[0].strip() == name:
+                try:
+                    found.append(float(fields[1]))
+                except ValueError:
+                    raise FitError(f"{path}: '{line.strip()}' is not a number")
+    if len(found) != 1:
+        raise FitError(f"{path}: {len(found)} lines of {name}, expected one")
+    if not math.isfinite(found[0]):
+        raise FitError(f"{path}: {name} is not finite")
+    return found[0]
+
+
+PARAMETER_ORDER = (
+    ["gm_s", "rl_ohm", "eta", "if_tau_s", "if_offset_v", "pair_offset_v"]
+    + [f"dac_ifp{bit}_a" for bit in range(5)]
+    + [f"dac_ifn{bit}_a" for bit in range(5)]
+    + ["cmp_tau1_s", "cmp_tau2_s", "cmp_offset_v"]
+)
+
+
+def write_parameters(path, parameters, comment=None):
+    missing = [name for name in PARAMETER_ORDER if name not in parameters]
+    if missing:
+        raise FitError(f"parameters missing: {', '.join(missing)}")
+    with open(path, "w") as handle:
+        if comment:
+            for line in comment.splitlines():
+                handle.write(f"# {line}\n")
+        for name in PARAMETER_ORDER:
+            value = parameters[name]
+            if not math.isfinite(value):
+                raise FitError(f"parameter {name} is not finite")
+            handle.write(f"{name} {value:.9e}\n")
+
+
+def read_parameters(path):
+    if not os.path.isfile(path):
+        raise FitError(f"{path}: no such file")
+    parameters = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip() or line.startswith("#"):
+                continue
+            fields = line.split()
+            if len(fields) != 2 or fields[0] not in PARAMETER_ORDER or fields[0] in parameters:
+                raise FitError(f"{path}:{number}: '{line.strip()}' is not a new model parameter")
+            try:
+                parameters[fields[0]] = float(fields[1])
+            except ValueError:
+                raise FitError(f"{path}:{number}: '{fields[1]}' is not a number")
+    missing = [name for name in PARAMETER_ORDER if name not in parameters]
+    if missing:
+        raise FitError(f"{path}: parameters missing: {', '.join(missing)}")
+    return parameters
