@@ -5,7 +5,7 @@ CONFIG = signoff/duccalmix.toml
 CORE_CONFIG = signoff/gilbert_core.toml
 CORE_GDS = build/layout/gilbert_core.gds
 
-.PHONY: all rtl layout test test-layout layout-rules layout-png check main clean
+.PHONY: all rtl layout test test-layout layout-rules layout-png check main flow clean
 
 all: rtl layout
 
@@ -49,6 +49,10 @@ check: test layout-rules
 # The whole macro at tt, 3.3 V, 27 C: calibration from reset, then conversion.
 main: rtl layout
 	signoff sim $(CONFIG) calibration conversion --corner tt --samples 0 --at vdd=3.3 --at temp=27
+
+# The register through the stock OpenROAD flow, with its work files in build/flow.
+flow:
+	$(PYTHON) flow/offset_search_flow.py
 
 clean:
 	rm -rf build
