@@ -5,7 +5,7 @@ CONFIG = signoff/duccalmix.toml
 CORE_CONFIG = signoff/gilbert_core.toml
 CORE_GDS = build/layout/gilbert_core.gds
 
-.PHONY: all rtl layout test test-layout layout-rules layout-png check main flow clean
+.PHONY: all rtl layout test test-layout layout-rules layout-png check main flow model-params mismatch yield lo-feedthrough clean
 
 all: rtl layout
 
@@ -53,6 +53,40 @@ main: rtl layout
 # The register through the stock OpenROAD flow, with its work files in build/flow.
 flow:
 	$(PYTHON) flow/offset_search_flow.py
+
+# MODEL RECORDS
+# The model's parameters are fitted at each corner by the model bench, and the
+# mismatch sigmas come from block runs with mismatch draws; both are committed,
+# and the yield and LO-feedthrough records run the model over draws from them.
+CORNERS = tt slow_cold fast_hot
+MISMATCH_SAMPLES = 8
+
+model-params: rtl layout
+	rm -rf build/model-params
+	mkdir -p build/model-params
+	pids=""; for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --samples 0 --out build/model-params/$$corner \
+	    > build/model-params/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; for pid in $$pids; do wait $$pid || exit 1; done
+	$(PYTHON) model/records.py params build/model-params model/params
+
+mismatch: rtl layout
+	rm -rf build/mismatch
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) model_draw --corner $$corner --samples $(MISMATCH_SAMPLES) \
+	    --out build/mismatch/$$corner || exit 1; \
+	  signoff sim $(CONFIG) comparator --corner $$corner --samples $(MISMATCH_SAMPLES) \
+	    --out build/mismatch/comparator_$$corner || exit 1; \
+	done
+	$(PYTHON) model/records.py sigmas build/mismatch model/records/mismatch_sigmas.csv
+
+yield:
+	$(PYTHON) model/records.py yield --sigmas model/records/mismatch_sigmas.csv \
+	  --work build/yield model/records/calibration_yield.csv
+
+lo-feedthrough:
+	$(PYTHON) model/records.py feedthrough --sigmas model/records/mismatch_sigmas.csv \
+	  --work build/lo-feedthrough model/records/lo_feedthrough.csv
 
 clean:
 	rm -rf build

@@ -164,7 +164,7 @@ def main(argv=None):
     print(f"eta = {parameters['eta']:.4f}")
     print(f"gm_ms = {parameters['gm_s'] * 1e3:.4f}")
     print(f"rl_ohm = {parameters['rl_ohm']:.2f}")
-    print(f"if_pole_mhz = {1e-6 / (2 * math.pi * parameters['if_tau_s']):.2f}")
+    print(f"if_cap_pf = {parameters['if_cap_f'] * 1e12:.3f}")
     return 0
 
 

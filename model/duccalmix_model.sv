@@ -19,19 +19,20 @@ module duccalmix_model #(
   // PARAMETERS
   // Read from the file named by +model_params= at time zero. Every name must
   // appear exactly once, an unknown name is an error, and # starts a comment line.
-  localparam int COUNT = 19;
+  localparam int COUNT = 20;
 
   function automatic string parameter_name(input int index);
     case (index)
       0: return "gm_s";
       1: return "rl_ohm";
       2: return "eta";
-      3: return "if_tau_s";
+      3: return "if_cap_f";
       4: return "if_offset_v";
       5: return "pair_offset_v";
-      16: return "cmp_tau1_s";
-      17: return "cmp_tau2_s";
-      18: return "cmp_offset_v";
+      16: return "filter_res_ohm";
+      17: return "filter_cap_f";
+      18: return "cmp_tau_s";
+      19: return "cmp_offset_v";
       default: return $sformatf("dac_%s%0d_a", index < 11 ? "ifp" : "ifn", (index - 6) % 5);
     endcase
   endfunction
@@ -42,13 +43,14 @@ module duccalmix_model #(
   real gm;                               // degenerated RF-pair transconductance, S
   real rl;                               // IF load with the filter input, ohm
   real eta;                              // switching efficiency at the limited LO
-  real if_tau;                           // IF pole, s
+  real if_cap;                           // IF node to ground, F
   real if_offset;                        // IF offset at code 0, V
   real pair_offset;                      // RF pair offset, input-referred, V
   real dac_ifp[5];                       // sink weights, sign high, A
   real dac_ifn[5];                       // sink weights, sign low, A
-  real cmp_tau1;                         // comparator input low-pass, s
-  real cmp_tau2;                         // preamp load pole, s
+  real filter_res;                       // comparator input low-pass, ohm
+  real filter_cap;                       // and its capacitor, F
+  real cmp_tau;                          // preamp load pole, s
   real cmp_offset;                       // comparator threshold after auto-zero, IF-referred, V
 
   initial begin : read_parameters
@@ -78,16 +80,17 @@ module duccalmix_model #(
     gm = values[0];
     rl = values[1];
     eta = values[2];
-    if_tau = values[3];
+    if_cap = values[3];
     if_offset = values[4];
     pair_offset = values[5];
     for (int bit_index = 0; bit_index < 5; bit_index++) begin
       dac_ifp[bit_index] = values[6 + bit_index];
       dac_ifn[bit_index] = values[11 + bit_index];
     end
-    cmp_tau1 = values[16];
-    cmp_tau2 = values[17];
-    cmp_offset = values[18];
+    filter_res = values[16];
+    filter_cap = values[17];
+    cmp_tau = values[18];
+    cmp_offset = values[19];
   end
 
   // REGISTER
@@ -107,19 +110,18 @@ module duccalmix_model #(
   endfunction
 
   // IF NODE AND COMPARATOR POLES
-  // Each pole is stepped exactly for a held input, so the step only has to
-  // resolve the LO, not the poles.
-  real chop, mixer_current, load_target, comparator_in, preamp_out;
-  real if_share, input_share, preamp_share;
+  // The comparator's input low-pass hangs on the IF node and loads it at the IF,
+  // so the two nodes are solved together; the preamp load is a pole after them.
+  real chop, mixer_current, load_current, filter_current, comparator_in, preamp_out;
+  real step_s, preamp_share;
 
   initial begin
     if_out = 0.0;
     comparator_in = 0.0;
     preamp_out = 0.0;
+    step_s = STEP_NS * 1e-9;
     #0;
-    if_share = 1.0 - $exp(-STEP_NS * 1e-9 / if_tau);
-    input_share = 1.0 - $exp(-STEP_NS * 1e-9 / cmp_tau1);
-    preamp_share = 1.0 - $exp(-STEP_NS * 1e-9 / cmp_tau2);
+    preamp_share = 1.0 - $exp(-step_s / cmp_tau);
 
     forever begin
       #(STEP_NS);
@@ -128,9 +130,11 @@ module duccalmix_model #(
       // it, and eta carries the loss at the real edges.
       chop = (lo >= 0.0) ? 1.0 : -1.0;
       mixer_current = gm * eta * (rf + pair_offset) * chop;
-      load_target = rl * (mixer_current + dac_current(code)) + if_offset;
-      if_out += (load_target - if_out) * if_share;
-      comparator_in += (if_out - comparator_in) * input_share;
+
+      load_current = (if_out - if_offset) / rl;
+      filter_current = (if_out - comparator_in) / filter_res;
+      if_out += step_s / if_cap * (mixer_current + dac_current(code) - load_current - filter_current);
+      comparator_in += step_s / filter_cap * filter_current;
       preamp_out += (comparator_in - preamp_out) * preamp_share;
     end
   end

@@ -17,16 +17,16 @@ class FitError(Exception):
 # CORE RUN TIMELINE
 # Window ends of model/blocks/core_dc.sp, in seconds; each mean is over the last 20 ns.
 CORE_WINDOWS = {
-    "shorted_pos": 760e-9,
-    "shorted_neg": 820e-9,
-    "driven_neg": 880e-9,
-    "driven_pos": 940e-9,
-    "reversed_pos": 1000e-9,
-    "loaded_pos": 1060e-9,
+    "shorted_pos": 800e-9,
+    "shorted_neg": 900e-9,
+    "driven_neg": 1000e-9,
+    "driven_pos": 1100e-9,
+    "reversed_pos": 1200e-9,
+    "loaded_pos": 1300e-9,
 }
-SWEEP_ENDS = [1090e-9 + 30e-9 * step for step in range(11)]
-RF_STEP = (940e-9, 1000e-9)      # the -20 mV RF step and its window
-RF_EDGE = 1e-9                   # its PWL ramp, whose own first moment is half of it
+SWEEP_ENDS = [1340e-9 + 40e-9 * step for step in range(11)]
+RF_STEP = (1100e-9, 1200e-9)     # the -20 mV RF step and its window
+RF_EDGE = 1e-9                   # its PWL ramp, whose own mean delay is half of it
 TEST_CURRENT = 10e-6             # sunk from IFP in the loaded window
 
 # DAC RUN TIMELINE
@@ -49,9 +49,9 @@ def window_mean(time, value, stop, span=20e-9):
     return float(np.trapezoid(samples, grid) / span)
 
 
-def first_moment(time, value, start, stop, settle=10e-9):
-    """Mean delay of a step response that begins at start: the area between its
-    final level and the response, over the size of the step."""
+def step_moments(time, value, start, stop, settle=10e-9):
+    """Mean delay and variance of a step response that begins at start, from the
+    area between its final level and the response, normalised to the step."""
     if start < time[0] or stop > time[-1] * (1 + 1e-12):
         raise FitError(f"step window {start:g} s to {stop:g} s lies outside the record")
     initial = float(np.interp(start, time, value))
@@ -62,7 +62,9 @@ def first_moment(time, value, start, stop, settle=10e-9):
     inside = (time > start) & (time < stop)
     grid = np.concatenate(([start], time[inside], [stop]))
     remaining = (final - np.interp(grid, time, value)) / size
-    return float(np.trapezoid(remaining, grid))
+    delay = float(np.trapezoid(remaining, grid - start))
+    second = float(np.trapezoid(2.0 * (grid - start) * remaining, grid - start))
+    return delay, second - delay ** 2
 
 
 def fit_core(path):
@@ -104,24 +106,41 @@ def fit_core(path):
     if abs(share[0]) > 0.05:
         raise FitError(f"{path}: the quad is unbalanced at zero LO (share {share[0]:.3f})")
 
-    # Poles: the mean delays add along the IF node, the comparator's input
-    # low-pass and its preamp load.
+    # IF node and comparator poles. The step enters the IF node as a current, so
+    # with the comparator's input low-pass hanging on that node the IF node's mean
+    # delay is RL (C_if + C_f), the low-pass adds R_f C_f, and the low-pass
+    # output's variance gives the product of the two network time constants.
+    # The preamp load adds its own pole after them. The RF edge's own mean and
+    # variance are taken out.
     start, stop = RF_STEP
-    delays = [first_moment(time, signal, start, stop) for signal in (vif, vinput, vpreamp)]
-    if_tau = delays[0] - 0.5 * RF_EDGE
-    taus = [if_tau, delays[1] - delays[0], delays[2] - delays[1]]
-    if min(taus) <= 0:
-        raise FitError(f"{path}: a pole time constant is not positive: {taus}")
+    (if_delay, _), (input_delay, input_variance), (preamp_delay, _) = (
+        step_moments(time, signal, start, stop) for signal in (vif, vinput, vpreamp))
+    if_delay -= 0.5 * RF_EDGE
+    input_delay -= 0.5 * RF_EDGE
+    preamp_delay -= 0.5 * RF_EDGE
+    input_variance -= RF_EDGE ** 2 / 12.0
+    filter_tau = input_delay - if_delay
+    product = 0.5 * (input_delay ** 2 - input_variance)
+    if filter_tau <= 0 or product <= 0:
+        raise FitError(f"{path}: no comparator low-pass on the IF node "
+                       f"(delays {if_delay:g} and {input_delay:g} s)")
+    if_cap = product / (load * filter_tau)
+    filter_cap = if_delay / load - if_cap
+    cmp_tau = preamp_delay - input_delay
+    if if_cap <= 0 or filter_cap <= 0 or cmp_tau <= 0:
+        raise FitError(f"{path}: the IF network does not fit two RC sections and a pole "
+                       f"({if_cap:g} F, {filter_cap:g} F, {cmp_tau:g} s)")
 
     # The sign of the gain is the quad's wiring, which the model's LO phase absorbs.
     return {
         "gm_s": abs(gain) / load,
         "rl_ohm": load,
-        "if_tau_s": taus[0],
+        "if_cap_f": if_cap,
         "if_offset_v": if_offset,
         "pair_offset_v": pair_offset,
-        "cmp_tau1_s": taus[1],
-        "cmp_tau2_s": taus[2],
+        "filter_res_ohm": filter_tau / filter_cap,
+        "filter_cap_f": filter_cap,
+        "cmp_tau_s": cmp_tau,
     }, (np.array(volts), np.array(share))
 
 
@@ -197,10 +216,10 @@ def read_figure(path, name):
 
 
 PARAMETER_ORDER = (
-    ["gm_s", "rl_ohm", "eta", "if_tau_s", "if_offset_v", "pair_offset_v"]
+    ["gm_s", "rl_ohm", "eta", "if_cap_f", "if_offset_v", "pair_offset_v"]
     + [f"dac_ifp{bit}_a" for bit in range(5)]
     + [f"dac_ifn{bit}_a" for bit in range(5)]
-    + ["cmp_tau1_s", "cmp_tau2_s", "cmp_offset_v"]
+    + ["filter_res_ohm", "filter_cap_f", "cmp_tau_s", "cmp_offset_v"]
 )
 
 

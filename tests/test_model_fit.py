@@ -33,22 +33,40 @@ def write_record(path, time, columns):
             handle.write(" ".join(f"{moment:.6e} {column[index]:.9e}" for column in columns) + "\n")
 
 
+def if_network(drive_current, load, if_cap, filter_res, filter_cap, offset, substeps=20):
+    """The IF node and the comparator's input low-pass, stepped finely, with the
+    drive taken as a straight line between its samples."""
+    step = STEP / substeps
+    vif = np.empty_like(drive_current)
+    vinput = np.empty_like(drive_current)
+    node, low = offset, offset
+    previous = drive_current[0]
+    for index, current in enumerate(drive_current):
+        for substep in range(substeps):
+            now = previous + (current - previous) * (substep + 0.5) / substeps
+            through = (node - low) / filter_res
+            node += step / if_cap * (now - (node - offset) / load - through)
+            low += step / filter_cap * through
+        vif[index], vinput[index] = node, low
+        previous = current
+    return vif, vinput
+
+
 def core_record(path, gain=-3.8, load=480.0, if_offset=1.5e-3, pair_offset=-0.4e-3,
-                taus=(3e-9, 4e-9, 2e-9)):
+                network=(6e-12, 1000.0, 4.3e-12), preamp_tau=2e-9):
     """A record of the core run's stimulus through a known core."""
-    time = np.arange(0, 1390e-9 + STEP / 2, STEP)
-    vrf = pwl(time, [(0, 0), (820e-9, 0), (821e-9, 10e-3), (940e-9, 10e-3), (941e-9, -10e-3),
-                     (1000e-9, -10e-3), (1001e-9, 0), (1060e-9, 0), (1061e-9, 10e-3), (2e-6, 10e-3)])
+    time = np.arange(0, 1740e-9 + STEP / 2, STEP)
+    vrf = pwl(time, [(0, 0), (900e-9, 0), (901e-9, 10e-3), (1100e-9, 10e-3), (1101e-9, -10e-3),
+                     (1200e-9, -10e-3), (1201e-9, 0), (1300e-9, 0), (1301e-9, 10e-3), (2e-6, 10e-3)])
     sweep = [0, 0.01, 0.02, 0.03, 0.045, 0.06, 0.08, 0.1, 0.13, 0.17, 0.22]
-    points = [(0, 0.3), (760e-9, 0.3), (761e-9, -0.3), (880e-9, -0.3), (881e-9, 0.3), (1060e-9, 0.3)]
+    points = [(0, 0.3), (800e-9, 0.3), (801e-9, -0.3), (1000e-9, -0.3), (1001e-9, 0.3), (1300e-9, 0.3)]
     for step, level in enumerate(sweep):
-        points += [(1061e-9 + 30e-9 * step, level), (1090e-9 + 30e-9 * step, level)]
+        points += [(1301e-9 + 40e-9 * step, level), (1340e-9 + 40e-9 * step, level)]
     vlo = pwl(time, points)
-    sink = pwl(time, [(0, 0), (1000e-9, 0), (1001e-9, 10e-6), (1060e-9, 10e-6), (1061e-9, 0), (2e-6, 0)])
-    drive = if_offset + gain * (vrf + pair_offset) * np.tanh(vlo / 0.05) / math.tanh(6.0) - load * sink
-    vif = lowpass(drive, taus[0])
-    vinput = lowpass(vif, taus[1])
-    vpreamp = 16.0 * lowpass(vinput, taus[2])
+    sink = pwl(time, [(0, 0), (1200e-9, 0), (1201e-9, 10e-6), (1300e-9, 10e-6), (1301e-9, 0), (2e-6, 0)])
+    current = gain / load * (vrf + pair_offset) * np.tanh(vlo / 0.05) / math.tanh(6.0) - sink
+    vif, vinput = if_network(current, load, *network, if_offset)
+    vpreamp = 16.0 * lowpass(vinput, preamp_tau)
     write_record(path, time, [vif, vinput, vpreamp, vrf, vlo])
 
 
@@ -62,22 +80,26 @@ class Windows(unittest.TestCase):
         with self.assertRaises(fit.FitError):
             fit.window_mean(time, time, 110e-9)
 
-    def test_first_moment_of_one_pole(self):
+    def test_moments_of_one_pole(self):
         time = np.arange(0, 100e-9, STEP)
         for size in (1.0, -2.0):
             response = size * (1 - np.exp(-np.maximum(time - 20e-9, 0) / 3e-9))
-            self.assertAlmostEqual(fit.first_moment(time, response, 20e-9, 90e-9), 3e-9, delta=0.01e-9)
+            delay, variance = fit.step_moments(time, response, 20e-9, 90e-9)
+            self.assertAlmostEqual(delay, 3e-9, delta=0.01e-9)
+            self.assertAlmostEqual(variance, 9e-18, delta=0.1e-18)
 
-    def test_first_moments_add(self):
+    def test_moments_add(self):
         time = np.arange(0, 200e-9, STEP)
         step = (time >= 20e-9).astype(float)
-        twice = lowpass(lowpass(step, 3e-9), 5e-9)
-        self.assertAlmostEqual(fit.first_moment(time, twice, 20e-9, 190e-9), 8e-9, delta=0.1e-9)
+        for first, second in ((3e-9, 5e-9), (5e-9, 3e-9)):
+            delay, variance = fit.step_moments(time, lowpass(lowpass(step, first), second), 20e-9, 190e-9)
+            self.assertAlmostEqual(delay, 8e-9, delta=0.1e-9)
+            self.assertAlmostEqual(variance, 34e-18, delta=1e-18)
 
     def test_no_step_fails(self):
         time = np.arange(0, 100e-9, STEP)
         with self.assertRaises(fit.FitError):
-            fit.first_moment(time, np.ones_like(time), 20e-9, 90e-9)
+            fit.step_moments(time, np.ones_like(time), 20e-9, 90e-9)
 
 
 class Core(unittest.TestCase):
@@ -95,9 +117,10 @@ class Core(unittest.TestCase):
         self.assertAlmostEqual(parameters["gm_s"], 3.8 / 480.0, delta=0.01 * 3.8 / 480.0)
         self.assertAlmostEqual(parameters["if_offset_v"], 1.5e-3, delta=0.02e-3)
         self.assertAlmostEqual(parameters["pair_offset_v"], -0.4e-3, delta=0.01e-3)
-        self.assertAlmostEqual(parameters["if_tau_s"], 3e-9, delta=0.1e-9)
-        self.assertAlmostEqual(parameters["cmp_tau1_s"], 4e-9, delta=0.1e-9)
-        self.assertAlmostEqual(parameters["cmp_tau2_s"], 2e-9, delta=0.1e-9)
+        self.assertAlmostEqual(parameters["if_cap_f"], 6e-12, delta=0.15e-12)
+        self.assertAlmostEqual(parameters["filter_res_ohm"], 1000.0, delta=25.0)
+        self.assertAlmostEqual(parameters["filter_cap_f"], 4.3e-12, delta=0.1e-12)
+        self.assertAlmostEqual(parameters["cmp_tau_s"], 2e-9, delta=0.1e-9)
         volts, share = curve
         self.assertAlmostEqual(np.interp(0.03, volts, share), math.tanh(0.6) / math.tanh(6.0), delta=0.01)
 
@@ -108,12 +131,13 @@ class Core(unittest.TestCase):
         self.assertAlmostEqual(parameters["if_offset_v"], -1.5e-3, delta=0.02e-3)
         self.assertAlmostEqual(parameters["pair_offset_v"], 0.4e-3, delta=0.01e-3)
 
-    def test_taus_in_either_order(self):
-        core_record(self.path, taus=(2e-9, 6e-9, 4e-9))
+    def test_other_network(self):
+        core_record(self.path, network=(3e-12, 1500.0, 3e-12), preamp_tau=5e-9)
         parameters, _ = fit.fit_core(self.path)
-        self.assertAlmostEqual(parameters["if_tau_s"], 2e-9, delta=0.1e-9)
-        self.assertAlmostEqual(parameters["cmp_tau1_s"], 6e-9, delta=0.1e-9)
-        self.assertAlmostEqual(parameters["cmp_tau2_s"], 4e-9, delta=0.1e-9)
+        self.assertAlmostEqual(parameters["if_cap_f"], 3e-12, delta=0.1e-12)
+        self.assertAlmostEqual(parameters["filter_res_ohm"], 1500.0, delta=40.0)
+        self.assertAlmostEqual(parameters["filter_cap_f"], 3e-12, delta=0.1e-12)
+        self.assertAlmostEqual(parameters["cmp_tau_s"], 5e-9, delta=0.1e-9)
 
     def test_missing_record_fails(self):
         with self.assertRaises(fit.FitError):
@@ -122,7 +146,7 @@ class Core(unittest.TestCase):
     def test_garbled_record_fails(self):
         core_record(self.path)
         with open(self.path, "a") as handle:
-            handle.write("1.4e-06 nonsense\n")
+            handle.write("1.75e-06 nonsense\n")
         with self.assertRaises(fit.FitError):
             fit.fit_core(self.path)
 
@@ -131,7 +155,7 @@ class Core(unittest.TestCase):
         with open(self.path) as handle:
             lines = handle.readlines()
         with open(self.path, "w") as handle:
-            handle.writelines(lines[:11000])
+            handle.writelines(lines[:12500])
         with self.assertRaises(fit.FitError):
             fit.fit_core(self.path)
 

@@ -29,25 +29,25 @@ XBS strobe 0 vddl 0 sg13g2_buf_1
 XLD dec_load dec vddl 0 sg13g2_buf_1
 
 * STIMULUS
-* Windows of 60 ns from 700 ns: LO +0.3 and -0.3 V with the RF pins shorted,
+* Windows of 100 ns from 700 ns: LO +0.3 and -0.3 V with the RF pins shorted,
 * then -0.3 and +0.3 V with +10 mV across the RF pins, -10 mV at +0.3 V (the
 * RF step that gives the poles), 10 uA sunk from IFP (the load), and from
-* 1060 ns the LO swept in 30 ns steps at +10 mV (the switching curve).
-VRD rfp rfn PWL(0 0 820n 0 821n 10m 940n 10m 941n -10m 1000n -10m 1001n 0 1060n 0 1061n 10m)
+* 1300 ns the LO swept in 40 ns steps at +10 mV (the switching curve).
+VRD rfp rfn PWL(0 0 900n 0 901n 10m 1100n 10m 1101n -10m 1200n -10m 1201n 0 1300n 0 1301n 10m)
 BLO lo_diff 0 V=v(lo_sweep)
-VLO lo_sweep 0 PWL(0 0.3 760n 0.3 761n -0.3 880n -0.3 881n 0.3 1060n 0.3 1061n 0
-+ 1090n 0 1091n 0.01 1120n 0.01 1121n 0.02 1150n 0.02 1151n 0.03 1180n 0.03 1181n 0.045
-+ 1210n 0.045 1211n 0.06 1240n 0.06 1241n 0.08 1270n 0.08 1271n 0.1 1300n 0.1 1301n 0.13
-+ 1330n 0.13 1331n 0.17 1360n 0.17 1361n 0.22)
+VLO lo_sweep 0 PWL(0 0.3 800n 0.3 801n -0.3 1000n -0.3 1001n 0.3 1300n 0.3 1301n 0
++ 1340n 0 1341n 0.01 1380n 0.01 1381n 0.02 1420n 0.02 1421n 0.03 1460n 0.03 1461n 0.045
++ 1500n 0.045 1501n 0.06 1540n 0.06 1541n 0.08 1580n 0.08 1581n 0.1 1620n 0.1 1621n 0.13
++ 1660n 0.13 1661n 0.17 1700n 0.17 1701n 0.22)
 BQP loqp_src 0 V=v(vbq) + v(lo_diff)/2
 BQN loqn_src 0 V=v(vbq) - v(lo_diff)/2
 RQP loqp_src loqp 150
 RQN loqn_src loqn 150
-ITEST ifp 0 PWL(0 0 1000n 0 1001n 10u 1060n 10u 1061n 0)
+ITEST ifp 0 PWL(0 0 1200n 0 1201n 10u 1300n 10u 1301n 0)
 
 .control
 save v(ifp) v(ifn) v(xcmp.inp) v(xcmp.inn) v(xcmp.prep) v(xcmp.pren) v(rfp) v(rfn) v(loqp) v(loqn)
-tran 0.1n 1390n 0 1n
+tran 0.1n 1740n 0 1n
 let vif = v(ifp) - v(ifn)
 let vinput = v(xcmp.inp) - v(xcmp.inn)
 let vpreamp = v(xcmp.prep) - v(xcmp.pren)
