@@ -5,7 +5,7 @@ CONFIG = signoff/duccalmix.toml
 CORE_CONFIG = signoff/gilbert_core.toml
 CORE_GDS = build/layout/gilbert_core.gds
 
-.PHONY: all rtl layout test test-layout layout-rules layout-png check main clean
+.PHONY: all rtl layout logic test test-layout layout-rules layout-png check main clean
 
 all: rtl layout
 
@@ -26,7 +26,11 @@ $(CORE_GDS): layout/gilbert_core.py
 LAYOUT_TESTS = tests/test_layout_rules.py
 PLAIN_TESTS = $(filter-out $(LAYOUT_TESTS),$(wildcard tests/test_*.py))
 
-test: rtl test-layout
+# Logic bench and reset test in Icarus
+logic:
+	sh model/logic_bench.sh
+
+test: rtl logic test-layout
 	$(PYTHON) -m unittest -v $(PLAIN_TESTS)
 	$(PYTHON) scripts/stress_deck.py --check
 	$(PYTHON) scripts/stability_deck.py --check

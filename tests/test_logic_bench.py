@@ -1,0 +1,34 @@
+import os
+import subprocess
+import tempfile
+import unittest
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+SCRIPT = os.path.join("model", "logic_bench.sh")
+
+
+def run(folder, parameters):
+    return subprocess.run(["sh", SCRIPT, parameters], cwd=ROOT, capture_output=True, text=True,
+                          env=dict(os.environ, SIGNOFF_DIR=folder))
+
+
+class LogicBenchTest(unittest.TestCase):
+
+    def test_missing_parameter_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result = run(folder, os.path.join(folder, "absent.params"))
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("failures = ", result.stdout)
+
+    def test_garbled_parameter_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "garbled.params")
+            with open(path, "w") as handle:
+                handle.write("gm_s 0.0095\nrl_ohm four hundred\n")
+            result = run(folder, path)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("failures = ", result.stdout)
+
+
+if __name__ == "__main__":
+    unittest.main()
