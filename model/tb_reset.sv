@@ -16,7 +16,7 @@ module reset_scenario #(
   localparam int  SEARCH_CYCLES = 15;
   localparam int  COPIES = 3;
 
-  // Every input starts unknown; nothing is driven at time zero.
+  // Nothing is driven at time zero, so every input starts unknown.
   logic clk, rst_n, dec, watch;
 
   wire [9*COPIES-1:0] outputs;
