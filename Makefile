@@ -5,7 +5,7 @@ CONFIG = signoff/duccalmix.toml
 CORE_CONFIG = signoff/gilbert_core.toml
 CORE_GDS = build/layout/gilbert_core.gds
 
-.PHONY: all rtl layout logic test test-layout layout-rules layout-png check main flow model-params mismatch yield lo-feedthrough clean
+.PHONY: all rtl layout logic test test-layout layout-rules layout-png check main flow model-params mismatch yield lo-feedthrough datasheet-runs datasheet-plots clean
 
 all: rtl layout
 
@@ -91,6 +91,27 @@ yield:
 lo-feedthrough:
 	$(PYTHON) model/records.py feedthrough --sigmas model/records/mismatch_sigmas.csv \
 	  --work build/lo-feedthrough model/records/lo_feedthrough.csv
+
+# DATASHEET
+# The curves come from a whole signoff run of the macro (DATASHEET_RUN), the RF level
+# sweep of datasheet-runs and the model records; DATASHEET_LABEL names the run on each.
+DATASHEET_RUN ?= build/signoff/duccalmix
+DATASHEET_LABEL ?= local signoff run
+
+datasheet-runs: rtl layout
+	rm -rf build/datasheet
+	mkdir -p build/datasheet
+	pids=""; for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) compression_sweep --corner $$corner --samples 0 --out build/datasheet/$$corner \
+	    > build/datasheet/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; for pid in $$pids; do wait $$pid || exit 1; done
+
+# matplotlib is only needed here, so it gets its own venv.
+datasheet-plots:
+	test -x build/venv-doc/bin/python || /usr/bin/python3 -m venv build/venv-doc
+	build/venv-doc/bin/pip install -q -r requirements-doc.txt
+	build/venv-doc/bin/python scripts/datasheet_plots.py --run $(DATASHEET_RUN) --sweeps build/datasheet \
+	  --label "$(DATASHEET_LABEL)"
 
 clean:
 	rm -rf build

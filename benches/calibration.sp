@@ -42,6 +42,9 @@ let power_mw = -(pcc * v(vcc)[length(v(vcc)) - 1] + pddl * v(vddl)[length(v(vddl
 let magnitude = (v(c4) gt 0.6)*16 + (v(c3) gt 0.6)*8 + (v(c2) gt 0.6)*4 + (v(c1) gt 0.6)*2 + (v(c0) gt 0.6)
 let signed = magnitude * (2*(v(c5) gt 0.6) - 1)
 meas tran code find signed at=1.75u
+
+* The datasheet's calibration waveform
+wrdata calibration.dat vif signed
 echo "offset_before_mv = $&offset_before_mv"
 echo "offset_after_mv = $&offset_after_mv"
 echo "cal_time_us = $&cal_time_us"

@@ -1,7 +1,7 @@
 #!/bin/sh
 set -eu
 
-params=${1:-tests/cases/model/nominal.params}
+params=${1:-model/params/tt.params}
 
 work=${SIGNOFF_DIR:-build/model}
 mkdir -p "$work"

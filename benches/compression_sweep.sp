@@ -1,0 +1,35 @@
+duccalmix conversion gain against RF level in the trimmed state
+.include $ROOT/benches/fixtures.sp
+.include $ROOT/circuits/gilbert_core.sp
+.include $ROOT/circuits/duccalmix_analog.sp
+
+* As the conversion bench, with the RF level stepped every 150 ns from 760 ns
+* through -30, -20, -15, -10, -7, -5, -3 and 0 dBm. Each step falls on a whole
+* RF period, and the last 100 ns of each step hold whole IF and LO periods.
+VCC vcc 0 PWL(0 0 200n {vdd})
+VDL vddl 0 PWL(0 0 200n {vddl})
+XLO lop lon lo_source level=0 start=700n
+XLOAD ifp ifn if_load
+XCODE c5 c4 c3 c2 c1 c0 az strobe vddl 0 code_sequence first=1 second=1
+X1 vcc vddl 0 rfp rfn lop lon ifp ifn strobe az c5 c4 c3 c2 c1 c0 dec duccalmix_analog
+XPACE step_pacer start=700n
+
+* RF SOURCE
+VLEVEL dbm 0 PWL(0 -30 909.99n -30 910n -20 1059.99n -20 1060n -15 1209.99n -15 1210n -10
++ 1359.99n -10 1360n -7 1509.99n -7 1510n -5 1659.99n -5 1660n -3 1809.99n -3 1810n 0)
+BS S 0 V=(time < 760n ? 0 : sqrt(200e-3*pow(10, v(dbm)/10))) * sin(2*3.14159265*450e6*time)
+BP SP 0 V=v(S)/2
+BN SN 0 V=-v(S)/2
+RP SP CP 50
+RN SN CN 50
+CP CP rfp 5p
+CN CN rfn 5p
+
+.control
+save v(ifp) v(ifn) v(rfp) v(rfn)
+tran 1n 1.96u 0 1n
+let vif = v(ifp) - v(ifn)
+let vrf = v(rfp) - v(rfn)
+wrdata sweep.dat vif vrf
+.endc
+.end

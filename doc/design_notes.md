@@ -188,3 +188,43 @@ Failures met while building the first cut, each with its cause and fix. Figures 
   every part within 20 um. The script reports both, and on the core it gives 2.10 um for LU.b and
   0.225 um as the closest space beside a wide Metal1 line.
 
+
+## Real-number model
+
+- **The IF pole from the step's mean delay read 0.3 dB short.** The first fit took the IF node
+  as one pole with the mean delay of its step response (4.7 ns, 34 MHz) and left the
+  comparator's input low-pass as a second pole behind it. The model then gained 7.38 dB against
+  7.14 dB on the transistors at tt (`signoff sim signoff/duccalmix.toml model --corner tt`).
+  The low-pass hangs on the IF node through 1 kohm, and at 10 MHz its branch takes a resistive
+  share of the load current that no single pole shows. The model now solves the IF node and the
+  low-pass together, fitted from the mean delays of both nodes and the variance of the second,
+  and the same run gives 7.19 dB against 7.14 dB.
+- **The sign of the core's gain.** With the quad held at +LO a positive RF difference pulls IFP
+  down, so the fitted DC gain is negative. The model takes its magnitude, since its LO phase is
+  arbitrary, and refers the RF pair's offset to the input with the sign of the fit.
+- **The variance fit is sensitive to delay.** A 50 ps shift of the step (half a sample in the
+  tests' own network) moved the fitted IF capacitance by 4%; the 1 ns PWL edge's own mean and
+  variance are taken out. The capacitance enters the 10 MHz gain through 0.1% of the load
+  admittance, so that error does not reach the gain comparison.
+- **Icarus limits.** `sum`, `before` and `after` are reserved in Icarus 13's SystemVerilog, a
+  parameter array of strings is not supported, and `string.getc` is missing; the model and the
+  testbenches avoid them.
+
+## Logic and flow
+
+- **The search truncates.** The register keeps a trial bit while the residue still has the
+  sign's polarity, so the final residue lies between 0 and +1 LSB on the offset's own side, and
+  in 30 of the logic bench's 53 cases the code ends one LSB under the nearest code in magnitude.
+  The bench checks the final code against the nearest code within one LSB, as the offset budget
+  allows.
+- **Slips that the logic bench does not see.** DONE one cycle early leaves bit 0 set but
+  untested, and a synchroniser stage skipped makes DONE rise a cycle sooner; both stay within
+  one LSB and 9 cycles. A reset dropped from `trial` changes no output, since the sign step
+  reloads it before use.
+- **The strobe gate had no timing check.** OpenSTA inferred no clock-gating check on the
+  sg13g2_and2_1 that forms the strobe, even with gated-clock checks enabled, so the flow's SDC
+  sets explicit data checks on the gate's clock and enable pins, with a multicycle of 1 for setup
+  and -1 for hold so that they are taken on the right edges (first -50.2 ns setup against the
+  wrong edge). That check now sets both worst slacks.
+- **`rst_n` had no input delay** and `check_setup` flagged it; it now has one, with a 10 ns
+  maximum delay and no hold check.
