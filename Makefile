@@ -45,10 +45,11 @@ layout-rules: layout
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(CORE_GDS) gilbert_core doc/gilbert_core_layout.png
 
-# Tests first, then the whole sign-off of both configurations; SIGNOFF FAIL exits non-zero.
+# Tests first, then the whole sign-off of both configurations against the release
+# bars, so that an open row fails as well as SIGNOFF FAIL.
 check: test layout-rules
-	signoff run $(CORE_CONFIG)
-	signoff run $(CONFIG)
+	signoff run $(CORE_CONFIG) --release
+	signoff run $(CONFIG) --release
 
 # The whole macro at tt, 3.3 V, 27 C: calibration from reset, then conversion.
 main: rtl layout

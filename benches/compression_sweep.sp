@@ -27,7 +27,7 @@ CN CN rfn 5p
 
 .control
 save v(ifp) v(ifn) v(rfp) v(rfn)
-tran 1n 1.96u 0 1n
+tran 0.5n 1.96u 0 0.5n
 let vif = v(ifp) - v(ifn)
 let vrf = v(rfp) - v(rfn)
 wrdata sweep.dat vif vrf

@@ -104,7 +104,7 @@ def fit_blocks(header, netlist, work, names):
     for name in names:
         simulate(name, header, netlist, work)
     if "core_dc" in names:
-        core, curve = fit.fit_core(os.path.join(work, "core_dc", "core_dc.dat"))
+        core, curve = fit.fit_core(os.path.join(work, "core_dc", "core_dc.dat"), "lo_drive" in names)
         parameters.update(core)
         if "lo_drive" in names:
             parameters["eta"] = fit.fit_eta(os.path.join(work, "lo_drive", "lo_drive.dat"), curve,

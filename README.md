@@ -111,11 +111,25 @@ reset.
 sign-off. The commands below do their own set-up (the Icarus build of the register and the GDS of
 the core).
 
-    make main          # the whole macro at tt: calibration from reset, then conversion, figures printed
-    make layout        # build/layout/gilbert_core.gds from layout/gilbert_core.py
-    make layout-rules  # the LU.b and wide-line spacing measurement on the core's GDS
-    make layout-png    # doc/gilbert_core_layout.png from the core's GDS
-    make check         # the project's tests, then signoff run on signoff/gilbert_core.toml and signoff/duccalmix.toml
+    make main            # the whole macro at tt: calibration from reset, then conversion, figures printed
+    make test            # the project's tests, the logic bench and the generated-bench checks
+    make check           # make test, then signoff run --release on both configurations (what CI runs)
+    make layout          # build/layout/gilbert_core.gds from layout/gilbert_core.py
+    make layout-rules    # the LU.b and wide-line spacing measurement on the core's GDS
+    make layout-png      # doc/gilbert_core_layout.png from the core's GDS
+    make logic           # the self-checking logic bench around the model and the reset test, in Icarus
+    make flow            # the register through the stock OpenROAD flow, timed at slow and fast
+    make model-params    # the model bench at the three corners; writes model/params
+    make mismatch        # block runs over 8 mismatch draws a corner; writes model/records/mismatch_sigmas.csv
+    make yield           # 200 model draws a corner from reset; writes model/records/calibration_yield.csv
+    make lo-feedthrough  # 200 model draws a corner of LO feedthrough; writes model/records/lo_feedthrough.csv
+    make datasheet-runs  # the RF level sweep at the three corners, for the compression curve
+    make datasheet-plots # doc/plots from a whole signoff run (DATASHEET_RUN), the sweep and the records
+
+`make model-params` and `make mismatch` refresh the inputs that `make yield` and
+`make lo-feedthrough` read, and all four write committed files; their generators are
+`model/bench.py` and `model/records.py`. `make datasheet-plots` installs matplotlib in its own venv
+(`requirements-doc.txt`), because nothing else needs it.
 
 The crossing runs, which are not part of CI, are listed with their figures in
 `doc/crossings.md`.
@@ -129,11 +143,13 @@ The crossing runs, which are not part of CI, are listed with their figures in
 |---|---|
 | circuits | one hand-written SPICE subcircuit per block, and the analog and top cells |
 | rtl | offset search register (SystemVerilog) |
+| model | real-number model, its testbenches, the block runs it is fitted from, its fit, fitted parameters and records |
+| flow | the register's stock OpenROAD flow script, SDC and settings |
 | benches | ngspice decks for signoff, their sources, and the measurement scripts |
 | benches/blocks | block benches used while designing |
 | benches/crossings | configurations of the crossing runs, run by hand outside CI |
 | layout | klayout.db script that draws gilbert_core with the kit's PCells |
-| scripts | generators of the stress and stability benches, the layout-rule measurement and the layout picture |
+| scripts | generators of the stress and stability benches, the layout-rule measurement, the layout picture and the datasheet plots |
 | signoff | configuration, locked limits and the pending list |
 | tests | tests of the measurement scripts and generated files, and the planted faults |
-| doc | design review, design notes, crossing runs and the layout picture |
+| doc | datasheet and its plots, design review, design notes, crossing runs and the layout picture |
