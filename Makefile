@@ -75,13 +75,15 @@ model-params: rtl layout
 	done; for pid in $$pids; do wait $$pid || exit 1; done
 	$(PYTHON) model/records.py params build/model-params model/params
 
+# A sample whose simulation stops makes signoff sim exit non-zero; records.py keeps it
+# as a failed draw and fails if fewer than 4 samples a bench finished.
 mismatch: rtl layout
 	rm -rf build/mismatch
 	for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) model_draw --corner $$corner --samples $(MISMATCH_SAMPLES) \
-	    --out build/mismatch/$$corner || exit 1; \
+	    --out build/mismatch/$$corner; \
 	  signoff sim $(CONFIG) comparator --corner $$corner --samples $(MISMATCH_SAMPLES) \
-	    --out build/mismatch/comparator_$$corner || exit 1; \
+	    --out build/mismatch/comparator_$$corner; \
 	done
 	$(PYTHON) model/records.py sigmas build/mismatch model/records/mismatch_sigmas.csv
 

@@ -98,17 +98,20 @@ def model_gain(parameters_path, work):
     return 20.0 * math.log10(if_amplitude / rf_amplitude)
 
 
-def fit_blocks(header, netlist, work, names):
-    """Run the named block decks and fit what each of them gives."""
+def fit_blocks(header, netlist, work, names, wanted=("eta",)):
+    """Run the named block decks and fit what each of them gives; a mismatch draw
+    leaves the quad unbalanced, so it wants no eta."""
     parameters = {}
     for name in names:
         simulate(name, header, netlist, work)
     if "core_dc" in names:
-        core, curve = fit.fit_core(os.path.join(work, "core_dc", "core_dc.dat"), "lo_drive" in names)
+        core, curve = fit.fit_core(os.path.join(work, "core_dc", "core_dc.dat"), "eta" in wanted)
         parameters.update(core)
-        if "lo_drive" in names:
-            parameters["eta"] = fit.fit_eta(os.path.join(work, "lo_drive", "lo_drive.dat"), curve,
-                                            LO_WINDOW_START)
+    if "lo_drive" in names:
+        record = os.path.join(work, "lo_drive", "lo_drive.dat")
+        parameters["if_offset_v"] = fit.fit_switched_offset(record, LO_WINDOW_START)
+        if "eta" in wanted:
+            parameters["eta"] = fit.fit_eta(record, curve, LO_WINDOW_START)
     if "dac_weights" in names:
         parameters.update(fit.fit_dac(os.path.join(work, "dac_weights", "dac_weights.dat")))
     if "comparator" in names:
@@ -135,8 +138,9 @@ def main(argv=None):
 
     try:
         if options.draw:
-            parameters = fit_blocks(header, netlist, work, ["core_dc", "dac_weights"])
+            parameters = fit_blocks(header, netlist, work, ["core_dc", "lo_drive", "dac_weights"], ())
             print(f"if_offset_mv = {parameters['if_offset_v'] * 1e3:.5f}")
+            print(f"static_offset_mv = {parameters['static_offset_v'] * 1e3:.5f}")
             print(f"pair_offset_mv = {parameters['pair_offset_v'] * 1e3:.5f}")
             for name in fit.PARAMETER_ORDER:
                 if name.startswith("dac_"):
@@ -145,6 +149,7 @@ def main(argv=None):
 
         parameters = fit_blocks(header, netlist, work,
                                 ["core_dc", "lo_drive", "dac_weights", "comparator"])
+        parameters.pop("static_offset_v")
         parameters_path = os.path.join(work, "model.params")
         fit.write_parameters(parameters_path, parameters,
                              f"Fitted at {environment['SIGNOFF_CORNER']} by model/bench.py from the block runs\n"

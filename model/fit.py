@@ -86,8 +86,8 @@ def switching_curve(time, vif, vlo, level, step, path):
 
 
 def fit_core(path, switching=True):
-    """Transconductance, IF load, offsets, poles and (unless a mismatch draw leaves it
-    unbalanced) the switching curve from the core run."""
+    """Transconductance, IF load, offsets with the quad held, poles and (unless a
+    mismatch draw leaves it unbalanced) the switching curve from the core run."""
     try:
         time, columns = read_wrdata(path)
     except SpectrumError as error:
@@ -107,7 +107,7 @@ def fit_core(path, switching=True):
         raise FitError(f"{path}: no gain ({gain:g}) or no load ({load:g} ohm)")
 
     # Held at +LO the pair's offset adds to the IF offset, held at -LO it subtracts.
-    if_offset = 0.5 * (level["shorted_pos"] + level["shorted_neg"])
+    static_offset = 0.5 * (level["shorted_pos"] + level["shorted_neg"])
     pair_offset = 0.5 * (level["shorted_pos"] - level["shorted_neg"]) / gain
 
     curve = switching_curve(time, vif, vlo, level, gain * swing, path) if switching else None
@@ -142,7 +142,7 @@ def fit_core(path, switching=True):
         "gm_s": abs(gain) / load,
         "rl_ohm": load,
         "if_cap_f": if_cap,
-        "if_offset_v": if_offset,
+        "static_offset_v": static_offset,
         "pair_offset_v": pair_offset,
         "filter_res_ohm": filter_tau / filter_cap,
         "filter_cap_f": filter_cap,
@@ -157,20 +157,34 @@ def switching_share(volts, curve):
     return np.sign(volts) * np.minimum(magnitude, 1.0)
 
 
-def fit_eta(path, curve, start, periods=20, frequency=440e6):
-    """Switching efficiency: the fundamental of the steered share over that of a square wave."""
+def read_lo_drive(path):
     try:
         time, columns = read_wrdata(path)
-        if len(columns) != 1:
-            raise FitError(f"{path}: {len(columns)} signals, expected the LO at the quad bases")
-        share = switching_share(columns[0], curve)
-        amplitude, _ = tone(time, share, frequency, start, periods / frequency)
     except SpectrumError as error:
         raise FitError(str(error))
-    swing = 0.5 * (columns[0].max() - columns[0].min())
+    if len(columns) != 2:
+        raise FitError(f"{path}: {len(columns)} signals, expected the LO at the quad bases and the IF")
+    return time, columns
+
+
+def fit_eta(path, curve, start, periods=20, frequency=440e6):
+    """Switching efficiency: the fundamental of the steered share over that of a square wave."""
+    time, (vlo, _) = read_lo_drive(path)
+    swing = 0.5 * (vlo.max() - vlo.min())
     if swing < 0.05:
         raise FitError(f"{path}: the LO at the quad bases swings only {swing:g} V")
+    try:
+        amplitude, _ = tone(time, switching_share(vlo, curve), frequency, start, periods / frequency)
+    except SpectrumError as error:
+        raise FitError(str(error))
     return amplitude * math.pi / 4.0
+
+
+def fit_switched_offset(path, start, periods=20, frequency=440e6):
+    """IF offset with the quad switching: the IF mean over whole LO periods."""
+    time, (_, vif) = read_lo_drive(path)
+    span = periods / frequency
+    return window_mean(time, vif, start + span, span)
 
 
 def fit_dac(path):

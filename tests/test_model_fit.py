@@ -115,7 +115,7 @@ class Core(unittest.TestCase):
         parameters, curve = fit.fit_core(self.path)
         self.assertAlmostEqual(parameters["rl_ohm"], 480.0, delta=1.0)
         self.assertAlmostEqual(parameters["gm_s"], 3.8 / 480.0, delta=0.01 * 3.8 / 480.0)
-        self.assertAlmostEqual(parameters["if_offset_v"], 1.5e-3, delta=0.02e-3)
+        self.assertAlmostEqual(parameters["static_offset_v"], 1.5e-3, delta=0.02e-3)
         self.assertAlmostEqual(parameters["pair_offset_v"], -0.4e-3, delta=0.01e-3)
         self.assertAlmostEqual(parameters["if_cap_f"], 6e-12, delta=0.15e-12)
         self.assertAlmostEqual(parameters["filter_res_ohm"], 1000.0, delta=25.0)
@@ -128,7 +128,7 @@ class Core(unittest.TestCase):
         core_record(self.path, gain=3.8, if_offset=-1.5e-3, pair_offset=0.4e-3)
         parameters, _ = fit.fit_core(self.path)
         self.assertAlmostEqual(parameters["gm_s"], 3.8 / 480.0, delta=0.01 * 3.8 / 480.0)
-        self.assertAlmostEqual(parameters["if_offset_v"], -1.5e-3, delta=0.02e-3)
+        self.assertAlmostEqual(parameters["static_offset_v"], -1.5e-3, delta=0.02e-3)
         self.assertAlmostEqual(parameters["pair_offset_v"], 0.4e-3, delta=0.01e-3)
 
     def test_other_network(self):
@@ -170,27 +170,40 @@ class Eta(unittest.TestCase):
         self.folder = tempfile.TemporaryDirectory()
         self.path = os.path.join(self.folder.name, "lo.dat")
         self.time = np.arange(0, 950e-9, 5e-12)
+        self.flat = np.zeros_like(self.time)
 
     def tearDown(self):
         self.folder.cleanup()
 
     def test_hard_switching_is_one(self):
-        write_record(self.path, self.time, [0.3 * np.sin(2 * math.pi * 440e6 * self.time)])
+        write_record(self.path, self.time, [0.3 * np.sin(2 * math.pi * 440e6 * self.time), self.flat])
         steep = (np.array([0.0, 0.001, 0.3]), np.array([0.0, 1.0, 1.0]))
         self.assertAlmostEqual(fit.fit_eta(self.path, steep, 900e-9), 1.0, delta=0.005)
 
     def test_linear_region(self):
         # A linear curve that the sine never leaves gives a fundamental of
         # amplitude over the curve's full-scale voltage.
-        write_record(self.path, self.time, [0.1 * np.sin(2 * math.pi * 440e6 * self.time)])
+        write_record(self.path, self.time, [0.1 * np.sin(2 * math.pi * 440e6 * self.time), self.flat])
         linear = (np.array([0.0, 0.4]), np.array([0.0, 1.0]))
         self.assertAlmostEqual(fit.fit_eta(self.path, linear, 900e-9), math.pi / 4 * 0.25, delta=0.002)
 
     def test_dead_lo_fails(self):
-        write_record(self.path, self.time, [0.01 * np.sin(2 * math.pi * 440e6 * self.time)])
+        write_record(self.path, self.time, [0.01 * np.sin(2 * math.pi * 440e6 * self.time), self.flat])
         steep = (np.array([0.0, 0.001, 0.3]), np.array([0.0, 1.0, 1.0]))
         with self.assertRaises(fit.FitError):
             fit.fit_eta(self.path, steep, 900e-9)
+
+
+    def test_switched_offset_averages_the_ripple(self):
+        for offset in (2e-3, -3e-3):
+            ripple = offset + 5e-3 * np.sin(2 * math.pi * 440e6 * self.time + 0.3)
+            write_record(self.path, self.time, [0.3 * np.sin(2 * math.pi * 440e6 * self.time), ripple])
+            self.assertAlmostEqual(fit.fit_switched_offset(self.path, 900e-9), offset, delta=2e-6)
+
+    def test_one_signal_fails(self):
+        write_record(self.path, self.time, [0.3 * np.sin(2 * math.pi * 440e6 * self.time)])
+        with self.assertRaises(fit.FitError):
+            fit.fit_switched_offset(self.path, 900e-9)
 
 
 class Dac(unittest.TestCase):

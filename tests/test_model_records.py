@@ -117,6 +117,17 @@ class Sigmas(unittest.TestCase):
         with self.assertRaises(records.fit.FitError):
             records.measure_sigmas(self.runs, os.path.join(self.runs, "sigmas.csv"))
 
+    def test_stopped_run_is_a_failed_draw(self):
+        for corner in records.CORNERS:
+            self.samples(corner, [-1.0, 1.0, -1.0, 1.0, 5.0], [0.1, 0.3, 0.1, 0.3])
+        write(os.path.join(self.runs, "tt", "spec", "model_draw", "tt_sample_5", "command.log"),
+              "model: core_dc: ngspice exited with 1\n")
+        target = os.path.join(self.runs, "sigmas.csv")
+        records.measure_sigmas(self.runs, target)
+        self.assertAlmostEqual(records.read_sigmas(target)["tt"]["if_offset_sigma_mv"], math.sqrt(4 / 3), places=4)
+        with open(target) as handle:
+            self.assertIn("tt_sample_5", handle.read())
+
     def test_missing_corner_fails(self):
         path = os.path.join(self.runs, "sigmas.csv")
         write(path, "corner,draws\ntt,8\n")

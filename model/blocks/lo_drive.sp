@@ -7,7 +7,8 @@ XBIAS vcc 0 vbq vbrf vblo vbt vbn bias
 
 * LIMITER WITH ITS LOAD
 * The quad loads the limiter's coupling capacitors, so the core is in place with
-* the RF muted.
+* the RF muted. The IF average over whole LO periods is the offset with the quad
+* switching, which holds the quad's share of it.
 XLO lop lon lo_source level=0 start=700n
 XLIM vcc 0 lop lon vblo vbq vbn loqp loqn lo_limiter
 XRF rfp rfn rf_source start=10u step=10u
@@ -18,9 +19,10 @@ XLOAD ifp ifn if_load
 XPACE step_pacer start=700n steps=32
 
 .control
-save v(loqp) v(loqn)
+save v(loqp) v(loqn) v(ifp) v(ifn)
 tran 1n 950n 0 1n
 let vlo = v(loqp) - v(loqn)
-wrdata lo_drive.dat vlo
+let vif = v(ifp) - v(ifn)
+wrdata lo_drive.dat vlo vif
 .endc
 .end
