@@ -97,9 +97,10 @@ lo-feedthrough:
 
 # DATASHEET
 # The curves come from a whole signoff run of the macro (DATASHEET_RUN), the RF level
-# sweep of datasheet-runs and the model records; DATASHEET_LABEL names the run on each.
+# sweep of datasheet-runs and the model records; the labels name the runs on each.
 DATASHEET_RUN ?= build/signoff/duccalmix
 DATASHEET_LABEL ?= local signoff run
+SWEEP_LABEL ?= local make datasheet-runs
 
 datasheet-runs: rtl layout
 	rm -rf build/datasheet
@@ -114,7 +115,7 @@ datasheet-plots:
 	test -x build/venv-doc/bin/python || /usr/bin/python3 -m venv build/venv-doc
 	build/venv-doc/bin/pip install -q -r requirements-doc.txt
 	build/venv-doc/bin/python scripts/datasheet_plots.py --run $(DATASHEET_RUN) --sweeps build/datasheet \
-	  --label "$(DATASHEET_LABEL)"
+	  --label "$(DATASHEET_LABEL)" --sweep-label "$(SWEEP_LABEL)"
 
 clean:
 	rm -rf build

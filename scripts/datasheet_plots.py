@@ -6,6 +6,7 @@ import csv
 import math
 import os
 import sys
+import textwrap
 
 import matplotlib
 
@@ -55,8 +56,9 @@ def read_record(path):
 def finish(figure, axes, title, source, path):
     axes.set_title(title, fontsize=10)
     axes.grid(True, alpha=0.3)
-    figure.text(0.01, 0.01, source, fontsize=7, color="0.35")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    width = int(figure.get_figwidth() * 17)
+    figure.text(0.01, 0.01, "\n".join(textwrap.wrap(source, width)), fontsize=7, color="0.35")
+    figure.tight_layout(rect=(0, 0.08, 1, 1))
     figure.savefig(path, dpi=110)
     plt.close(figure)
     print(f"wrote {os.path.relpath(path, ROOT)}")
@@ -65,6 +67,7 @@ def finish(figure, axes, title, source, path):
 # CURVES
 
 def compression(sweeps, label, target):
+    """Gain at each step of the RF level sweep, by the conversion bench's coherent tone fit."""
     figure, axes = plt.subplots(figsize=(6, 3.6))
     for corner in CORNERS:
         path = os.path.join(sweeps, corner, "spec", "compression_sweep", corner, "sweep.dat")
@@ -168,6 +171,7 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="output folder of a whole signoff run of the macro")
     parser.add_argument("--sweeps", required=True, help="output folder of make datasheet-runs")
     parser.add_argument("--label", required=True, help="the run that made the figures, named on each plot")
+    parser.add_argument("--sweep-label", required=True, help="the run that made the RF level sweep")
     parser.add_argument("--target", default=os.path.join(ROOT, "doc", "plots"))
     options = parser.parse_args(argv)
 
@@ -175,7 +179,7 @@ def main(argv=None):
     records = os.path.join(ROOT, "model", "records")
     try:
         rows = read_values(options.run)
-        compression(options.sweeps, options.label, options.target)
+        compression(options.sweeps, options.sweep_label, options.target)
         gain_supply_temperature(rows, options.label, options.target)
         offsets(rows, os.path.join(records, "calibration_yield.csv"), options.label, options.target)
         calibration_waveform(options.run, options.label, options.target)

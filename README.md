@@ -23,13 +23,13 @@ its extraction. The other blocks are schematics with estimated wire loads.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit fd2facb with an empty
-HOME, on this 8-core machine on 2026-12-25. It ran `signoff run` on `signoff/gilbert_core.toml`
-(SIGNOFF PASS) and on `signoff/duccalmix.toml` (SIGNOFF OPEN, with only the rows of the model,
-the logic bench and the flow open, which are not built yet and are listed in `signoff/pending`).
-The macro figures are simulated on the extracted `gilbert_core` with every other block as a
+Every figure below comes from one run: `.ci/run` on a clean clone of commit 67cca5f with an empty
+HOME, on this 8-core machine on 2026-12-25. It ran `signoff run --release` on
+`signoff/gilbert_core.toml` and on `signoff/duccalmix.toml`, and both ended SIGNOFF PASS. The
+macro figures are simulated on the extracted `gilbert_core` with every other block as a
 schematic with estimated wire loads; signoff's table calls that "schematic" because not every
-block is drawn. The core row is on the extracted core alone.
+block is drawn. The core row is on the extracted core alone. `doc/datasheet.md` gives the curves
+and the model's records.
 
 | Figure | Limit | Netlist | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -52,12 +52,17 @@ block is drawn. The core row is on the extracted core alone.
 | Tail current after the ramp, from zero current | 2 mA min | extracted core | 2.95, 2.95 mA | 2.70, 2.70 mA | 3.22, 3.22 mA |
 | Tail current from zero with 1 Mohm leakage, 125 C | 2 mA min | extracted core | 2.90 mA | 2.65 mA | 3.21 mA |
 | Comparator offset at the IF pins, sigma of 8 draws | 0.5 mV | schematic comparator | 0.198 mV | | |
+| Model gain less transistor gain | within 0.5 dB | model, extracted core | +0.045 dB | +0.038 dB | +0.048 dB |
+| Logic bench failures (53 cases), unknown outputs after reset | 0, 0 | RTL and model | 0, 0 | | |
+| Flow: route violations, worst slack slow and fast, 5% derate | 0, 0 ns min | routed register | 0, +0.417 ns, +0.178 ns | | |
 | LO feedthrough, nominal netlist (stretch) | -40 dBc | extracted core | -57.9 dBc | -59.8 dBc | -58.2 dBc |
 | LO feedthrough, 8 draws at code 0 (stretch) | -40 dBc | extracted core | -37.7 to -21.4 dBc | | |
 | DSB noise figure, .noise estimate (stretch) | 14 dB | schematic | 7.85 dB | 8.10 dB | 7.68 dB |
 
 The gain spread goals (highest less typical, typical less lowest) are 0.28 and 0.47 dB against
-1 dB.
+1 dB. The model's records (`make yield`, `make lo-feedthrough`, 200 draws a corner) end every
+calibration within 4 mV (worst 2.60 mV, fast_hot) and give a median LO feedthrough of -30.3 dBc
+at tt.
 
 The LO feedthrough over mismatch draws misses its stretch goal. The feedthrough ratio is about
 twice the RF pair's offset over the RF amplitude, so moving the IF pole to 50 MHz took the worst
@@ -65,18 +70,19 @@ of 8 draws from -9.9 to -21.4 dBc, and the row stays limited by mismatch. The no
 .noise estimate with the quad held switched, scaled by pi^2/8 for folding; it does not yet include
 the quad's transition noise, so it reads low.
 
-Over the 24 mismatch draws the offset after calibration is within 3.44 mV, but some draws show a
-comparator error of one to two LSB: at slow_cold, sample 5 starts at -0.07 mV and ends at code -2
-and +3.44 mV. The comparator bench alone gives 0.198 mV sigma at tt, so this error arises in the
-macro and is not explained yet.
+Over the 24 transistor mismatch draws the offset after calibration is within 3.44 mV, but in 5 of
+them the comparator decides one bit against the residue's sign: at slow_cold, sample 5 starts at
+-0.07 mV and ends at code -2 and +3.44 mV. The comparator bench alone gives 0.198 mV sigma at tt,
+and the model with the measured comparator sigma shows no such miss in 600 draws, so this error
+arises in the transistor comparator inside the macro and is not explained yet.
 
 ## Run time
 
-The CI run above took 1417 s (23.6 minutes) of wall time and 171 CPU-minutes of user time on
-8 cores. A second clean-clone run on commit 26289a3, which changes only documents, the pending
-list and the bench generators' shared write step, gave the same figures in 1388 s and
-169 CPU-minutes. The calibration bench's 27 runs take about half of that CPU time. On a 2-core machine
-the same work needs about 90 minutes, inside CI's 120-minute limit.
+The CI run above took 1619 s (27.0 minutes) of wall time and 180 CPU-minutes of user time on
+8 cores. The calibration bench's 27 runs take about half of that CPU time; the model bench adds
+about 12 CPU-minutes (its block runs and a transistor conversion run at each corner), the flow
+about one, and the three faults 207 s of wall time at the end. On a 2-core machine the same work
+needs about 95 minutes, inside CI's 120-minute limit.
 
 ## Use
 

@@ -1,0 +1,207 @@
+# duccalmix datasheet
+
+duccalmix is a double-balanced down-conversion mixer macro on IHP SG13G2 for a low-IF telemetry
+receiver (RF 450 MHz, LO 440 MHz, IF 10 MHz). An npn13G2 Gilbert cell is switched hard by a
+two-stage limited LO, so the conversion gain is (2/pi) times the switching efficiency, the RF
+pair's degenerated transconductance and the load. Loads and degeneration are both rppd, and the
+core current comes from a PTAT-plus-resistor reference, so the gain follows a resistor ratio
+rather than temperature. The IF output is DC-coupled to the following filter, so at start-up a
+6-bit sign-magnitude successive-approximation loop trims the output offset through a current DAC
+on the IF nodes.
+
+These notes give what a receiver team needs to integrate the macro. Every figure names the run
+and the netlist it comes from. "Extracted core" means the analog top with the drawn Gilbert core
+extracted by Magic (capacitance only) and every other block as its schematic with estimated wire
+loads; "model" means the real-number SystemVerilog model fitted at that corner.
+
+## Ports and supplies
+
+| Port | Direction | Level | Notes |
+|---|---|---|---|
+| VCC | supply | 3.0 to 3.6 V | every analog block, about 7.2 mA |
+| VDDL | supply | 1.08 to 1.32 V | comparator latch, register and boundary buffers, about 20 uA |
+| VSS | ground | 0 V | one ground for both supplies |
+| RFP, RFN | in | biased inside at about 0.53 VCC | AC coupled, at most 5 pF a pin |
+| LOP, LON | in | 100 ohm termination inside, biased at about 0.85 VCC | 440 MHz, -3 to +3 dBm |
+| IFP, IFN | out | DC, about VCC - 0.8 V | drives the filter input |
+| CLK | in | VDDL | 10 MHz, coherent with the LO (LO = 44 CLK) |
+| RST_N | in | VDDL | low holds code 0 and auto-zero; calibration starts at release |
+| DONE | out | VDDL | high once the code is set |
+| CODE5..CODE0 | out | VDDL | CODE5 is the sign (high sinks from IFP), CODE4..CODE0 the magnitude |
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Temperature | -40 to 125 C |
+| RF source | 100 ohm differential, levels referred to 100 ohm (-10 dBm is 141 mV differential peak) |
+| RF coupling | at most 5 pF a pin |
+| LO | 0 dBm nominal, -3 to +3 dBm, from a 100 ohm differential source |
+| IF load | 20 kohm differential with 1 pF from each pin to VSS |
+| Clock | 10 MHz with 1 ns edges |
+| Settle time | 0.5 us after both supplies are up, before the LO starts or RST_N is released |
+
+The bias needs the settle time to bring the divider taps, the tail reference and the tail current
+within 1% of their final values. The RF coupling capacitors are charged from the VBRF tap through
+the 2 kohm input resistors during that time, which is why the coupling is limited. Every bench
+ramps both supplies over 200 ns, starts the LO at 0.7 us and releases RST_N at 0.8 us.
+
+## Calibration
+
+With RST_N low the code is zero and the comparator is in auto-zero: its inputs are shorted and the
+preamp's output offset is stored on the coupling capacitors at the latch. RF must be muted and the
+LO running. After release the register waits two clock cycles in auto-zero, then decides the sign
+with the magnitude at zero and the magnitude bits 4 to 0, one bit a clock. The latch strobes on
+the rising clock edge and the register moves on the falling edge, so the IF nodes and the two
+comparator poles settle in the 50 ns low phase. DONE rises 850 ns after release at every corner.
+From then on AZ stays low, the strobe is stopped and the code is held until the next reset.
+
+The search keeps a trial bit while the residue still has the sign's polarity, so the final
+residue lies between zero and one LSB on the offset's own side. One LSB is about 2 mV at the IF
+pins (the LSB sink runs about 20% above its binary share).
+
+## Results
+
+The figures below come from one run: `.ci/run` on a clean clone of commit 67cca5f with an empty
+HOME (8 cores, 2026-12-25), which ran `signoff run --release` on both configurations with
+SIGNOFF PASS. Typical is tt (3.3 V, 27 C); slow_cold is ss with worst-case passives and HBTs at
+3.0 V and -40 C; fast_hot is ff with best-case passives and HBTs at 3.6 V and 125 C.
+
+| Figure | Limit | Netlist | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| Conversion gain, -30 dBm, trimmed (code 0) | 5 to 9 dB | extracted core | 7.14 dB | 7.16 dB | 6.92 dB |
+| Gain over 3.0 to 3.6 V and -40 to 125 C (tt) | typical +-1 dB | extracted core | 6.67 to 7.43 dB | | |
+| Small-signal gain less gain at -10 dBm | within 1 dB | extracted core | 0.023 dB | 0.013 dB | 0.054 dB |
+| Gain at trim codes +31 and -31 | 5 to 9 dB | extracted core | 7.16, 7.16 dB | 7.18, 7.18 dB | 6.93, 6.92 dB |
+| Core alone, gain with the LO at the quad bases | 5 to 9 dB | extracted core alone | 7.60 dB | 7.77 dB | 7.26 dB |
+| Offset after calibration, nominal | within 4 mV | extracted core | -0.019 mV | -0.032 mV | -0.013 mV |
+| Offset after calibration, 8 draws a corner | within 4 mV | extracted core | -2.25 to 0.71 mV | -2.86 to 3.44 mV | -1.51 to 2.28 mV |
+| Offset before trim, 8 draws a corner | printed | extracted core | -3.12 to 4.08 mV | -2.80 to 3.64 mV | -4.08 to 5.57 mV |
+| Offset after calibration, 200 draws a corner | within 4 mV | model | 200 within, worst 2.44 mV | 200 within, 2.48 mV | 200 within, 2.60 mV |
+| Calibration time from reset release | 1 us | extracted core | 0.850 us | 0.850 us | 0.850 us |
+| Supply power, LO running | 30 mW | extracted core | 23.7 mW | | |
+| DAC span, smaller direction | 50 mV min | extracted core | 53.0 mV | 53.3 mV | 52.7 mV |
+| DAC step error at the latch, 16 and 8 LSB | 0.25 LSB | extracted core | 0.009 LSB | 0.046 LSB | 0.011 LSB |
+| Comparator offset at the IF pins, sigma of 8 draws | 0.5 mV | comparator schematic | 0.198 mV | | |
+| Highest HBT Vce at 3.6 V, -40 and 125 C | 1.5 V | extracted core | 1.35, 1.21 V | 1.35, 1.24 V | 1.34, 1.19 V |
+| Bias phase margin, smaller loop | 45 deg min | bias schematic | 71.1 deg | 71.6 deg | 69.5 deg |
+| Settle error 0.5 us after the supplies, 3.0 to 3.6 V | 1% | extracted core | 0.048% | 0.115% | 0.095% |
+| Tail current after a 10 us ramp, and from zero current | 2 mA min | extracted core | 2.95, 2.95 mA | 2.70, 2.70 mA | 3.22, 3.22 mA |
+| Tail current from zero with 1 Mohm leakage, 125 C | 2 mA min | extracted core | 2.90 mA | 2.65 mA | 3.21 mA |
+| VCC current after a 10 us ramp | 4 mA min | extracted core | 7.18 mA | 6.50 mA | 7.93 mA |
+| Model gain less transistor gain | within 0.5 dB | model and extracted core | +0.045 dB | +0.038 dB | +0.048 dB |
+| LO feedthrough, nominal (stretch) | -40 dBc | extracted core | -57.9 dBc | -59.8 dBc | -58.2 dBc |
+| LO feedthrough, 8 draws at code 0 (stretch) | -40 dBc | extracted core | -37.7 to -21.4 dBc | | |
+| LO feedthrough, 200 draws (stretch, printed) | -40 dBc | model | median -30.3, worst -17.3 dBc | median -32.1, worst -18.0 dBc | median -26.9, worst -15.2 dBc |
+| DSB noise figure, .noise estimate (stretch) | 14 dB | schematic, quad held | 7.85 dB | 8.10 dB | 7.68 dB |
+
+The gain spread across supply and temperature is +0.28 and -0.47 dB around the typical value. The
+1 dB compression point lies just above 0 dBm at the input (see the compression curve).
+
+## Curves
+
+Each curve names its run in its footer. The transistor curves are simulated on the analog top
+with the extracted core; the model curves are from the records of `make yield` and
+`make lo-feedthrough`.
+
+![Gain against input level at the three corners](plots/compression.png)
+
+The compression sweep steps the RF level every 150 ns on the trimmed macro (code 0) and fits the
+IF and RF tones over the last 100 ns of each step (`make datasheet-runs`, the compression_sweep
+bench, at the same commit as the CI run).
+
+![Gain against temperature and supply](plots/gain_pvt.png)
+
+![Offset before and after trim](plots/offset_trim.png)
+
+![Calibration from reset at tt](plots/calibration.png)
+
+The IF difference settles to the auto-zero level while RST_N is low, then each trial code moves it
+by the DAC step and the search keeps or drops the bit. The nominal macro has almost no offset, so
+every trial bit is dropped and the code returns to zero.
+
+![LO feedthrough over mismatch draws](plots/lo_feedthrough.png)
+
+![Layout of gilbert_core, 105 um by 86 um](gilbert_core_layout.png)
+
+## Model
+
+The real-number model (`model/duccalmix_model.sv`) runs the real register `rtl/offset_search.sv`
+in Icarus around these equations:
+
+- the quad steers the RF pair's current by the sign of the LO, and eta carries the loss at the
+  real LO edges, so the differential IF current is eta Gm (v_RF + v_pair) sign(v_LO);
+- the IF node is the load RL with the IF capacitance, loaded by the comparator's input low-pass
+  (R_f and C_f), and the preamp adds one more pole;
+- the DAC adds each magnitude bit's fitted sink current on the side that the sign selects;
+- the latch decides on the rising strobe whether the preamp output exceeds the comparator's
+  IF-referred threshold.
+
+At each corner the model bench (`model/bench.py`) runs short block benches on the same netlist
+as the transistor rows: the core with the quad held by DC and the RF stepped (Gm, RL, the pair
+offset, the IF network and the switching curve), the limiter driving the core (the LO at the quad
+bases, hence eta, and the IF offset with the quad switching), the DAC into IF nodes held at their
+operating level (the ten sink weights) and the comparator block (its threshold). It then runs the
+model and the transistor conversion bench and prints the difference of the two gains.
+
+The gains of the CI run above:
+
+| Corner | Model | Transistors | Difference | eta | Gm | RL |
+|---|---|---|---|---|---|---|
+| tt | 7.188 dB | 7.143 dB | +0.045 dB | 0.998 | 7.96 mS | 483 ohm |
+| slow_cold | 7.200 dB | 7.163 dB | +0.038 dB | 0.999 | 7.53 mS | 523 ohm |
+| fast_hot | 6.966 dB | 6.918 dB | +0.048 dB | 0.994 | 8.30 mS | 445 ohm |
+
+The LO reaches the quad bases at 0.30 V differential peak with edges steep enough that eta is
+within 0.6% of one, so the gain is set by Gm times RL and the IF network's 0.5 to 0.7 dB loss at
+10 MHz. RL and Gm move in opposite directions over the corners, as their ratio design intends.
+
+The fitted parameters of each corner are committed in `model/params` (`make model-params`), and
+the logic bench reads the typical ones. The calibration-yield and LO-feedthrough records run the
+model over 200 fixed-seed draws a corner, with the IF offset, the pair offset, the DAC weights and
+the comparator threshold drawn from the sigmas that block runs over 8 mismatch draws measure
+(`make mismatch`, `model/records/mismatch_sigmas.csv`). At tt those sigmas are 1.9 mV for the IF
+offset with the quad switching, 2.5 mV for the RF pair offset, 1 to 2.6% for the DAC weights and
+0.20 mV for the comparator (0.27 mV mean). Every one of the 600 yield draws ends within 4 mV, the
+worst at 2.60 mV (fast_hot), and DONE rises 0.849 us after release in each. One comparator sample
+at slow_cold stopped in ngspice ('timestep too small') and is left out of that corner's sigma; the
+record lists it.
+
+## Logic and flow
+
+The register `rtl/offset_search.sv` holds a two-flop reset synchroniser, the auto-zero control
+and the sign-magnitude search, with its registers on the falling clock edge and the strobe gated
+from the clock. In the macro benches it runs in Icarus through ngspice's d_cosim, with kit buffers
+on both sides of the bridges.
+
+| Check | Result (CI run of 67cca5f) |
+|---|---|
+| Self-checking bench around the model (53 cases: zero, code centres, half-LSB boundaries, beyond full scale, 24 random offsets, 4 resets in mid-search) | 0 failures |
+| Reset test in Icarus, from an all-X start, with and without the clock | 0 unknown outputs |
+| Stock OpenROAD flow on sg13g2_stdcell, routed | 0 violations |
+| Worst setup or hold slack, slow Liberty (1.08 V, 125 C), 5% derate | +0.417 ns |
+| Worst setup or hold slack, fast Liberty (1.32 V, -40 C), 5% derate | +0.178 ns |
+
+The SDC constrains the 10 MHz clock, the strobe as a generated clock at its pin, and the strobe
+gate's enable with explicit data checks, because OpenSTA infers no gating check on the kit's
+and2 cell. The worst slack at both corners is that gate check. The flow takes about a minute on
+one thread.
+
+## Known limits
+
+- **Comparator errors in the macro.** In 5 of the 24 transistor calibration draws the search
+  keeps or drops one bit against the residue's sign (tt sample 6, slow_cold samples 2, 4 and 5,
+  fast_hot sample 8), so the code ends one or two LSB from where the truncating search should stop
+  (slow_cold sample 5 goes from -0.07 mV to +3.44 mV). The comparator block alone shows 0.20 mV
+  sigma, and the model with that sigma ends every draw within 2.6 mV, so some effect of the
+  comparator inside the macro is not in the model. The offset rows are met, but the margin to
+  4 mV is thinner on the transistors than the model record shows.
+- **LO feedthrough under mismatch** misses its -40 dBc stretch goal. Its ratio to the IF tone is
+  about twice the RF pair offset over the RF amplitude, so it is limited by mismatch, and the
+  model record (median -30 dBc at tt) agrees with the transistor draws.
+- **Noise figure.** The figure is a .noise estimate with the quad held switched, scaled by pi^2/8
+  for folding. It does not yet include the quad's transition noise, so it reads low.
+- **Operating point.** ngspice finds no full-supply operating point of the whole macro at 3.6 V or
+  -40 C, so every transistor bench ramps the supplies from zero.
+- **Quad mismatch on the extraction.** Extraction merges the two halves of each quad device, so
+  quad mismatch is drawn once per device, which overstates it.
