@@ -21,7 +21,7 @@ XLOAD ifp ifn if_load
 X1 vcc vddl 0 rfp rfn lop lon ifp ifn clk rst_n done c5 c4 c3 c2 c1 c0 duccalmix
 
 .control
-save v(ifp) v(ifn) v(rst_n) v(done) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vcc) i(vdl) v(vcc) v(vddl)
+save v(ifp) v(ifn) v(rst_n) v(done) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vcc) i(vdl) v(vcc) v(vddl) v(x1.xa.xcmp.latp) v(x1.xa.xcmp.latn)
 tran 50p 1.8u 0 50p
 let vif = v(ifp) - v(ifn)
 
@@ -35,8 +35,14 @@ meas tran release_at when v(rst_n)=0.6 rise=1
 meas tran done_at when v(done)=0.6 rise=1
 meas tran pcc avg i(vcc) from=1700n to=1800n
 meas tran pddl avg i(vdl) from=1700n to=1800n
+
+* The latch gates must have reached the reference by the end of auto-zero, which
+* falls at 1.05 us, or the difference left on them shifts every decision.
+let latch_gates = v(x1.xa.xcmp.latp) - v(x1.xa.xcmp.latn)
+meas tran az_residual find latch_gates at=1049n
 let offset_before_mv = before * 1e3
 let offset_after_mv = after * 1e3
+let az_residual_mv = az_residual * 1e3
 let cal_time_us = (done_at - release_at) * 1e6
 let power_mw = -(pcc * v(vcc)[length(v(vcc)) - 1] + pddl * v(vddl)[length(v(vddl)) - 1]) * 1e3
 let magnitude = (v(c4) gt 0.6)*16 + (v(c3) gt 0.6)*8 + (v(c2) gt 0.6)*4 + (v(c1) gt 0.6)*2 + (v(c0) gt 0.6)
@@ -50,5 +56,6 @@ echo "offset_after_mv = $&offset_after_mv"
 echo "cal_time_us = $&cal_time_us"
 echo "power_mw = $&power_mw"
 echo "code = $&code"
+echo "az_residual_mv = $&az_residual_mv"
 .endc
 .end

@@ -42,8 +42,12 @@ XCCP prep latp cap_cmim w=26u l=26u  ;* 1 pF against about 80 fF at the latch ga
 XCCN pren latn cap_cmim w=26u l=26u
 XCWLP latp VSS cparasitic c=20f
 XCWLN latn VSS cparasitic c=20f
-XMRP latp az_n ref VDDL sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMRN latn az_n ref VDDL sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+* The latch gates are reset to the reference by hv NMOS switches on the VCC-level
+* auto-zero phase. A 1.2 V PMOS on az_n passed the 0.7 V reference only weakly at
+* ss and -40 C, and after the supply ramp the gates were still 77 mV apart when
+* auto-zero ended, which shifted the threshold by several mV in some draws.
+XMRP latp shift_n ref VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u
+XMRN latn shift_n ref VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u
 
 * LATCH REFERENCE
 * Set at 0.65 VDDL so the largest preamp swing stays between the rails at the latch gates.

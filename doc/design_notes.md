@@ -60,6 +60,18 @@ Failures met while building the first cut, each with its cause and fix. Figures 
   3.6 V and -40 C. One capacitor from each output to VSS gives the same pole and leaves 1.24 V.
 - **NAND load favoured the previous decision.** A NAND input loads its driver by an amount that
   depends on the other input. Equal buffers now sit between the latch outputs and the SR latch.
+- **Latch gates still apart when auto-zero ended.** In 5 of the 24 calibration draws of the CI run
+  of 67cca5f the search kept or dropped one bit against the residue's sign (slow_cold sample 5
+  went from -0.07 mV to +3.44 mV), while the comparator bench gave 0.198 mV sigma. A rerun of that
+  draw with the comparator's nodes saved showed the latch gates 148 mV apart at 0.7 us and still
+  77 mV apart when auto-zero ended at 1.05 us: the 1.2 V PMOS reset switches, gated by az_n with
+  their well at VDDL, pass the 0.7 V reference only weakly at ss and -40 C, and after the supply
+  ramp the gates start far from it. The comparator bench starts from an operating point with the
+  gates already at the reference, so it never showed this. The switches are now hv NMOS on the
+  VCC-level auto-zero phase (shift_n); the same draw then ends at code 0 and -0.20 mV with the
+  gates 0.01 mV apart at 1.05 us, and sample 4 at -0.64 mV instead of -2.86 mV. The calibration
+  bench now prints the gate difference 1 ns before auto-zero ends as its own row
+  (`az_residual_mv`, within 5 mV over the mismatch draws at every corner).
 
 ## Whole macro
 
