@@ -23,7 +23,7 @@ its extraction. The other blocks are schematics with estimated wire loads.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit 67cca5f with an empty
+Every figure below comes from one run: `.ci/run` on a clean clone of commit 7a80150 with an empty
 HOME, on this 8-core machine on 2026-12-25. It ran `signoff run --release` on
 `signoff/gilbert_core.toml` and on `signoff/duccalmix.toml`, and both ended SIGNOFF PASS. The
 macro figures are simulated on the extracted `gilbert_core` with every other block as a
@@ -34,33 +34,35 @@ and the model's records.
 | Figure | Limit | Netlist | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | Core conversion gain, -30 dBm | 5 to 9 dB | extracted core | 7.60 dB | 7.77 dB | 7.26 dB |
-| Conversion gain, -30 dBm, trimmed (code 0) | 5 to 9 dB | extracted core | 7.14 dB | 7.16 dB | 6.92 dB |
-| Gain over 3.0 to 3.6 V and -40 to 125 C (tt) | typical +-1 dB | extracted core | 6.67 to 7.43 dB | | |
-| Small-signal gain less gain at -10 dBm | within 1 dB | extracted core | 0.023 dB | 0.013 dB | 0.054 dB |
+| Conversion gain, -30 dBm, trimmed (code 0) | 5 to 9 dB | extracted core | 7.14 dB | 7.16 dB | 6.93 dB |
+| Gain over 3.0 to 3.6 V and -40 to 125 C (tt) | typical +-1 dB | extracted core | 6.67 to 7.42 dB | | |
+| Small-signal gain less gain at -10 dBm | within 1 dB | extracted core | 0.024 dB | 0.013 dB | 0.061 dB |
 | Gain at trim codes +31, -31 | 5 to 9 dB | extracted core | 7.16, 7.16 dB | 7.18, 7.18 dB | 6.93, 6.92 dB |
 | Offset after calibration, nominal | within 4 mV | extracted core | -0.019 mV | -0.032 mV | -0.013 mV |
-| Offset after calibration, 8 draws a corner | within 4 mV | extracted core | -2.25 to 0.71 mV | -2.86 to 3.44 mV | -1.51 to 2.28 mV |
-| Offset before trim, 8 draws a corner (printed) | | extracted core | -3.12 to 4.08 mV | -2.80 to 3.64 mV | -4.08 to 5.57 mV |
+| Offset after calibration, 8 draws a corner | within 4 mV | extracted core | -2.25 to 0.72 mV | -1.86 to 1.46 mV | -1.51 to 2.28 mV |
+| Offset before trim, 8 draws a corner (printed) | | extracted core | -3.12 to 4.11 mV | -2.81 to 3.64 mV | -4.08 to 5.57 mV |
 | Calibration time from reset release | 1 us | extracted core | 0.850 us | 0.850 us | 0.850 us |
 | Supply power, LO running | 30 mW | extracted core | 23.7 mW | | |
 | DAC span, smaller direction | 50 mV min | extracted core | 53.0 mV | 53.3 mV | 52.7 mV |
 | DAC step error at the latch, 16 and 8 LSB | 0.25 LSB | extracted core | 0.009 LSB | 0.046 LSB | 0.011 LSB |
-| Highest HBT Vce at 3.6 V, -40 and 125 C | 1.5 V | extracted core | 1.35, 1.21 V | 1.35, 1.24 V | 1.34, 1.19 V |
+| Highest HBT Vce at 3.6 V, -40 and 125 C | 1.5 V | extracted core | 1.35, 1.21 V | 1.35, 1.25 V | 1.34, 1.19 V |
 | Bias phase margin, smaller loop | 45 deg min | schematic bias | 71.1 deg | 71.6 deg | 69.5 deg |
-| Settle error 0.5 us after the supplies, 3.0 to 3.6 V | 1% | extracted core | 0.048% | 0.115% | 0.095% |
+| Settle error 0.5 us after the supplies, 3.0 to 3.6 V | 1% | extracted core | 0.048% | 0.109% | 0.095% |
 | VCC current after a 10 us ramp | 4 mA min | extracted core | 7.18 mA | 6.50 mA | 7.93 mA |
 | Tail current after the ramp, from zero current | 2 mA min | extracted core | 2.95, 2.95 mA | 2.70, 2.70 mA | 3.22, 3.22 mA |
 | Tail current from zero with 1 Mohm leakage, 125 C | 2 mA min | extracted core | 2.90 mA | 2.65 mA | 3.21 mA |
-| Comparator offset at the IF pins, sigma of 8 draws | 0.5 mV | schematic comparator | 0.198 mV | | |
-| Model gain less transistor gain | within 0.5 dB | model, extracted core | +0.045 dB | +0.038 dB | +0.048 dB |
+| Comparator offset at the IF pins, sigma of 8 draws | 0.5 mV | schematic comparator | 0.194 mV | | |
+| Latch-gate difference when auto-zero ends, 8 draws | within 5 mV | extracted core | -0.06 to 0.05 mV | -0.05 to 0.02 mV | -0.08 to 0.05 mV |
+| Model gain less transistor gain | within 0.5 dB | model, extracted core | +0.045 dB | +0.037 dB | +0.040 dB |
 | Logic bench failures (53 cases), unknown outputs after reset | 0, 0 | RTL and model | 0, 0 | | |
 | Flow: route violations, worst slack slow and fast, 5% derate | 0, 0 ns min | routed register | 0, +0.417 ns, +0.178 ns | | |
-| LO feedthrough, nominal netlist (stretch) | -40 dBc | extracted core | -57.9 dBc | -59.8 dBc | -58.2 dBc |
+| LO feedthrough, nominal netlist (stretch) | -40 dBc | extracted core | -57.9 dBc | -59.7 dBc | -58.4 dBc |
 | LO feedthrough, 8 draws at code 0 (stretch) | -40 dBc | extracted core | -37.7 to -21.4 dBc | | |
 | DSB noise figure, .noise estimate (stretch) | 14 dB | schematic | 7.85 dB | 8.10 dB | 7.68 dB |
 
 The gain spread goals (highest less typical, typical less lowest) are 0.28 and 0.47 dB against
-1 dB. The model's records (`make yield`, `make lo-feedthrough`, 200 draws a corner) end every
+1 dB. The difference left on the comparator's latch gates when auto-zero ends is within 0.08 mV
+over the 24 draws. The model's records (`make yield`, `make lo-feedthrough`, 200 draws a corner) end every
 calibration within 4 mV (worst 2.60 mV, fast_hot) and give a median LO feedthrough of -30.3 dBc
 at tt.
 
@@ -70,19 +72,21 @@ of 8 draws from -9.9 to -21.4 dBc, and the row stays limited by mismatch. The no
 .noise estimate with the quad held switched, scaled by pi^2/8 for folding; it does not yet include
 the quad's transition noise, so it reads low.
 
-Over the 24 transistor mismatch draws the offset after calibration is within 3.44 mV, but in 5 of
-them the comparator decides one bit against the residue's sign: at slow_cold, sample 5 starts at
--0.07 mV and ends at code -2 and +3.44 mV. The comparator bench alone gives 0.198 mV sigma at tt,
-and the model with the measured comparator sigma shows no such miss in 600 draws, so this error
-arises in the transistor comparator inside the macro and is not explained yet.
+Over the 24 transistor mismatch draws the offset after calibration is within 2.28 mV. In 2 of
+them (tt sample 6, fast_hot sample 8) the last bit went the other way on a residue of about 0.3
+and 0.5 mV, which the comparator's measured threshold (0.27 mV mean and 0.19 mV sigma at tt)
+allows. An earlier run showed larger misses, up to +3.44 mV at slow_cold sample 5, because the
+comparator's latch gates had not reached their reference by the end of auto-zero; the design
+notes give the fix, and the calibration bench now prints that residue as its own row.
 
 ## Run time
 
-The CI run above took 1619 s (27.0 minutes) of wall time and 180 CPU-minutes of user time on
-8 cores. The calibration bench's 27 runs take about half of that CPU time; the model bench adds
-about 12 CPU-minutes (its block runs and a transistor conversion run at each corner), the flow
-about one, and the three faults 207 s of wall time at the end. On a 2-core machine the same work
-needs about 95 minutes, inside CI's 120-minute limit.
+The CI run above took 1707 s (28.5 minutes) of wall time and 194 CPU-minutes of user time on
+8 cores, inside the 30-minute aim with little margin. The calibration bench's 27 runs take about
+half of that CPU time; the model bench adds about 12 CPU-minutes (its block runs, of which the
+comparator's offset search is the longest, and a transistor conversion run at each corner), the
+flow about one, and the three faults 196 s of wall time at the end. On a 2-core machine the same
+work needs about 100 minutes, inside CI's 120-minute limit.
 
 ## Use
 

@@ -62,41 +62,44 @@ pins (the LSB sink runs about 20% above its binary share).
 
 ## Results
 
-The figures below come from one run: `.ci/run` on a clean clone of commit 67cca5f with an empty
+The figures below come from one run: `.ci/run` on a clean clone of commit 7a80150 with an empty
 HOME (8 cores, 2026-12-25), which ran `signoff run --release` on both configurations with
 SIGNOFF PASS. Typical is tt (3.3 V, 27 C); slow_cold is ss with worst-case passives and HBTs at
 3.0 V and -40 C; fast_hot is ff with best-case passives and HBTs at 3.6 V and 125 C.
 
 | Figure | Limit | Netlist | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| Conversion gain, -30 dBm, trimmed (code 0) | 5 to 9 dB | extracted core | 7.14 dB | 7.16 dB | 6.92 dB |
-| Gain over 3.0 to 3.6 V and -40 to 125 C (tt) | typical +-1 dB | extracted core | 6.67 to 7.43 dB | | |
-| Small-signal gain less gain at -10 dBm | within 1 dB | extracted core | 0.023 dB | 0.013 dB | 0.054 dB |
+| Conversion gain, -30 dBm, trimmed (code 0) | 5 to 9 dB | extracted core | 7.14 dB | 7.16 dB | 6.93 dB |
+| Gain over 3.0 to 3.6 V and -40 to 125 C (tt) | typical +-1 dB | extracted core | 6.67 to 7.42 dB | | |
+| Small-signal gain less gain at -10 dBm | within 1 dB | extracted core | 0.024 dB | 0.013 dB | 0.061 dB |
 | Gain at trim codes +31 and -31 | 5 to 9 dB | extracted core | 7.16, 7.16 dB | 7.18, 7.18 dB | 6.93, 6.92 dB |
 | Core alone, gain with the LO at the quad bases | 5 to 9 dB | extracted core alone | 7.60 dB | 7.77 dB | 7.26 dB |
 | Offset after calibration, nominal | within 4 mV | extracted core | -0.019 mV | -0.032 mV | -0.013 mV |
-| Offset after calibration, 8 draws a corner | within 4 mV | extracted core | -2.25 to 0.71 mV | -2.86 to 3.44 mV | -1.51 to 2.28 mV |
-| Offset before trim, 8 draws a corner | printed | extracted core | -3.12 to 4.08 mV | -2.80 to 3.64 mV | -4.08 to 5.57 mV |
+| Offset after calibration, 8 draws a corner | within 4 mV | extracted core | -2.25 to 0.72 mV | -1.86 to 1.46 mV | -1.51 to 2.28 mV |
+| Offset before trim, 8 draws a corner | printed | extracted core | -3.12 to 4.11 mV | -2.81 to 3.64 mV | -4.08 to 5.57 mV |
 | Offset after calibration, 200 draws a corner | within 4 mV | model | 200 within, worst 2.44 mV | 200 within, 2.48 mV | 200 within, 2.60 mV |
 | Calibration time from reset release | 1 us | extracted core | 0.850 us | 0.850 us | 0.850 us |
 | Supply power, LO running | 30 mW | extracted core | 23.7 mW | | |
 | DAC span, smaller direction | 50 mV min | extracted core | 53.0 mV | 53.3 mV | 52.7 mV |
 | DAC step error at the latch, 16 and 8 LSB | 0.25 LSB | extracted core | 0.009 LSB | 0.046 LSB | 0.011 LSB |
-| Comparator offset at the IF pins, sigma of 8 draws | 0.5 mV | comparator schematic | 0.198 mV | | |
-| Highest HBT Vce at 3.6 V, -40 and 125 C | 1.5 V | extracted core | 1.35, 1.21 V | 1.35, 1.24 V | 1.34, 1.19 V |
+| Comparator offset at the IF pins, sigma of 8 draws | 0.5 mV | comparator schematic | 0.194 mV | | |
+| Latch-gate difference when auto-zero ends, 8 draws | within 5 mV | extracted core | -0.06 to 0.05 mV | -0.05 to 0.02 mV | -0.08 to 0.05 mV |
+| Highest HBT Vce at 3.6 V, -40 and 125 C | 1.5 V | extracted core | 1.35, 1.21 V | 1.35, 1.25 V | 1.34, 1.19 V |
 | Bias phase margin, smaller loop | 45 deg min | bias schematic | 71.1 deg | 71.6 deg | 69.5 deg |
-| Settle error 0.5 us after the supplies, 3.0 to 3.6 V | 1% | extracted core | 0.048% | 0.115% | 0.095% |
+| Settle error 0.5 us after the supplies, 3.0 to 3.6 V | 1% | extracted core | 0.048% | 0.109% | 0.095% |
 | Tail current after a 10 us ramp, and from zero current | 2 mA min | extracted core | 2.95, 2.95 mA | 2.70, 2.70 mA | 3.22, 3.22 mA |
 | Tail current from zero with 1 Mohm leakage, 125 C | 2 mA min | extracted core | 2.90 mA | 2.65 mA | 3.21 mA |
 | VCC current after a 10 us ramp | 4 mA min | extracted core | 7.18 mA | 6.50 mA | 7.93 mA |
-| Model gain less transistor gain | within 0.5 dB | model and extracted core | +0.045 dB | +0.038 dB | +0.048 dB |
-| LO feedthrough, nominal (stretch) | -40 dBc | extracted core | -57.9 dBc | -59.8 dBc | -58.2 dBc |
+| Model gain less transistor gain | within 0.5 dB | model and extracted core | +0.045 dB | +0.037 dB | +0.040 dB |
+| LO feedthrough, nominal (stretch) | -40 dBc | extracted core | -57.9 dBc | -59.7 dBc | -58.4 dBc |
 | LO feedthrough, 8 draws at code 0 (stretch) | -40 dBc | extracted core | -37.7 to -21.4 dBc | | |
 | LO feedthrough, 200 draws (stretch, printed) | -40 dBc | model | median -30.3, worst -17.3 dBc | median -32.1, worst -18.0 dBc | median -26.9, worst -15.2 dBc |
 | DSB noise figure, .noise estimate (stretch) | 14 dB | schematic, quad held | 7.85 dB | 8.10 dB | 7.68 dB |
 
-The gain spread across supply and temperature is +0.28 and -0.47 dB around the typical value. The
-1 dB compression point lies just above 0 dBm at the input (see the compression curve).
+The gain spread across supply and temperature is +0.28 and -0.47 dB around the typical value.
+The difference left on the comparator's latch gates when auto-zero ends is within 0.08 mV over
+the 24 draws. At 0 dBm input the gain is 0.9 dB under its small-signal value at tt and fast_hot,
+so the 1 dB compression point lies just above 0 dBm (see the compression curve).
 
 ## Curves
 
@@ -149,8 +152,8 @@ The gains of the CI run above:
 | Corner | Model | Transistors | Difference | eta | Gm | RL |
 |---|---|---|---|---|---|---|
 | tt | 7.188 dB | 7.143 dB | +0.045 dB | 0.998 | 7.96 mS | 483 ohm |
-| slow_cold | 7.200 dB | 7.163 dB | +0.038 dB | 0.999 | 7.53 mS | 523 ohm |
-| fast_hot | 6.966 dB | 6.918 dB | +0.048 dB | 0.994 | 8.30 mS | 445 ohm |
+| slow_cold | 7.200 dB | 7.163 dB | +0.037 dB | 0.999 | 7.53 mS | 523 ohm |
+| fast_hot | 6.966 dB | 6.925 dB | +0.040 dB | 0.994 | 8.30 mS | 445 ohm |
 
 The LO reaches the quad bases at 0.30 V differential peak with edges steep enough that eta is
 within 0.6% of one, so the gain is set by Gm times RL and the IF network's 0.5 to 0.7 dB loss at
@@ -162,10 +165,8 @@ model over 200 fixed-seed draws a corner, with the IF offset, the pair offset, t
 the comparator threshold drawn from the sigmas that block runs over 8 mismatch draws measure
 (`make mismatch`, `model/records/mismatch_sigmas.csv`). At tt those sigmas are 1.9 mV for the IF
 offset with the quad switching, 2.5 mV for the RF pair offset, 1 to 2.6% for the DAC weights and
-0.20 mV for the comparator (0.27 mV mean). Every one of the 600 yield draws ends within 4 mV, the
-worst at 2.60 mV (fast_hot), and DONE rises 0.849 us after release in each. One comparator sample
-at slow_cold stopped in ngspice ('timestep too small') and is left out of that corner's sigma; the
-record lists it.
+0.19 mV for the comparator (0.27 mV mean). Every one of the 600 yield draws ends within 4 mV, the
+worst at 2.60 mV (fast_hot), and DONE rises 0.849 us after release in each.
 
 ## Logic and flow
 
@@ -174,7 +175,7 @@ and the sign-magnitude search, with its registers on the falling clock edge and 
 from the clock. In the macro benches it runs in Icarus through ngspice's d_cosim, with kit buffers
 on both sides of the bridges.
 
-| Check | Result (CI run of 67cca5f) |
+| Check | Result (CI run of 7a80150) |
 |---|---|
 | Self-checking bench around the model (53 cases: zero, code centres, half-LSB boundaries, beyond full scale, 24 random offsets, 4 resets in mid-search) | 0 failures |
 | Reset test in Icarus, from an all-X start, with and without the clock | 0 unknown outputs |
@@ -189,13 +190,11 @@ one thread.
 
 ## Known limits
 
-- **Comparator errors in the macro.** In 5 of the 24 transistor calibration draws the search
-  keeps or drops one bit against the residue's sign (tt sample 6, slow_cold samples 2, 4 and 5,
-  fast_hot sample 8), so the code ends one or two LSB from where the truncating search should stop
-  (slow_cold sample 5 goes from -0.07 mV to +3.44 mV). The comparator block alone shows 0.20 mV
-  sigma, and the model with that sigma ends every draw within 2.6 mV, so some effect of the
-  comparator inside the macro is not in the model. The offset rows are met, but the margin to
-  4 mV is thinner on the transistors than the model record shows.
+- **Comparator threshold.** The search truncates, so the residue ends between zero and one LSB
+  on the offset's own side, and the comparator's threshold (0.19 mV sigma and 0.27 mV mean at tt,
+  0.31 and 0.49 mV at fast_hot) can move the last bit. In 2 of the 24 transistor draws (tt
+  sample 6, fast_hot sample 8) the last bit went the other way on a residue of about 0.3 and
+  0.5 mV, which those figures allow; the worst offset after trim is then 2.28 mV.
 - **LO feedthrough under mismatch** misses its -40 dBc stretch goal. Its ratio to the IF tone is
   about twice the RF pair offset over the RF amplitude, so it is limited by mismatch, and the
   model record (median -30 dBc at tt) agrees with the transistor draws.

@@ -71,7 +71,10 @@ Failures met while building the first cut, each with its cause and fix. Figures 
   VCC-level auto-zero phase (shift_n); the same draw then ends at code 0 and -0.20 mV with the
   gates 0.01 mV apart at 1.05 us, and sample 4 at -0.64 mV instead of -2.86 mV. The calibration
   bench now prints the gate difference 1 ns before auto-zero ends as its own row
-  (`az_residual_mv`, within 5 mV over the mismatch draws at every corner).
+  (`az_residual_mv`, within 5 mV over the mismatch draws at every corner). In the CI run of
+  7a80150 that difference is within 0.08 mV, and the two one-bit misses left (tt sample 6 and
+  fast_hot sample 8) sit on residues of about 0.3 and 0.5 mV, inside the comparator's threshold
+  spread, which the model's yield record carries too.
 
 ## Whole macro
 
