@@ -98,19 +98,19 @@ def model_gain(parameters_path, work):
     return 20.0 * math.log10(if_amplitude / rf_amplitude)
 
 
-def fit_blocks(header, netlist, work, names, wanted=("eta",)):
+def fit_blocks(header, netlist, work, names, with_eta=True):
     """Run the named block decks and fit what each of them gives; a mismatch draw
-    leaves the quad unbalanced, so it wants no eta."""
+    leaves the quad unbalanced, so it fits no eta."""
     parameters = {}
     for name in names:
         simulate(name, header, netlist, work)
     if "core_dc" in names:
-        core, curve = fit.fit_core(os.path.join(work, "core_dc", "core_dc.dat"), "eta" in wanted)
+        core, curve = fit.fit_core(os.path.join(work, "core_dc", "core_dc.dat"), with_eta)
         parameters.update(core)
     if "lo_drive" in names:
         record = os.path.join(work, "lo_drive", "lo_drive.dat")
         parameters["if_offset_v"] = fit.fit_switched_offset(record, LO_WINDOW_START)
-        if "eta" in wanted:
+        if with_eta:
             parameters["eta"] = fit.fit_eta(record, curve, LO_WINDOW_START)
     if "dac_weights" in names:
         parameters.update(fit.fit_dac(os.path.join(work, "dac_weights", "dac_weights.dat")))
@@ -123,7 +123,7 @@ def fit_blocks(header, netlist, work, names, wanted=("eta",)):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--draw", action="store_true",
-                        help="only the block runs that mismatch moves, for the yield record")
+                        help="only the block runs that mismatch moves, for the sigmas of make mismatch")
     options = parser.parse_args(argv)
 
     try:
@@ -138,7 +138,7 @@ def main(argv=None):
 
     try:
         if options.draw:
-            parameters = fit_blocks(header, netlist, work, ["core_dc", "lo_drive", "dac_weights"], ())
+            parameters = fit_blocks(header, netlist, work, ["core_dc", "lo_drive", "dac_weights"], with_eta=False)
             print(f"if_offset_mv = {parameters['if_offset_v'] * 1e3:.5f}")
             print(f"static_offset_mv = {parameters['static_offset_v'] * 1e3:.5f}")
             print(f"pair_offset_mv = {parameters['pair_offset_v'] * 1e3:.5f}")
