@@ -86,7 +86,10 @@ The CI run above took 1707 s (28.5 minutes) of wall time and 194 CPU-minutes of 
 half of that CPU time; the model bench adds about 12 CPU-minutes (its block runs, of which the
 comparator's offset search is the longest, and a transistor conversion run at each corner), the
 flow about one, and the three faults 196 s of wall time at the end. On a 2-core machine the same
-work needs about 100 minutes, inside CI's 120-minute limit.
+work needs about 100 minutes, inside CI's 120-minute limit. A second clean-clone run on commit
+edc4127, which after 7a80150 changes only documents, the pending list and a flag name in the model
+bench, gave the same figures in 1656 s and 185 CPU-minutes, again with SIGNOFF PASS on both
+configurations.
 
 ## Use
 
