@@ -229,6 +229,23 @@ Failures met while building the first cut, each with its cause and fix. Figures 
   1.854 us, at 0 dBm, with 'timestep too small' on a comparator preamp HBT after a 'temperature
   limiting function received NaN' early in the run, under a 1 ns step cap. With a 0.5 ns cap the
   same run finished.
+- **The IF offset with the quad held missed the quad's share.** The first mismatch draws took the
+  IF offset as the mean of the two held LO states, which leaves out the offset that quad mismatch
+  makes by moving the switching instants. Over 8 draws that gave 1.51 mV sigma at fast_hot against
+  2.85 mV with the limiter driving the core (`make mismatch`), so the model's IF offset now comes
+  from the IF mean over 20 LO periods of the lo_drive run, and the held figure is only printed.
+- **The switching curve under mismatch.** With mismatch the held IF levels no longer centre on
+  zero, and the curve's monotonic check rejected every tt draw of the first `make mismatch`. The
+  draws need no eta, so they skip the curve.
+- **Block cells of the draw bench.** The lo_drive run failed in every draw because the
+  model_draw bench did not list lo_limiter among its cells; it does now.
+- **A comparator draw stopped at slow_cold.** Sample 6 of the comparator bench stopped at 701 ns
+  with 'timestep too small' on a preamp HBT, with the earlier PMOS latch reset. `make mismatch`
+  keeps such a sample as a failed draw in the sigma record and fails below 4 finished samples;
+  after the latch reset was changed, all 8 samples finished.
+- **A `.func` of `v()` in a B-source.** The first RF level sweep chose its level with nested
+  conditionals in a `.func` called on `v(step)`, which ngspice rejected ('unknown parameter'); a
+  PWL source of the level in dBm drives the B-source instead.
 - **Icarus limits.** `sum`, `before` and `after` are reserved in Icarus 13's SystemVerilog, a
   parameter array of strings is not supported, and `string.getc` is missing; the model and the
   testbenches avoid them.
