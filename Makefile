@@ -4,6 +4,8 @@ IVERILOG ?= iverilog
 CONFIG = signoff/duccalmix.toml
 CORE_CONFIG = signoff/gilbert_core.toml
 CORE_GDS = build/layout/gilbert_core.gds
+DRAWN = gilbert_core lo_limiter offset_comparator
+GDS = $(DRAWN:%=build/layout/%.gds)
 
 .PHONY: all rtl layout logic test test-layout layout-rules layout-png check main flow model-params mismatch yield lo-feedthrough datasheet-runs datasheet-plots clean
 
@@ -16,11 +18,11 @@ build/offset_search.vvp: rtl/offset_search.sv
 	$(IVERILOG) -g2012 -o $@ $<
 
 # The kit's PCells need the klayout module, which $(PYTHON_EXE) has.
-layout: $(CORE_GDS)
+layout: $(GDS)
 
-$(CORE_GDS): layout/gilbert_core.py
+build/layout/%.gds: layout/%.py layout/drawing.py
 	mkdir -p build/layout
-	PYTHONPYCACHEPREFIX=build/pycache $(PYTHON_EXE) layout/gilbert_core.py $@
+	PYTHONPYCACHEPREFIX=build/pycache $(PYTHON_EXE) layout/$*.py $@
 
 # The layout tests need klayout, which only $(PYTHON_EXE) has.
 LAYOUT_TESTS = tests/test_layout_rules.py
@@ -38,12 +40,16 @@ test: rtl logic test-layout
 test-layout:
 	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) -m unittest -v $(LAYOUT_TESTS)
 
-# LU.b and the wide-line spacing rules on the core's GDS
+# LU.b and the wide-line spacing rules on every drawn block
 layout-rules: layout
-	$(PYTHON_EXE) scripts/layout_rules.py $(CORE_GDS) gilbert_core
+	for cell in $(DRAWN); do \
+	  echo "$$cell:"; $(PYTHON_EXE) scripts/layout_rules.py build/layout/$$cell.gds $$cell || exit 1; \
+	done
 
 layout-png: layout
-	$(PYTHON_EXE) scripts/layout_png.py $(CORE_GDS) gilbert_core doc/gilbert_core_layout.png
+	for cell in $(DRAWN); do \
+	  $(PYTHON_EXE) scripts/layout_png.py build/layout/$$cell.gds $$cell doc/$${cell}_layout.png || exit 1; \
+	done
 
 # Tests first, then the whole sign-off of both configurations against the release
 # bars, so that an open row fails as well as SIGNOFF FAIL.

@@ -1,29 +1,7 @@
-import os
 import sys
 
-PDK_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
-sys.path += [PDK_PYTHON, os.path.join(PDK_PYTHON, "pycell4klayout-api", "source", "python")]
-
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
-
-LIBRARY = "SG13_dev"
-
-METAL1 = (8, 0)
-METAL2 = (10, 0)
-METAL3 = (30, 0)
-METAL4 = (50, 0)
-VIA1 = (19, 0)
-VIA2 = (29, 0)
-VIA3 = (49, 0)
-METALS = [METAL1, METAL2, METAL3, METAL4]
-VIAS = [VIA1, VIA2, VIA3]
-PIN = {METAL1: (8, 2), METAL3: (30, 2)}
-TEXT = {METAL1: (8, 25), METAL3: (30, 25), METAL4: (50, 25)}
-
-VIA_SIZE = 0.19
-VIA_PITCH = 0.49
-VIA_MARGIN = 0.1
+from drawing import (METAL1, METAL2, METAL3, METAL4, VIA1, Drawing, Track, drop, drop_to_track, main, stub,
+                     tie_column, tie_row)
 
 # ROW PITCHES
 QUAD_PITCH = 7.7
@@ -37,85 +15,6 @@ HBT_COLLECTOR_TOP = {1: 1.25, 2: 1.46}
 HBT_COLLECTOR_BOTTOM = {1: 1.01, 2: 1.02}
 HBT_BASE_TOP = -1.02
 HBT_HALF_WIDTH = {1: 3.35, 2: 4.275}
-
-
-class Drawing:
-    def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("gilbert_core")
-        self.cells = {}
-
-    def layer(self, spec):
-        return self.layout.layer(*spec)
-
-    def box(self, spec, left, bottom, right, top):
-        self.top.shapes(self.layer(spec)).insert(
-            db.DBox(min(left, right), min(bottom, top), max(left, right), max(bottom, top)))
-
-    def place(self, name, params, x, y):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.cells:
-            self.cells[key] = self.layout.create_cell(name, LIBRARY, params)
-        self.top.insert(db.DCellInstArray(self.cells[key].cell_index(), db.DTrans(x, y)))
-
-    def vias(self, spec, left, bottom, right, top):
-        columns = max(1, int((right - left - 2 * VIA_MARGIN - VIA_SIZE) / VIA_PITCH) + 1)
-        rows = max(1, int((top - bottom - 2 * VIA_MARGIN - VIA_SIZE) / VIA_PITCH) + 1)
-        x0 = (left + right - (columns - 1) * VIA_PITCH - VIA_SIZE) / 2
-        y0 = (bottom + top - (rows - 1) * VIA_PITCH - VIA_SIZE) / 2
-        for column in range(columns):
-            for row in range(rows):
-                x = x0 + column * VIA_PITCH
-                y = y0 + row * VIA_PITCH
-                self.box(spec, x, y, x + VIA_SIZE, y + VIA_SIZE)
-
-    def stack(self, lower, upper, left, bottom, right, top):
-        """Pads on every metal from lower to upper over one area, with via arrays between."""
-        first = METALS.index(lower)
-        last = METALS.index(upper)
-        for index in range(first, last + 1):
-            self.box(METALS[index], left, bottom, right, top)
-        for index in range(first, last):
-            self.vias(VIAS[index], left, bottom, right, top)
-
-    def label(self, name, spec, x, y):
-        self.top.shapes(self.layer(TEXT[spec])).insert(db.DText(name, db.DTrans(x, y)))
-
-    def port(self, name, spec, left, bottom, right, top):
-        self.box(PIN[spec], left, bottom, right, top)
-        self.label(name, spec, (left + right) / 2, (bottom + top) / 2)
-
-
-class Track:
-    def __init__(self, net, bottom, width, left, right):
-        self.net = net
-        self.bottom = bottom
-        self.top = bottom + width
-        self.left = left
-        self.right = right
-
-    def draw(self, drawing):
-        drawing.box(METAL3, self.left, self.bottom, self.right, self.top)
-
-
-def stub(drawing, x, width, start, track):
-    """M1 from a terminal at start to a track, stacked up to the track's M3."""
-    end = track.top if track.bottom > start else track.bottom
-    drawing.box(METAL1, x - width / 2, start, x + width / 2, end)
-    drawing.stack(METAL1, METAL2, x - width / 2, track.bottom, x + width / 2, track.top)
-    drawing.vias(VIA2, x - width / 2, track.bottom, x + width / 2, track.top)
-
-
-def drop(drawing, x, width, start, end):
-    """M4 between two stacks, crossing every M3 track and M1 row on its way."""
-    drawing.box(METAL4, x - width / 2, start, x + width / 2, end)
-
-
-def drop_to_track(drawing, x, width, start, track):
-    end = track.bottom if track.bottom > start else track.top
-    drawing.box(METAL4, x - width / 2, start, x + width / 2, end)
-    drawing.stack(METAL3, METAL4, x - width / 2, track.bottom, x + width / 2, track.top)
 
 
 def dummy_strap(drawing, x, y, bottom, top, fingers):
@@ -136,16 +35,8 @@ def resistor_top_stack(drawing, x, top_terminal):
     return top_terminal + 0.8
 
 
-def tie_row(drawing, left, right, bottom, height=1.0):
-    drawing.place("ptap1", {"w": f"{right - left:.2f}u", "l": f"{height:.2f}u"}, left, bottom)
-
-
-def tie_column(drawing, x, bottom, top, width=1.0):
-    drawing.place("ptap1", {"w": f"{width:.2f}u", "l": f"{top - bottom:.2f}u"}, x, bottom)
-
-
 def build():
-    drawing = Drawing()
+    drawing = Drawing("gilbert_core")
 
     quad_x = [(index - 4.5) * QUAD_PITCH for index in range(10)]
     pair_x = [(index - 4.5) * PAIR_PITCH for index in range(10)]
@@ -299,17 +190,5 @@ def build():
     return drawing
 
 
-def main():
-    if len(sys.argv) != 2:
-        print("usage: gilbert_core.py OUTPUT.gds", file=sys.stderr)
-        return 2
-    drawing = build()
-    os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
-    drawing.layout.write(sys.argv[1])
-    box = drawing.top.dbbox()
-    print(f"gilbert_core: {box.width():.2f} um by {box.height():.2f} um")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(build, "gilbert_core"))
