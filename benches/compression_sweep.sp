@@ -10,8 +10,8 @@ VCC vcc 0 PWL(0 0 200n {vdd})
 VDL vddl 0 PWL(0 0 200n {vddl})
 XLO lop lon lo_source level=0 start=700n
 XLOAD ifp ifn if_load
-XCODE c5 c4 c3 c2 c1 c0 az strobe vddl 0 code_sequence first=1 second=1
-X1 vcc vddl 0 rfp rfn lop lon ifp ifn strobe az c5 c4 c3 c2 c1 c0 dec duccalmix_analog
+XCODE c5 c4 c3 c2 c1 c0 half az strobe vddl 0 code_sequence first=1 second=1
+X1 vcc vddl 0 rfp rfn lop lon ifp ifn strobe az c5 c4 c3 c2 c1 c0 half dec duccalmix_analog
 XPACE step_pacer start=700n
 
 * RF SOURCE

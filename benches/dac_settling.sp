@@ -15,7 +15,7 @@ VDL vddl 0 PWL(0 0 200n {vddl})
 XLO lop lon lo_source level=0 start=10u
 XRF rfp rfn rf_source
 XLOAD ifp ifn if_load
-X1 vcc vddl 0 rfp rfn lop lon ifp ifn strobe az c5 c4 c3 c2 c1 c0 dec duccalmix_analog
+X1 vcc vddl 0 rfp rfn lop lon ifp ifn strobe az c5 c4 c3 c2 c1 c0 half dec duccalmix_analog
 
 * REGISTER OUTPUTS
 * Kit buffers drive every digital input of the analog top, as the register's do. The
@@ -42,6 +42,7 @@ XB3 c3 bit3_level vddl 0 sg13g2_buf_1
 XB2 c2 0 vddl 0 sg13g2_buf_1
 XB1 c1 0 vddl 0 sg13g2_buf_1
 XB0 c0 bit0_level vddl 0 sg13g2_buf_1
+XBH half 0 vddl 0 sg13g2_buf_1
 XLD dec_load dec vddl 0 sg13g2_buf_1
 
 .control

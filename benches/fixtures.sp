@@ -46,9 +46,9 @@ CN CN RFN 5p
 .ends rf_source
 
 * TRIM CODE
-* Codes 0, +31 and -31 in turn through kit buffers, auto-zero open and the strobe
-* stopped, as the macro stands after calibration.
-.subckt code_sequence C5 C4 C3 C2 C1 C0 AZ STROBE VDDL VSS first=300n second=600n
+* Codes 0, +31 and -31 in turn through kit buffers, auto-zero open, the half-LSB
+* sink off and the strobe stopped, as the macro stands after calibration.
+.subckt code_sequence C5 C4 C3 C2 C1 C0 HALF AZ STROBE VDDL VSS first=300n second=600n
 BSIGN SS 0 V=(time > {first} && time < {second}) ? v(VDDL) : 0
 BMAG SM 0 V=(time > {first}) ? v(VDDL) : 0
 XB5 C5 SS VDDL VSS sg13g2_buf_1
@@ -57,6 +57,7 @@ XB3 C3 SM VDDL VSS sg13g2_buf_1
 XB2 C2 SM VDDL VSS sg13g2_buf_1
 XB1 C1 SM VDDL VSS sg13g2_buf_1
 XB0 C0 SM VDDL VSS sg13g2_buf_1
+XBH HALF VSS VDDL VSS sg13g2_buf_1
 XBA AZ VSS VDDL VSS sg13g2_buf_1
 XBS STROBE VSS VDDL VSS sg13g2_buf_2
 .ends code_sequence

@@ -29,8 +29,8 @@ VDL2 vddl2 0 PWL(0 0 10n {vddl})
 XLO2 lop2 lon2 lo_source level=-200
 XRF2 rfp2 rfn2 rf_source
 XLOAD2 ifp2 ifn2 if_load
-XCODE2 c52 c42 c32 c22 c12 c02 az2 strobe2 vddl2 0 code_sequence first=1 second=2
-X2 vcc2 vddl2 0 rfp2 rfn2 lop2 lon2 ifp2 ifn2 strobe2 az2 c52 c42 c32 c22 c12 c02 dec2
+XCODE2 c52 c42 c32 c22 c12 c02 half2 az2 strobe2 vddl2 0 code_sequence first=1 second=2
+X2 vcc2 vddl2 0 rfp2 rfn2 lop2 lon2 ifp2 ifn2 strobe2 az2 c52 c42 c32 c22 c12 c02 half2 dec2
 + duccalmix_analog
 .ic v(x2.xbias.ptat_gate)=0 v(x2.xbias.ctat_gate)=0 v(x2.xbias.base)=0
 + v(x2.xbias.wide_emitter)=0 v(x2.xbias.follower_gate)=0 v(x2.xbias.vbe_node)=0
@@ -43,8 +43,8 @@ VDL3 vddl3 0 PWL(0 0 10n {vddl})
 XLO3 lop3 lon3 lo_source level=-200
 XRF3 rfp3 rfn3 rf_source
 XLOAD3 ifp3 ifn3 if_load
-XCODE3 c53 c43 c33 c23 c13 c03 az3 strobe3 vddl3 0 code_sequence first=1 second=2
-X3 vcc3 vddl3 0 rfp3 rfn3 lop3 lon3 ifp3 ifn3 strobe3 az3 c53 c43 c33 c23 c13 c03 dec3
+XCODE3 c53 c43 c33 c23 c13 c03 half3 az3 strobe3 vddl3 0 code_sequence first=1 second=2
+X3 vcc3 vddl3 0 rfp3 rfn3 lop3 lon3 ifp3 ifn3 strobe3 az3 c53 c43 c33 c23 c13 c03 half3 dec3
 + duccalmix_analog
 RLEAK x3.xbias.base 0 1meg
 .ic v(x3.xbias.ptat_gate)=0 v(x3.xbias.ctat_gate)=0 v(x3.xbias.base)=0

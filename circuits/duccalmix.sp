@@ -2,7 +2,7 @@
 .subckt duccalmix VCC VDDL VSS RFP RFN LOP LON IFP IFN CLK RST_N DONE CODE5 CODE4 CODE3 CODE2 CODE1
 + CODE0
 
-XA VCC VDDL VSS RFP RFN LOP LON IFP IFN STROBE AZ C5 C4 C3 C2 C1 C0 DEC duccalmix_analog
+XA VCC VDDL VSS RFP RFN LOP LON IFP IFN STROBE AZ C5 C4 C3 C2 C1 C0 HALF DEC duccalmix_analog
 
 * INPUT BUFFERS
 XBCLK CLKI CLK VDDL VSS sg13g2_buf_1
@@ -13,9 +13,9 @@ XBDEC DECI DEC VDDL VSS sg13g2_buf_1
 * The register runs in Icarus; the bridges stand for the routed gates' pins only,
 * and real kit buffers sit on both sides of them.
 ABIN [CLKI RSTI DECI] [DCLK DRST DDEC] search_in
-ASEARCH [DCLK DRST DDEC] [DAZ DSTROBE DDONE DC5 DC4 DC3 DC2 DC1 DC0] search
-ABOUT [DAZ DSTROBE DDONE DC5 DC4 DC3 DC2 DC1 DC0] [AZR STROBER DONER C5R C4R C3R C2R C1R C0R]
-+ search_out
+ASEARCH [DCLK DRST DDEC] [DAZ DSTROBE DDONE DC5 DC4 DC3 DC2 DC1 DC0 DHALF] search
+ABOUT [DAZ DSTROBE DDONE DC5 DC4 DC3 DC2 DC1 DC0 DHALF] [AZR STROBER DONER C5R C4R C3R C2R C1R C0R
++ HALFR] search_out
 
 * OUTPUT BUFFERS
 XBAZ AZ AZR VDDL VSS sg13g2_buf_1
@@ -26,6 +26,7 @@ XBC3 C3 C3R VDDL VSS sg13g2_buf_1
 XBC2 C2 C2R VDDL VSS sg13g2_buf_1
 XBC1 C1 C1R VDDL VSS sg13g2_buf_1
 XBC0 C0 C0R VDDL VSS sg13g2_buf_1
+XBH HALF HALFR VDDL VSS sg13g2_buf_1
 XBDONE DONE DONER VDDL VSS sg13g2_buf_1
 XBO5 CODE5 C5 VDDL VSS sg13g2_buf_1
 XBO4 CODE4 C4 VDDL VSS sg13g2_buf_1

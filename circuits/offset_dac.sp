@@ -1,5 +1,5 @@
 * offset_dac: signed 6-bit current DAC on the IF nodes
-.subckt offset_dac VCC VDDL VSS IFP IFN VBN C5 C4 C3 C2 C1 C0
+.subckt offset_dac VCC VDDL VSS IFP IFN VBN C5 C4 C3 C2 C1 C0 HALF
 
 * COMPLEMENTS
 XI5 C5B C5 VDDL VSS sg13g2_inv_1

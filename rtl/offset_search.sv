@@ -8,7 +8,8 @@ module offset_search (
     output logic       az,       // comparator auto-zero
     output logic       strobe,   // gated clock to the comparator latch
     output logic       done,
-    output logic [5:0] code      // bit 5 sign (sink on IFP), bits 4..0 magnitude
+    output logic [5:0] code,     // bit 5 sign (sink on IFP), bits 4..0 magnitude
+    output logic       half      // half-LSB sink on the side opposite the sign's sink
 );
 
   // RESET SYNCHRONISER
@@ -30,7 +31,8 @@ module offset_search (
   logic [4:0] kept;
 
   // Keep the trial bit while the residue still has the polarity that the sign
-  // corrects, and drop it once the trim has gone past zero.
+  // corrects, and drop it once the trim has gone past zero. The half-LSB sink
+  // adds half an LSB of that polarity during the trials, so the search rounds.
   assign kept = (dec == code[5]) ? code[4:0] : code[4:0] & ~trial;
 
   always_ff @(negedge clk or negedge rst_n)
@@ -41,6 +43,7 @@ module offset_search (
       trial         <= 5'b0;
       code          <= 6'b0;
       done          <= 1'b0;
+      half          <= 1'b0;
     end else if (!running) begin
       az            <= 1'b1;
       strobe_enable <= 1'b0;
@@ -52,12 +55,14 @@ module offset_search (
       code[5]    <= dec;
       code[4]    <= 1'b1;
       trial      <= 5'b10000;
+      half       <= 1'b1;
     end else if (!done) begin
       code[4:0] <= kept | (trial >> 1);
       trial     <= trial >> 1;
       if (trial[0]) begin
         done          <= 1'b1;
         strobe_enable <= 1'b0;
+        half          <= 1'b0;
       end
     end
 

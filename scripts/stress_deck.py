@@ -10,7 +10,7 @@ from generated_deck import write_or_check
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 DEVICE = "npn13g2"
 DRAWN = {"gilbert_core"}
-TOP_NETS = "vcc vddl 0 rfp rfn lop lon ifp ifn strobe az c5 c4 c3 c2 c1 c0 dec".split()
+TOP_NETS = "vcc vddl 0 rfp rfn lop lon ifp ifn strobe az c5 c4 c3 c2 c1 c0 half dec".split()
 
 
 def logical_lines(path):
@@ -90,7 +90,7 @@ def deck(found):
         "XLO lop lon lo_steps start=700n dwell=200n",
         "XRF rfp rfn rf_source start=700n step=1 period=2 small=-10",
         "XLOAD ifp ifn if_load",
-        "XCODE c5 c4 c3 c2 c1 c0 az strobe vddl 0 code_sequence first=700n second=1300n",
+        "XCODE c5 c4 c3 c2 c1 c0 half az strobe vddl 0 code_sequence first=700n second=1300n",
         "X1 " + " ".join(TOP_NETS) + " duccalmix_analog",
         "XPACE step_pacer start=700n steps=32",
         "",

@@ -16,7 +16,7 @@ XCIFN ifn 0 cap_cmim w=57u l=57u
 XCWIP ifp 0 cparasitic c=40f
 XCWIN ifn 0 cparasitic c=40f
 XLOAD ifp ifn if_load
-XDAC vcc vddl 0 ifp ifn vbn c5 c4 c3 c2 c1 c0 offset_dac
+XDAC vcc vddl 0 ifp ifn vbn c5 c4 c3 c2 c1 c0 half offset_dac
 XCMP vcc vddl 0 ifp ifn strobe az vbn dec offset_comparator
 XB5 c5 0 vddl 0 sg13g2_buf_1
 XB4 c4 0 vddl 0 sg13g2_buf_1
@@ -24,6 +24,7 @@ XB3 c3 0 vddl 0 sg13g2_buf_1
 XB2 c2 0 vddl 0 sg13g2_buf_1
 XB1 c1 0 vddl 0 sg13g2_buf_1
 XB0 c0 0 vddl 0 sg13g2_buf_1
+XBH half 0 vddl 0 sg13g2_buf_1
 XBA az 0 vddl 0 sg13g2_buf_1
 XBS strobe 0 vddl 0 sg13g2_buf_1
 XLD dec_load dec vddl 0 sg13g2_buf_1

@@ -13,7 +13,7 @@ BHP ifp_hold 0 V=v(vcc) - 0.77
 BHN ifn_hold 0 V=v(vcc) - 0.77
 VSP ifp_hold ifp 0
 VSN ifn_hold ifn 0
-XDAC vcc vddl 0 ifp ifn vbn c5 c4 c3 c2 c1 c0 offset_dac
+XDAC vcc vddl 0 ifp ifn vbn c5 c4 c3 c2 c1 c0 half offset_dac
 
 * CODES
 * 40 ns each from 700 ns: zero, then each magnitude bit alone with the sign
@@ -36,6 +36,7 @@ XB3 c3 bit3_level vddl 0 sg13g2_buf_1
 XB2 c2 bit2_level vddl 0 sg13g2_buf_1
 XB1 c1 bit1_level vddl 0 sg13g2_buf_1
 XB0 c0 bit0_level vddl 0 sg13g2_buf_1
+XBH half 0 vddl 0 sg13g2_buf_1
 
 .control
 save i(VSP) i(VSN)
