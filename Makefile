@@ -2,8 +2,6 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 IVERILOG ?= iverilog
 CONFIG = signoff/duccalmix.toml
-CORE_CONFIG = signoff/gilbert_core.toml
-CORE_GDS = build/layout/gilbert_core.gds
 DRAWN = gilbert_core lo_limiter offset_comparator
 GDS = $(DRAWN:%=build/layout/%.gds)
 
@@ -51,11 +49,12 @@ layout-png: layout
 	  $(PYTHON_EXE) scripts/layout_png.py build/layout/$$cell.gds $$cell doc/$${cell}_layout.png || exit 1; \
 	done
 
-# Tests first, then the whole sign-off of both configurations against the release
+# Tests first, then the whole sign-off of every configuration against the release
 # bars, so that an open row fails as well as SIGNOFF FAIL.
 check: test layout-rules
-	signoff run $(CORE_CONFIG) --release
-	signoff run $(CONFIG) --release
+	status=0; for config in $(DRAWN) duccalmix; do \
+	  signoff run signoff/$$config.toml --release || status=1; \
+	done; exit $$status
 
 # The whole macro at tt, 3.3 V, 27 C: calibration from reset, then conversion.
 main: rtl layout

@@ -16,6 +16,8 @@ XCODE c5 c4 c3 c2 c1 c0 half az strobe vddl 0 code_sequence first=700n second=11
 X1 vcc vddl 0 rfp rfn lop lon ifp ifn strobe az c5 c4 c3 c2 c1 c0 half dec duccalmix_analog
 XPACE step_pacer start=700n
 
+.options klu
+
 .control
 save v(ifp) v(ifn) v(rfp) v(rfn)
 tran 1n 1.55u 0 1n

@@ -12,13 +12,15 @@ VDL vddl 0 PWL(0 0 200n {vddl})
 XLO lop lon lo_source level=0 start=700n
 XRF rfp rfn rf_source
 XLOAD ifp ifn if_load
-XCODE c5 c4 c3 c2 c1 c0 half az strobe vddl 0 code_sequence first=900n second=1200n
+XCODE c5 c4 c3 c2 c1 c0 half az strobe vddl 0 code_sequence first=900n second=1100n
 X1 vcc vddl 0 rfp rfn lop lon ifp ifn strobe az c5 c4 c3 c2 c1 c0 half dec duccalmix_analog
 XPACE step_pacer start=700n
 
+.options klu
+
 .control
 save v(ifp) v(ifn)
-tran 1n 1.5u 0 1n
+tran 1n 1.3u 0 1n
 let vif = v(ifp) - v(ifn)
 wrdata dac.dat vif
 .endc

@@ -45,6 +45,8 @@ XB0 c0 bit0_level vddl 0 sg13g2_buf_1
 XBH half 0 vddl 0 sg13g2_buf_1
 XLD dec_load dec vddl 0 sg13g2_buf_1
 
+.options klu
+
 .control
 save v(x1.xcmp.latp) v(x1.xcmp.latn)
 tran 50p 1.9u 0 50p

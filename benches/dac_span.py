@@ -10,8 +10,8 @@ import numpy as np
 from spectrum import SpectrumError, read_wrdata
 
 # The LO starts at 0.7 us, after the macro's settle time, and each code holds
-# until 0.9, 1.2 and 1.5 us; the last 100 ns of each (44 LO periods) is averaged.
-WINDOWS = {"zero": (800e-9, 900e-9), "pos": (1100e-9, 1200e-9), "neg": (1400e-9, 1500e-9)}
+# until 0.9, 1.1 and 1.3 us; the last 100 ns of each (44 LO periods) is averaged.
+WINDOWS = {"zero": (800e-9, 900e-9), "pos": (1000e-9, 1100e-9), "neg": (1200e-9, 1300e-9)}
 
 
 def window_mean(time, value, start, stop, points=4096):

@@ -133,19 +133,33 @@ def offsets(rows, yield_record, label, target):
            os.path.join(target, "offset_trim.png"))
 
 
-def calibration_waveform(run, label, target):
-    path = os.path.join(run, "spec", "calibration", "tt", "calibration.dat")
-    time, (vif, code) = read_wrdata(path)
-    inside = time > 0.7e-6
-    figure, axes = plt.subplots(figsize=(6, 3.6))
-    axes.plot(time[inside] * 1e6, vif[inside] * 1e3, linewidth=0.6, label="IF offset")
-    axes.set_xlabel("Time (us)")
-    axes.set_ylabel("IFP - IFN (mV)")
-    codes = axes.twinx()
-    codes.step(time[inside] * 1e6, code[inside], where="post", color="C3", label="code")
-    codes.set_ylabel("Code", color="C3")
-    axes.axvline(0.801, color="0.5", linestyle=":", linewidth=0.8)
-    finish(figure, axes, "Calibration from reset release at 0.8 us (tt)",
+def largest_draw(rows, corner="tt"):
+    """The draw at a corner with the largest offset before trim, as 'tt sample N'."""
+    draws = [(abs(value), where) for where, value in row_values(rows, "offset_before_mv")
+             if where.startswith(f"{corner} sample ")]
+    if not draws:
+        raise PlotError(f"no mismatch draws of offset_before_mv at {corner}")
+    return max(draws)[1]
+
+
+def calibration_waveform(run, rows, label, target):
+    draw = largest_draw(rows)
+    folders = {"nominal": "tt", draw: draw.replace(" ", "_")}
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5.4), sharex=True)
+    for (name, folder), axes in zip(folders.items(), (top, bottom)):
+        path = os.path.join(run, "spec", "calibration", folder, "calibration.dat")
+        time, (vif, code) = read_wrdata(path)
+        inside = time > 0.7e-6
+        axes.plot(time[inside] * 1e6, vif[inside] * 1e3, linewidth=0.6)
+        axes.set_ylabel("IFP - IFN (mV)")
+        codes = axes.twinx()
+        codes.step(time[inside] * 1e6, code[inside], where="post", color="C3")
+        codes.set_ylabel("Code", color="C3")
+        axes.axvline(0.801, color="0.5", linestyle=":", linewidth=0.8)
+        axes.grid(True, alpha=0.3)
+    bottom.set_title(draw, fontsize=10)
+    bottom.set_xlabel("Time (us)")
+    finish(figure, top, "Calibration from reset release at 0.8 us: nominal (top) and a mismatch draw",
            f"{label}; calibration bench at tt; {TRANSISTORS}", os.path.join(target, "calibration.png"))
 
 
@@ -182,7 +196,7 @@ def main(argv=None):
         compression(options.sweeps, options.sweep_label, options.target)
         gain_supply_temperature(rows, options.label, options.target)
         offsets(rows, os.path.join(records, "calibration_yield.csv"), options.label, options.target)
-        calibration_waveform(options.run, options.label, options.target)
+        calibration_waveform(options.run, rows, options.label, options.target)
         feedthrough(rows, os.path.join(records, "lo_feedthrough.csv"), options.label, options.target)
     except (PlotError, SpectrumError, OSError, ValueError, KeyError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)

@@ -9,7 +9,7 @@ from generated_deck import write_or_check
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 DEVICE = "npn13g2"
-DRAWN = {"gilbert_core"}
+DRAWN = {"gilbert_core", "lo_limiter", "offset_comparator"}
 TOP_NETS = "vcc vddl 0 rfp rfn lop lon ifp ifn strobe az c5 c4 c3 c2 c1 c0 half dec".split()
 
 
@@ -83,20 +83,21 @@ def deck(found):
         "* Both supplies rise from zero only so that ngspice has an operating point.",
         "* Before the bias is up the tails carry no current and an HBT can see the whole",
         "* supply, so the figure is taken from 0.7 us, the end of the macro's settle time;",
-        "* the ramp's own peak is printed as vce_ramp_max_v. With sixteen steps an LO",
-        "* period the run stalled ('timestep too small') at 125 C.",
+        "* the ramp's own peak is printed as vce_ramp_max_v. Each LO level dwells 100 ns",
+        "* at each sign of the full-scale code. With sixteen steps an LO period the run",
+        "* stalled ('timestep too small') at 125 C, and with KLU at -40 C.",
         "VCC vcc 0 PWL(0 0 200n {vdd})",
         "VDL vddl 0 PWL(0 0 200n {vddl})",
-        "XLO lop lon lo_steps start=700n dwell=200n",
+        "XLO lop lon lo_steps start=700n dwell=100n",
         "XRF rfp rfn rf_source start=700n step=1 period=2 small=-10",
         "XLOAD ifp ifn if_load",
-        "XCODE c5 c4 c3 c2 c1 c0 half az strobe vddl 0 code_sequence first=700n second=1300n",
+        "XCODE c5 c4 c3 c2 c1 c0 half az strobe vddl 0 code_sequence first=700n second=1000n",
         "X1 " + " ".join(TOP_NETS) + " duccalmix_analog",
         "XPACE step_pacer start=700n steps=32",
         "",
         ".control",
         "save " + " ".join(f"v({net})" for net in saved),
-        "tran 1n 1.9u 0 1n",
+        "tran 1n 1.3u 0 1n",
         f"let peaks = vector({len(found)})",
         f"let ramps = vector({len(found)})",
     ]

@@ -18,8 +18,8 @@ def run(folder):
 
 
 def write_steps(folder, zero, positive, negative):
-    time = np.linspace(0, 1500e-9, 15001)
-    value = np.select([time < 900e-9, time < 1200e-9], [zero, positive], negative)
+    time = np.linspace(0, 1300e-9, 13001)
+    value = np.select([time < 900e-9, time < 1100e-9], [zero, positive], negative)
     # A coherent 440 MHz ripple must average out.
     value = value + 5e-3 * np.sin(2 * np.pi * 440e6 * time)
     with open(os.path.join(folder, "dac.dat"), "w") as handle:
