@@ -134,6 +134,13 @@ def drop_to_track(drawing, x, width, start, track):
     drawing.stack(METAL3, METAL4, x - width / 2, track.bottom, x + width / 2, track.top)
 
 
+def resistor_top_stack(drawing, x, top_terminal):
+    """Metal1 pad above a resistor's upper terminal, stacked to Metal4; returns the landing's centre."""
+    drawing.box(METAL1, x - 0.5, top_terminal, x + 0.5, top_terminal + 0.3)
+    drawing.stack(METAL1, METAL4, x - 0.5, top_terminal + 0.3, x + 0.5, top_terminal + 1.3)
+    return top_terminal + 0.8
+
+
 def tie_row(drawing, left, right, bottom, height=1.0):
     drawing.place("ptap1", {"w": f"{right - left:.2f}u", "l": f"{height:.2f}u"}, left, bottom)
 

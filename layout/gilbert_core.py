@@ -1,7 +1,7 @@
 import sys
 
-from drawing import (METAL1, METAL2, METAL3, METAL4, VIA1, Drawing, Track, drop, drop_to_track, main, stub,
-                     tie_column, tie_row)
+from drawing import (METAL1, METAL2, METAL3, METAL4, VIA1, Drawing, Track, drop, drop_to_track, main,
+                     resistor_top_stack, stub, tie_column, tie_row)
 
 # ROW PITCHES
 QUAD_PITCH = 7.7
@@ -26,13 +26,6 @@ def dummy_strap(drawing, x, y, bottom, top, fingers):
 
 def emitter_stack(drawing, x, y):
     drawing.stack(METAL2, METAL4, x - 0.5, y - 0.5, x + 0.5, y + 0.5)
-
-
-def resistor_top_stack(drawing, x, top_terminal):
-    """M1 pad above a resistor's top terminal, stacked to M4."""
-    drawing.box(METAL1, x - 0.5, top_terminal, x + 0.5, top_terminal + 0.3)
-    drawing.stack(METAL1, METAL4, x - 0.5, top_terminal + 0.3, x + 0.5, top_terminal + 1.3)
-    return top_terminal + 0.8
 
 
 def build():

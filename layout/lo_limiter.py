@@ -1,7 +1,7 @@
 import sys
 
 from drawing import (METAL1, METAL2, METAL3, METAL4, METAL5, VIA1, Drawing, Track, drop, drop_to_track, main,
-                     stub, tie_column, tie_row)
+                     resistor_top_stack, stub, tie_column, tie_row)
 
 GATPOLY = (5, 0)
 CONTACT = (6, 0)
@@ -88,13 +88,6 @@ def resistor(drawing, x, row, width, length):
     return row - 0.13, row + length + 0.13
 
 
-def top_stack(drawing, x, terminal):
-    """Metal1 pad over a resistor's upper terminal, stacked to Metal4."""
-    drawing.box(METAL1, x - 0.5, terminal, x + 0.5, terminal + 0.3)
-    drawing.stack(METAL1, METAL4, x - 0.5, terminal + 0.3, x + 0.5, terminal + 1.3)
-    return terminal + 0.8
-
-
 def build():
     drawing = Drawing("lo_limiter")
     pair = [-PAIR_PITCH / 2, PAIR_PITCH / 2]
@@ -156,7 +149,7 @@ def build():
     for x, track in ((-30.0, lop), (30.0, lon)):
         lower, upper = resistor(drawing, x, 3.0, 1.0, 11.0)
         stub(drawing, x, 0.9, lower, vblo)
-        landing = top_stack(drawing, x, upper)
+        landing = resistor_top_stack(drawing, x, upper)
         drop_to_track(drawing, x, 1.0, landing - 0.5, track)
 
     # STAGE 1
