@@ -42,8 +42,9 @@ row that covers it. A figure names the run that made it.
      - Serious
      - sg13_hv NMOS cascodes over every such HBT, gates from divider taps.
      - Row ``hbt_vce_max_v``; the stress bench takes every HBT of the macro, bias included. The
-       bias HBTs stay under 1 V. The row is still missed on the quad (1.60 V at tt, 3.6 V,
-       -40 C) and is pending.
+       bias HBTs stay under 1 V. The quad's 1.60 V of the first cut came from the power-up drift
+       (R3); once the figure is taken after the settle time the row is met, with the quad highest
+       at 1.35 V (slow_cold, 3.6 V, -40 C; CI run of commit 7a80150).
    * - DR4
      - Without the model's ohmic emitter resistance the gain is 5.9 dB at tt and 4.2 dB at
        slow_cold with Nx = 1.

@@ -167,6 +167,29 @@ Failures met while building the first cut, each with its cause and fix. Figures 
   finished with Sparse, so the configuration keeps Sparse. `vntol=1e-5` (10 uV) let another
   stalled stress run finish and moved the conversion gain by 0.0006 dB.
 
+- **Calibration run time.** Each old and new deck below ran on the same circuits (commit
+  32eae57, where the DAC does not use HALF yet) at tt with `signoff sim`. `.options klu` alone
+  gave the same figures to the last printed digit and took 134 s against 170 s. Starting the LO
+  at 0.95 us, 100 ns before auto-zero ends, and ending the run at 1.75 us took it to 127 s. Over
+  the nominal netlist and the 8 draws at tt the codes are the same in both decks (0, then -1, 0,
+  0, 0, 0, 0, 0 and 2), and the offsets after trim agree within 0.012 mV.
+- **Step cap tries that failed in calibration.** A step pacer from the LO start with 45
+  breakpoints an LO period (about 50 ps) under a 1 ns cap took 296 s, because every breakpoint
+  cuts the next step to a tenth of the interval. A 1 ns cap with one breakpoint at the LO start
+  stalled ('timestep too small') 157 ns after it at tt, in the limiter. A 100 ps cap stalled 6 to
+  11 ns after the LO start at slow_cold and fast_hot, on a tail HBT and a bias HBT, and moved the
+  nominal offset at tt by 0.03 mV; a 20 ns amplitude ramp on the LO moved the stalls to 30 to
+  50 ns after the start. The deck keeps the 50 ps cap.
+- **Stress run time.** One 100 ns dwell at each LO level and code sign, in place of two 200 ns
+  dwells, ends the run at 1.3 us. At tt, 3.6 V and -40 C the highest Vce is 1.3440 V against
+  1.3467 V (quad Q4 in both), in 167 s against 342 s on a loaded machine. KLU stalled the short
+  run at 1.05 us on a tail HBT, so the stress deck keeps Sparse.
+- **KLU in the other transient decks.** On the same circuits at tt: conversion gain 7.1432 dB in
+  both and compression 0.0236 against 0.0226 dB; gain at codes +31 and -31 7.1564 dB in both,
+  compression within 0.0006 dB, 108 s against 125 s; DAC step errors equal to the last digit,
+  84 s against 101 s. The DAC span run now holds each code for 200 ns instead of 300 ns and
+  reads 53.036 mV in both, in 74 s against 134 s.
+
 ## Layout of the core
 
 - **Floating dummy emitters.** LVS failed because the Metal1 strap of the Nx=2 dummies missed
