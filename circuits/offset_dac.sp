@@ -17,6 +17,18 @@ XL2 VCC VSS C2 C2B B2 D2 dac_level_up
 XL1 VCC VSS C1 C1B B1 D1 dac_level_up
 XL0 VCC VSS C0 C0B B0 D0 dac_level_up
 
+* HALF-LSB STEERING
+* With HALF high the half sink goes to the side that the sign leaves alone, so
+* the comparator sees the residue plus half an LSB and the search rounds.
+XIH HALFB HALF VDDL VSS sg13g2_inv_1
+XNHP HPB HALF C5B VDDL VSS sg13g2_nand2_1
+XIHP HPL HPB VDDL VSS sg13g2_inv_1
+XNHN HNB HALF C5 VDDL VSS sg13g2_nand2_1
+XIHN HNL HNB VDDL VSS sg13g2_inv_1
+XLHP VCC VSS HPL HPB HP HPX dac_level_up
+XLHN VCC VSS HNL HNB HN HNX dac_level_up
+XLHD VCC VSS HALFB HALF HD HDX dac_level_up
+
 * SINKS
 * 0.7 um of the bias diode's 5 uA/um gives the 3.5 uA LSB, 1.7 mV on the IF node.
 * l=2u keeps the output resistance high at the 2.2 V drain.
@@ -25,6 +37,8 @@ XM3 K3 VBN VSS VSS sg13_hv_nmos w=5.6u l=2u ng=1 as=2.8p ad=2.8p ps=12.2u pd=12.
 XM2 K2 VBN VSS VSS sg13_hv_nmos w=2.8u l=2u ng=1 as=1.4p ad=1.4p ps=6.6u pd=6.6u
 XM1 K1 VBN VSS VSS sg13_hv_nmos w=1.4u l=2u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
 XM0 K0 VBN VSS VSS sg13_hv_nmos w=0.7u l=2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XMH1 KH VBN KHM VSS sg13_hv_nmos w=0.7u l=2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u  ; LSB unit, so the width error is shared
+XMH2 KHM VBN VSS VSS sg13_hv_nmos w=0.7u l=2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u  ; second unit in series halves the current
 
 * MAGNITUDE STEERING
 * A bit that is off dumps to VCC, so its sink never leaves saturation.
@@ -43,6 +57,12 @@ XD0 VCC D0 K0 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 * Sign high sinks the sum from IFP.
 XSP IFP SP SUM VSS sg13_hv_nmos w=8u l=0.45u ng=2 as=2.4p ad=2p ps=10.4u pd=8.2u
 XSN IFN SN SUM VSS sg13_hv_nmos w=8u l=0.45u ng=2 as=2.4p ad=2p ps=10.4u pd=8.2u
+
+* HALF-LSB SWITCHES
+* Off, the half sink dumps to VCC like a magnitude bit.
+XHP IFP HP KH VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u    ; the LSB's switch, ample for 2 uA
+XHN IFN HN KH VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u    ; the LSB's switch, ample for 2 uA
+XHD VCC HD KH VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u    ; the LSB's switch, ample for 2 uA
 
 * WIRE LOADS
 XCWS SUM VSS cparasitic c=20f

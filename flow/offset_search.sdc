@@ -59,11 +59,11 @@ set_load 0.01 [all_outputs]
 set_input_delay -clock clk -max 40 [get_ports dec]
 set_input_delay -clock clk -min 0 [get_ports dec]
 
-# CODE AND AUTO-ZERO
+# CODE, HALF AND AUTO-ZERO
 # The DAC step needs about 40 ns to settle before the next strobe, and the
 # code has to stay put until the latch has decided (the same 40 ns as dec).
-set_output_delay -clock strobe -max 40 [get_ports {code[*] az}]
-set_output_delay -clock strobe -min -40 [get_ports {code[*] az}]
+set_output_delay -clock strobe -max 40 [get_ports {code[*] half az}]
+set_output_delay -clock strobe -min -40 [get_ports {code[*] half az}]
 set_output_delay -clock clk -max 40 [get_ports done]
 set_output_delay -clock clk -min -40 [get_ports done]
 

@@ -83,6 +83,31 @@ def worst_slacks(report_text):
     return worst
 
 
+# The strobe is a generated clock at its port, so it alone goes without an
+# output delay.
+CLOCK_OUTPUTS = {"strobe"}
+
+
+def unconstrained_outputs(report_text):
+    """Output ports that check_setup lists as missing set_output_delay."""
+    names = set()
+    lines = report_text.splitlines()
+    for index, line in enumerate(lines):
+        match = re.match(r"Warning: There (?:is|are) (\d+) output ports? missing set_output_delay\.$", line)
+        if not match:
+            continue
+        listed = []
+        for following in lines[index + 1:]:
+            if not following.startswith("  ") or not following.strip():
+                break
+            listed.append(following.strip())
+        if len(listed) != int(match.group(1)):
+            raise ReportError(f"check_setup names {len(listed)} of {match.group(1)} output ports "
+                              f"missing set_output_delay")
+        names.update(listed)
+    return names
+
+
 # FLOW RUN
 
 def run(command, log_path, environment, cwd, timeout):
@@ -149,7 +174,11 @@ def flow(work, cores, timeout):
     with open(timing_report, "w") as handle:
         handle.write("\n".join(sections))
 
-    return violations, worst_slacks(read(timing_report))
+    report = read(timing_report)
+    loose = sorted(unconstrained_outputs(report) - CLOCK_OUTPUTS)
+    if loose:
+        raise ReportError(f"outputs without an output delay: {', '.join(loose)}")
+    return violations, worst_slacks(report)
 
 
 def main():

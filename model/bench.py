@@ -120,6 +120,11 @@ def fit_blocks(header, netlist, work, names, with_eta=True):
     return parameters
 
 
+def half_to_bit0(parameters):
+    """The half sink over the mean of the two bit-0 weights, which is what the search rounds by."""
+    return parameters["dac_half_a"] / (0.5 * (parameters["dac_ifp0_a"] + parameters["dac_ifn0_a"]))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--draw", action="store_true",
@@ -170,6 +175,8 @@ def main(argv=None):
     print(f"gm_ms = {parameters['gm_s'] * 1e3:.4f}")
     print(f"rl_ohm = {parameters['rl_ohm']:.2f}")
     print(f"if_cap_pf = {parameters['if_cap_f'] * 1e12:.3f}")
+    print(f"dac_half_ua = {parameters['dac_half_a'] * 1e6:.4f}")
+    print(f"half_to_bit0 = {half_to_bit0(parameters):.4f}")
     return 0
 
 

@@ -13,13 +13,14 @@ module duccalmix_model #(
     output logic       strobe,
     output logic       dec,
     output logic       done,
-    output logic [5:0] code
+    output logic [5:0] code,
+    output logic       half
 );
 
   // PARAMETERS
   // Read from the file named by +model_params= at time zero. Every name must
   // appear exactly once, an unknown name is an error, and # starts a comment line.
-  localparam int COUNT = 20;
+  localparam int COUNT = 21;
 
   function automatic string parameter_name(input int index);
     case (index)
@@ -33,6 +34,7 @@ module duccalmix_model #(
       17: return "filter_cap_f";
       18: return "cmp_tau_s";
       19: return "cmp_offset_v";
+      20: return "dac_half_a";
       default: return $sformatf("dac_%s%0d_a", index < 11 ? "ifp" : "ifn", (index - 6) % 5);
     endcase
   endfunction
@@ -48,6 +50,7 @@ module duccalmix_model #(
   real pair_offset;                      // RF pair offset, input-referred, V
   real dac_ifp[5];                       // sink weights, sign high, A
   real dac_ifn[5];                       // sink weights, sign low, A
+  real dac_half;                         // half-LSB sink, A
   real filter_res;                       // comparator input low-pass, ohm
   real filter_cap;                       // and its capacitor, F
   real cmp_tau;                          // preamp load pole, s
@@ -91,21 +94,24 @@ module duccalmix_model #(
     filter_cap = values[17];
     cmp_tau = values[18];
     cmp_offset = values[19];
+    dac_half = values[20];
   end
 
   // REGISTER
   offset_search search (
       .clk(clk), .rst_n(rst_n), .dec(dec),
-      .az(az), .strobe(strobe), .done(done), .code(code)
+      .az(az), .strobe(strobe), .done(done), .code(code), .half(half)
   );
 
   // DAC
-  // Sign high sinks from IFP and pulls the difference down.
-  function automatic real dac_current(input logic [5:0] setting);
+  // Sign high sinks from IFP and pulls the difference down; the half sink
+  // takes the other side.
+  function automatic real dac_current(input logic [5:0] setting, input logic half_on);
     real sum;
     sum = 0.0;
     for (int bit_index = 0; bit_index < 5; bit_index++)
       if (setting[bit_index]) sum += setting[5] ? dac_ifp[bit_index] : dac_ifn[bit_index];
+    if (half_on) sum -= dac_half;
     return setting[5] ? -sum : sum;
   endfunction
 
@@ -133,7 +139,7 @@ module duccalmix_model #(
 
       load_current = (if_out - if_offset) / rl;
       filter_current = (if_out - comparator_in) / filter_res;
-      if_out += step_s / if_cap * (mixer_current + dac_current(code) - load_current - filter_current);
+      if_out += step_s / if_cap * (mixer_current + dac_current(code, half) - load_current - filter_current);
       comparator_in += step_s / filter_cap * filter_current;
       preamp_out += (comparator_in - preamp_out) * preamp_share;
     end

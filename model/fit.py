@@ -31,7 +31,8 @@ TEST_CURRENT = 10e-6             # sunk from IFP in the loaded window
 
 # DAC RUN TIMELINE
 # model/blocks/dac_weights.sp: zero code, then each bit alone, sign high, then sign
-# low. Each mean is over 15 ns ending 1 ns before the slot does.
+# low, then HALF alone, sign high and low. Each mean is over 15 ns ending 1 ns
+# before the slot does.
 DAC_ZERO_END = 740e-9
 DAC_SLOT = 40e-9
 DAC_SPAN = 15e-9
@@ -188,7 +189,8 @@ def fit_switched_offset(path, start, periods=20, frequency=440e6):
 
 
 def fit_dac(path):
-    """Sink current of each magnitude bit with the sign high (from IFP) and low (from IFN)."""
+    """Sink current of each magnitude bit with the sign high (from IFP) and low (from IFN),
+    and of the half-LSB sink, which takes the side opposite to the sign."""
     try:
         time, columns = read_wrdata(path)
     except SpectrumError as error:
@@ -198,12 +200,14 @@ def fit_dac(path):
     sink_ifp, sink_ifn = columns
     zero_ifp = window_mean(time, sink_ifp, DAC_ZERO_END - 1e-9, DAC_SPAN)
     zero_ifn = window_mean(time, sink_ifn, DAC_ZERO_END - 1e-9, DAC_SPAN)
+
+    def sunk(series, zero, slot):
+        return window_mean(time, series, DAC_ZERO_END + DAC_SLOT * slot - 1e-9, DAC_SPAN) - zero
+
     weights = {}
     for bit in range(5):
-        high_end = DAC_ZERO_END + DAC_SLOT * (bit + 1) - 1e-9
-        low_end = DAC_ZERO_END + DAC_SLOT * (bit + 6) - 1e-9
-        weights[f"dac_ifp{bit}_a"] = window_mean(time, sink_ifp, high_end, DAC_SPAN) - zero_ifp
-        weights[f"dac_ifn{bit}_a"] = window_mean(time, sink_ifn, low_end, DAC_SPAN) - zero_ifn
+        weights[f"dac_ifp{bit}_a"] = sunk(sink_ifp, zero_ifp, bit + 1)
+        weights[f"dac_ifn{bit}_a"] = sunk(sink_ifn, zero_ifn, bit + 6)
     for side in ("ifp", "ifn"):
         series = [weights[f"dac_{side}{bit}_a"] for bit in range(5)]
         if min(series) <= 0:
@@ -214,6 +218,18 @@ def fit_dac(path):
             ratio = series[bit] / series[bit - 1]
             if not 1.2 < ratio < 2.8:
                 raise FitError(f"{path}: {side.upper()} bit {bit} is {ratio:.2f} times bit {bit - 1}")
+
+    # The half sink is two LSB units in series, so it must land near half of
+    # bit 0 on the side opposite to the sign, and nothing on the sign's side.
+    half = {"ifn": sunk(sink_ifn, zero_ifn, 11), "ifp": sunk(sink_ifp, zero_ifp, 12)}
+    stray = {"ifp": sunk(sink_ifp, zero_ifp, 11), "ifn": sunk(sink_ifn, zero_ifn, 12)}
+    for side, current in half.items():
+        unit = weights[f"dac_{side}0_a"]
+        if not 0.35 < current / unit < 0.65:
+            raise FitError(f"{path}: the half sink on {side.upper()} is {current / unit:.2f} of bit 0")
+        if abs(stray[side]) > 0.1 * unit:
+            raise FitError(f"{path}: HALF moves {side.upper()} by {stray[side]:g} A on the sign's side")
+    weights["dac_half_a"] = 0.5 * (half["ifp"] + half["ifn"])
     return weights
 
 
@@ -241,7 +257,7 @@ PARAMETER_ORDER = (
     ["gm_s", "rl_ohm", "eta", "if_cap_f", "if_offset_v", "pair_offset_v"]
     + [f"dac_ifp{bit}_a" for bit in range(5)]
     + [f"dac_ifn{bit}_a" for bit in range(5)]
-    + ["filter_res_ohm", "filter_cap_f", "cmp_tau_s", "cmp_offset_v"]
+    + ["filter_res_ohm", "filter_cap_f", "cmp_tau_s", "cmp_offset_v", "dac_half_a"]
 )
 
 

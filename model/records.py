@@ -133,6 +133,10 @@ def draw_parameters(nominal, sigmas, generator):
         error = 1.0 + 0.01 * sigma * generator.standard_normal()
         parameters[f"dac_ifp{bit}_a"] *= error
         parameters[f"dac_ifn{bit}_a"] *= error
+    # The half sink's own sigma is not in the mismatch runs yet; it takes the bit-0
+    # sigma, that of one of its two unit devices, drawn on its own.
+    sigma = 0.5 * (sigmas["dac_ifp0_sigma_pct"] + sigmas["dac_ifn0_sigma_pct"])
+    parameters["dac_half_a"] *= 1.0 + 0.01 * sigma * generator.standard_normal()
     return parameters
 
 

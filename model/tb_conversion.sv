@@ -10,12 +10,12 @@ module tb_conversion;
 
   real  rf, lo, if_out;
   logic clk, rst_n;
-  logic az, strobe, dec, done;
+  logic az, strobe, dec, done, half;
   logic [5:0] code;
 
   duccalmix_model #(.STEP_NS(STEP_NS)) model (
       .rf(rf), .lo(lo), .clk(clk), .rst_n(rst_n), .if_out(if_out),
-      .az(az), .strobe(strobe), .dec(dec), .done(done), .code(code)
+      .az(az), .strobe(strobe), .dec(dec), .done(done), .code(code), .half(half)
   );
 
   // STIMULUS

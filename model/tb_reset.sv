@@ -9,7 +9,7 @@
 module reset_scenario #(
     parameter bit CLOCK_STOPPED = 1'b0   // clock X while reset is asserted
 ) (
-    output logic [8:0] unknown           // {az, strobe, done, code[5:0]}
+    output logic [9:0] unknown           // {az, strobe, done, half, code[5:0]}
 );
 
   localparam real CYCLE_NS = 100.0;
@@ -19,18 +19,18 @@ module reset_scenario #(
   // Nothing is driven at time zero, so every input starts unknown.
   logic clk, rst_n, dec, watch;
 
-  wire [9*COPIES-1:0] outputs;
+  wire [10*COPIES-1:0] outputs;
 
   for (genvar copy = 0; copy < COPIES; copy++) begin : copies
-    logic az, strobe, done;
+    logic az, strobe, done, half;
     logic [5:0] code;
 
     offset_search search (
         .clk(clk), .rst_n(rst_n), .dec(dec),
-        .az(az), .strobe(strobe), .done(done), .code(code)
+        .az(az), .strobe(strobe), .done(done), .code(code), .half(half)
     );
 
-    assign outputs[9*copy +: 9] = {az, strobe, done, code};
+    assign outputs[10*copy +: 10] = {az, strobe, done, half, code};
 
     if (copy > 0) begin : preset
       localparam logic LEVEL = (copy == 2);
@@ -43,6 +43,7 @@ module reset_scenario #(
         search.trial = {5{LEVEL}};
         search.code = {6{LEVEL}};
         search.done = LEVEL;
+        search.half = LEVEL;
       end
     end
   end
@@ -89,8 +90,8 @@ module reset_scenario #(
 
   always #1
     if (watch)
-      for (int output_index = 0; output_index < 9; output_index++) begin
-        for (int copy = 0; copy < COPIES; copy++) copies_bit[copy] = outputs[9*copy + output_index];
+      for (int output_index = 0; output_index < 10; output_index++) begin
+        for (int copy = 0; copy < COPIES; copy++) copies_bit[copy] = outputs[10*copy + output_index];
         if ($isunknown(copies_bit) || (copies_bit != '0 && copies_bit != '1))
           unknown[output_index] = 1'b1;
       end
@@ -99,16 +100,17 @@ endmodule
 
 module tb_reset;
 
-  logic [8:0] stopped_unknown, running_unknown;
+  logic [9:0] stopped_unknown, running_unknown;
 
   reset_scenario #(.CLOCK_STOPPED(1'b1)) stopped (.unknown(stopped_unknown));
   reset_scenario #(.CLOCK_STOPPED(1'b0)) running (.unknown(running_unknown));
 
   // COUNT
   function automatic string output_name(input int index);
-    if (index == 8) return "az";
-    if (index == 7) return "strobe";
-    if (index == 6) return "done";
+    if (index == 9) return "az";
+    if (index == 8) return "strobe";
+    if (index == 7) return "done";
+    if (index == 6) return "half";
     return $sformatf("code[%0d]", index);
   endfunction
 
@@ -116,7 +118,7 @@ module tb_reset;
     int unknown_outputs;
     #3000;
     unknown_outputs = 0;
-    for (int index = 0; index < 9; index++) begin
+    for (int index = 0; index < 10; index++) begin
       if (stopped_unknown[index]) begin
         unknown_outputs++;
         $display("UNKNOWN %s after reset with the clock stopped", output_name(index));

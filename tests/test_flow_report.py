@@ -77,6 +77,25 @@ class RouteMetricsTest(unittest.TestCase):
             flow.route_violations('{"detailedroute__route__drc_errors": "0"}')
 
 
+class OutputDelayTest(unittest.TestCase):
+
+    def test_known_run(self):
+        self.assertEqual(flow.unconstrained_outputs(case("flow_timing.rpt")), {"strobe"})
+
+    def test_two_missing(self):
+        report = ("Warning: There are 2 output ports missing set_output_delay.\n  half\n  strobe\n"
+                  "Warning: There is 1 unconstrained endpoint.\n  strobe\n")
+        self.assertEqual(flow.unconstrained_outputs(report), {"half", "strobe"})
+
+    def test_none_missing(self):
+        self.assertEqual(flow.unconstrained_outputs("corner: slow\nsetup_slack_ns: 1.0\n"), set())
+
+    def test_list_cut_short(self):
+        report = "Warning: There are 2 output ports missing set_output_delay.\n  strobe\nStartpoint: x\n"
+        with self.assertRaisesRegex(flow.ReportError, "names 1 of 2"):
+            flow.unconstrained_outputs(report)
+
+
 class FailedRunTest(unittest.TestCase):
 
     def test_missing_flow_prints_no_figure(self):

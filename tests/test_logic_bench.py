@@ -29,6 +29,18 @@ class LogicBenchTest(unittest.TestCase):
         self.assertNotEqual(result.returncode, 0)
         self.assertNotIn("failures = ", result.stdout)
 
+    def test_parameter_file_without_half_sink(self):
+        with open(os.path.join(ROOT, "tests", "cases", "model", "nominal.params")) as handle:
+            lines = [line for line in handle if not line.startswith("dac_half_a ")]
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "no_half.params")
+            with open(path, "w") as handle:
+                handle.writelines(lines)
+            result = run(folder, path)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("dac_half_a missing", result.stdout + result.stderr)
+        self.assertNotIn("failures = ", result.stdout)
+
 
 if __name__ == "__main__":
     unittest.main()

@@ -7,6 +7,7 @@ import unittest
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+import bench  # noqa: E402
 import fit  # noqa: E402
 
 STEP = 0.1e-9
@@ -207,6 +208,8 @@ class Eta(unittest.TestCase):
 
 
 class Dac(unittest.TestCase):
+    BITS = [3.5e-6 * 2 ** bit for bit in range(5)]
+
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
         self.path = os.path.join(self.folder.name, "dac.dat")
@@ -214,8 +217,11 @@ class Dac(unittest.TestCase):
     def tearDown(self):
         self.folder.cleanup()
 
-    def record(self, ifp_weights, ifn_weights, leak=0.2e-6):
-        time = np.arange(0, 1140e-9 + 0.25e-9, 0.5e-9)
+    def record(self, ifp_weights, ifn_weights, half=(1.75e-6, 1.75e-6), leak=0.2e-6,
+               half_on_sign_side=False, stop=1220e-9):
+        """Slots of model/blocks/dac_weights.sp; half is the sink with the sign high
+        (on IFN) and then low (on IFP)."""
+        time = np.arange(0, stop + 0.25e-9, 0.5e-9)
         sink_ifp = np.full_like(time, leak)
         sink_ifn = np.full_like(time, leak)
         for bit in range(5):
@@ -223,10 +229,18 @@ class Dac(unittest.TestCase):
             low = (time > 940e-9 + 40e-9 * bit) & (time <= 980e-9 + 40e-9 * bit)
             sink_ifp[high] += ifp_weights[bit]
             sink_ifn[low] += ifn_weights[bit]
+        sign_high = (time > 1140e-9) & (time <= 1180e-9)
+        sign_low = (time > 1180e-9) & (time <= 1220e-9)
+        if half_on_sign_side:
+            sink_ifp[sign_high] += half[0]
+            sink_ifn[sign_low] += half[1]
+        else:
+            sink_ifn[sign_high] += half[0]
+            sink_ifp[sign_low] += half[1]
         write_record(self.path, time, [sink_ifp, sink_ifn])
 
     def test_known_weights_both_sides(self):
-        ifp = [3.5e-6 * 2 ** bit for bit in range(5)]
+        ifp = self.BITS
         ifn = [3.6e-6 * 2 ** bit for bit in range(5)]
         self.record(ifp, ifn)
         weights = fit.fit_dac(self.path)
@@ -238,18 +252,58 @@ class Dac(unittest.TestCase):
         self.assertAlmostEqual(weights["dac_ifp4_a"], ifn[4], delta=0.01e-6)
         self.assertAlmostEqual(weights["dac_ifn4_a"], ifp[4], delta=0.01e-6)
 
+    def test_known_half_sink(self):
+        for half in ((1.6e-6, 1.9e-6), (1.9e-6, 1.6e-6)):
+            self.record(self.BITS, self.BITS, half=half)
+            self.assertAlmostEqual(fit.fit_dac(self.path)["dac_half_a"], 1.75e-6, delta=0.01e-6)
+
+    def test_half_sink_of_wrong_size_fails(self):
+        for size in (3.5e-6, 0.875e-6):
+            self.record(self.BITS, self.BITS, half=(size, size))
+            with self.assertRaises(fit.FitError, msg=size):
+                fit.fit_dac(self.path)
+
+    def test_half_sink_on_the_sign_side_fails(self):
+        self.record(self.BITS, self.BITS, half_on_sign_side=True)
+        with self.assertRaises(fit.FitError):
+            fit.fit_dac(self.path)
+
     def test_swapped_bits_fail(self):
-        ifp = [3.5e-6 * 2 ** bit for bit in range(5)]
-        swapped = ifp[:3] + [ifp[4], ifp[3]]
-        self.record(swapped, ifp)
+        swapped = self.BITS[:3] + [self.BITS[4], self.BITS[3]]
+        self.record(swapped, self.BITS)
         with self.assertRaises(fit.FitError):
             fit.fit_dac(self.path)
 
     def test_sourcing_bit_fails(self):
-        ifp = [3.5e-6 * 2 ** bit for bit in range(5)]
-        self.record(ifp, [-weight for weight in ifp])
+        self.record(self.BITS, [-weight for weight in self.BITS])
         with self.assertRaises(fit.FitError):
             fit.fit_dac(self.path)
+
+    def test_record_without_half_slots_fails(self):
+        self.record(self.BITS, self.BITS, stop=1140e-9)
+        with self.assertRaises(fit.FitError):
+            fit.fit_dac(self.path)
+
+    def test_missing_or_garbled_record_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.fit_dac(self.path)
+        self.record(self.BITS, self.BITS)
+        with open(self.path, "a") as handle:
+            handle.write("1.2205e-06 nonsense\n")
+        with self.assertRaises(fit.FitError):
+            fit.fit_dac(self.path)
+
+
+class HalfRatio(unittest.TestCase):
+    def test_known_ratio(self):
+        parameters = {"dac_half_a": 2.0e-6, "dac_ifp0_a": 3.9e-6, "dac_ifn0_a": 4.1e-6}
+        self.assertAlmostEqual(bench.half_to_bit0(parameters), 0.5, places=9)
+        parameters["dac_half_a"] = 4.0e-6
+        self.assertAlmostEqual(bench.half_to_bit0(parameters), 1.0, places=9)
+
+    def test_missing_weight_fails(self):
+        with self.assertRaises(KeyError):
+            bench.half_to_bit0({"dac_half_a": 2.0e-6, "dac_ifp0_a": 4.0e-6})
 
 
 class Files(unittest.TestCase):

@@ -74,6 +74,36 @@ class Calibration(unittest.TestCase):
             records.worst_offset([float("nan")])
 
 
+class Draws(unittest.TestCase):
+    NOMINAL = {"if_offset_v": 0.0, "pair_offset_v": 0.0, "cmp_offset_v": 0.0, "dac_half_a": 2e-6,
+               **{f"{name}_a": 4e-6 for name in records.DAC_NAMES}}
+
+    def sigmas(self, bit0_pct):
+        table = {"if_offset_sigma_mv": 0.0, "pair_offset_sigma_mv": 0.0,
+                 "comparator_mean_mv": 0.0, "comparator_sigma_mv": 0.0}
+        table.update({f"{name}_sigma_pct": (bit0_pct if name.endswith("0") else 0.0)
+                      for name in records.DAC_NAMES})
+        return table
+
+    def test_half_sink_drawn_with_the_unit_sigma(self):
+        generator = np.random.default_rng(3)
+        draws = [records.draw_parameters(self.NOMINAL, self.sigmas(10.0), generator) for _ in range(4000)]
+        half = np.array([draw["dac_half_a"] for draw in draws]) / 2e-6
+        unit = np.array([draw["dac_ifp0_a"] for draw in draws]) / 4e-6
+        self.assertAlmostEqual(np.mean(half), 1.0, delta=0.01)
+        self.assertAlmostEqual(np.std(half), 0.1, delta=0.005)
+        self.assertLess(abs(np.corrcoef(half, unit)[0, 1]), 0.05)
+
+    def test_no_sigma_keeps_the_fit(self):
+        draw = records.draw_parameters(self.NOMINAL, self.sigmas(0.0), np.random.default_rng(3))
+        self.assertEqual(draw["dac_half_a"], 2e-6)
+
+    def test_missing_half_sink_fails(self):
+        nominal = {name: value for name, value in self.NOMINAL.items() if name != "dac_half_a"}
+        with self.assertRaises(KeyError):
+            records.draw_parameters(nominal, self.sigmas(1.0), np.random.default_rng(3))
+
+
 class Sigmas(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
