@@ -190,6 +190,13 @@ Failures met while building the first cut, each with its cause and fix. Figures 
   84 s against 101 s. The DAC span run now holds each code for 200 ns instead of 300 ns and
   reads 53.036 mV in both, in 74 s against 134 s.
 
+- **A calibration draw stalled with the half sink.** On commit 32eae57 with the half sink added,
+  tt sample 3 stopped at 1.141 us ('timestep too small' on bias HBT xq2a), before the DAC
+  switches anything; the same deck with the old DAC finished, and moving the new devices to the end
+  of the subcircuit moved the stall to xq1a at the same time. With the limiter's new schematic
+  (commit 07c6428) all 8 draws at tt finished. The cause is not found, and such a stall can come
+  back at another draw.
+
 ## Layout of the core
 
 - **Floating dummy emitters.** LVS failed because the Metal1 strap of the Nx=2 dummies missed
@@ -273,13 +280,29 @@ Failures met while building the first cut, each with its cause and fix. Figures 
   parameter array of strings is not supported, and `string.getc` is missing; the model and the
   testbenches avoid them.
 
+- **The fitted DAC weights do not give the nearest code.** The binary sinks' carry steps are
+  smaller than bit 0 (bit 0 runs 17 to 36% above the mean step at the three corners), so the
+  search's decision levels sit up to 0.2 LSB off the midpoints. The logic bench therefore checks
+  the nearest code with ideal binary weights and a half sink of exactly half an LSB, and the fitted
+  DNL is left to the yield record. In one transistor draw (tt sample 6 on commit 32eae57 with the
+  half sink) the search ended at code -2 and +1.11 mV where code -1 would have left -0.28 mV,
+  because the 1-to-2 step is 1.49 mV against bit 0's 2.0 mV. The unit-array DAC removes the
+  cause.
+
 ## Logic and flow
 
-- **The search truncates.** The register keeps a trial bit while the residue still has the
-  sign's polarity, so the final residue lies between 0 and +1 LSB on the offset's own side, and
-  in 30 of the logic bench's 53 cases the code ends one LSB under the nearest code in magnitude.
-  The bench checks the final code against the nearest code within one LSB, as the offset budget
-  allows.
+- **The search truncated.** The register kept a trial bit while the residue still had the sign's
+  polarity, so the final residue lay between 0 and +1 LSB on the offset's own side (2.28 mV worst
+  over CI's 24 transistor draws, 2.60 mV over the model's 600). The register now holds HALF high
+  from the first magnitude trial until DONE, and the DAC steers a half-LSB sink (two bit-0
+  devices in series) to the side opposite the sign's sink, so the comparator sees the residue
+  plus half an LSB and the search rounds. At tt over 8 transistor draws the offset after trim is
+  -0.54 to +0.39 mV (`signoff sim signoff/duccalmix.toml calibration --corner tt --samples 8` on
+  commit 07c6428 with the half sink), and the model's 600 draws end within 1.87 mV.
+- **HALF was untimed.** The first SDC gave the new output no output delay and the flow still
+  passed; re-timing the routed register listed `half` and `strobe` without one. `half` is now
+  timed against the strobe like the code bits, and the flow script fails on any output other than
+  the strobe that has no output delay.
 - **Slips that the logic bench does not see.** DONE one cycle early leaves bit 0 set but
   untested, and a synchroniser stage skipped makes DONE rise a cycle sooner; both stay within
   one LSB and 9 cycles. A reset dropped from `trial` changes no output, since the sign step
