@@ -1,35 +1,47 @@
-offset_comparator testbench
+offset_comparator threshold at the IF pins after auto-zero, found by one search run
+.include $ROOT/circuits/bias.sp
 
 .param vcm={vdd-0.8}
-.param vaz=0 vfirst=0 vtest=0 ripple=0 rphase=0
+.param range=8m first=1100n
 
 * SUPPLIES
-* Bias, drivers and load run from their own sources so that VCC and VDDL carry the block alone.
-VCC vcc 0 {vdd}
-VDL vddl 0 {vddl}
-VDB vddl_bench 0 {vddl}
-VBS vcc_bench 0 {vdd}
+* Everything rises from zero, because the bias has no reliable full-supply operating
+* point. Bias, drivers and load run from their own sources so that VCC and VDDL carry
+* the block alone.
+VCC vcc 0 PWL(0 0 200n {vdd})
+VDL vddl 0 PWL(0 0 200n {vddl})
+VBS vcc_bench 0 PWL(0 0 200n {vdd})
+VDB vddl_bench 0 PWL(0 0 200n {vddl})
 
 * BIAS
-IB vcc_bench vbn 50u
-XMB vbn vbn 0 0 sg13_hv_nmos w=10u l=2u ng=1 as=5p ad=5p ps=24u pd=24u
+XBIAS vcc_bench 0 vbq vbrf vblo vbt vbn bias
+
+* THRESHOLD SEARCH
+* A successive approximation of the differential input, held on a bench capacitor. After each
+* decision a window moves it by a quarter of the bracket towards the threshold, and the input
+* then settles for 70 ns before the next strobe. A step is the window's exact area (18 ns) times
+* the current, so the level after the twelfth step is the middle of a 4 uV bracket.
+VWIN window 0 PULSE(0 1 {first+10n} 2n 2n 16n 100n)
+BSTEP 0 search I=1p*{range/2}/18n*v(window)*pow(0.5, floor((time - {first})/100n))
++ *(1 - 2*v(dec)/v(vddl))
+CSEARCH search 0 1p
+RSEARCH search 0 1e12
 
 * IF PINS
-* The differential input is vaz during auto-zero, vfirst for the first decision and vtest after the
-* falling edge at 650 ns. The ripple is coherent with the clock, 6 mV peak differential at ripple=6m.
-VSP srcp_dc 0 PWL(0 {vcm+vaz/2} 550n {vcm+vaz/2} 551n {vcm+vfirst/2} 650n {vcm+vfirst/2} 651n {vcm+vtest/2})
-VSN srcn_dc 0 PWL(0 {vcm-vaz/2} 550n {vcm-vaz/2} 551n {vcm-vfirst/2} 650n {vcm-vfirst/2} 651n {vcm-vtest/2})
-VRP srcp srcp_dc SIN(0 {ripple/2} 440meg 0 0 {rphase})
-VRN srcn srcn_dc SIN(0 {-ripple/2} 440meg 0 0 {rphase})
+VCM cm 0 PWL(0 0 200n {vcm})
+BSP srcp 0 V=v(cm) + v(search)/2
+BSN srcn 0 V=v(cm) - v(search)/2
 RSP srcp ifp 485
 RSN srcn ifn 485
 CIP ifp 0 2.5p
 CIN ifn 0 2.5p
 
 * CLOCKING
+* Auto-zero ends on the falling strobe edge at 1050 ns, 0.85 us after the supplies are up,
+* as in the macro, and the first decision is taken at 1100 ns.
 VST strobe_src 0 PULSE(0 {vddl} 0 1n 1n 49n 100n)
 XBST strobe strobe_src vddl_bench 0 sg13g2_buf_1
-VAZ az_src 0 PWL(0 {vddl} 549n {vddl} 550n 0)
+VAZ az_src 0 PWL(0 {vddl} {first-51n} {vddl} {first-50n} 0)
 XBAZ az az_src vddl_bench 0 sg13g2_buf_1
 
 * DEVICE UNDER TEST
@@ -39,137 +51,23 @@ XDUT vcc vddl 0 ifp ifn strobe az vbn dec offset_comparator
 XLOAD dec_load dec vddl_bench 0 sg13g2_buf_1
 CWD dec 0 20f
 
-.control
-save v(dec) i(VCC) i(VDL) v(xdut.prep) v(xdut.pren) v(xdut.tail)
+* The latch's decision is resolved to about 0.01 mV only with reltol at 1e-4. At the default,
+* one mismatch draw gave thresholds 0.19 mV apart for step caps of 0.05, 0.1 and 0.2 ns, and
+* at 0.2 ns a preamp HBT stopped the run ('timestep too small') near a metastable decision.
+.options reltol=1e-4
 
-* OFFSET SEARCH
-* Each run leaves its last DEC in a string variable and drops its plot, so the search vectors
-* stay in the constant plot. DEC is read after the strobe at 700 ns.
-let low = -8m
-let high = 8m
-let pass = 0
-while pass < 10
-  let mid = (low + high)/2
-  alterparam vfirst = $&mid
-  alterparam vtest = $&mid
-  reset
-  tran 0.2n 790n
-  let decision = v(dec)[length(v(dec)) - 1]
-  set decision = "$&decision"
-  if pass = 0
-    meas tran vcc_avg avg i(VCC) from=100n to=500n
-    meas tran vddl_avg avg i(VDL) from=590n to=790n
-    set vcc_avg = "$&vcc_avg"
-    set vddl_avg = "$&vddl_avg"
-  end
-  destroy all
-  if $decision gt 0.5
-    let high = mid
-  else
-    let low = mid
-  end
-  let pass = pass + 1
-end
-let offset = (low + high)/2
-let offset_mv = offset*1e3
-let icc_ma = -$vcc_avg*1e3
-let iddl_ua = -$vddl_avg*1e6
+.control
+save v(dec) v(search) i(VCC) i(VDL)
+tran 0.1n 2.26u 0 0.1n
+meas tran vcc_avg avg i(VCC) from=850n to=1050n
+meas tran vddl_avg avg i(VDL) from=1090n to=1290n
+meas tran threshold find v(search) at=2.26u
+let offset_mv = threshold*1e3
+let icc_ma = -vcc_avg*1e3
+let iddl_ua = -vddl_avg*1e6
 echo "offset_mv = $&offset_mv"
 echo "icc_ma = $&icc_ma"
 echo "iddl_ua = $&iddl_ua"
-
-* STEP RECOVERY
-* A 52 mV step on the falling edge must leave a 0.2 mV decision right at the next strobe.
-let vstart = offset - 51.8m
-let vend = offset + 0.2m
-alterparam vfirst = $&vstart
-alterparam vtest = $&vend
-reset
-tran 0.2n 790n
-let decision = v(dec)[length(v(dec)) - 1]
-set rise_decision = "$&decision"
-let vce_p = vecmax(v(xdut.prep) - v(xdut.tail))
-let vce_n = vecmax(v(xdut.pren) - v(xdut.tail))
-set vce_rise = "$&vce_p $&vce_n"
-destroy all
-let vstart = offset + 51.8m
-let vend = offset - 0.2m
-alterparam vfirst = $&vstart
-alterparam vtest = $&vend
-reset
-tran 0.2n 790n
-let decision = v(dec)[length(v(dec)) - 1]
-set fall_decision = "$&decision"
-let vce_p = vecmax(v(xdut.prep) - v(xdut.tail))
-let vce_n = vecmax(v(xdut.pren) - v(xdut.tail))
-set vce_fall = "$&vce_p $&vce_n"
-destroy all
-let step_ok = ($rise_decision gt 0.5)*($fall_decision lt 0.5)
-echo "step_ok = $&step_ok"
-compose vce values $vce_rise $vce_fall
-let vce_max_v = vecmax(vce)
-echo "vce_max_v = $&vce_max_v"
-
-* AUTO-ZERO WITH AN IF OFFSET
-* A 10 mV untrimmed offset during auto-zero drives current through the short, and part of it is stored.
-alterparam vaz = 10m
-let low = offset - 0.64m
-let high = offset + 0.64m
-let pass = 0
-while pass < 6
-  let mid = (low + high)/2
-  alterparam vfirst = $&mid
-  alterparam vtest = $&mid
-  reset
-  tran 0.2n 790n
-  let decision = v(dec)[length(v(dec)) - 1]
-  set decision = "$&decision"
-  destroy all
-  if $decision gt 0.5
-    let high = mid
-  else
-    let low = mid
-  end
-  let pass = pass + 1
-end
-let az_shift_mv = ((low + high)/2 - offset)*1e3
-echo "az_shift_mv = $&az_shift_mv"
-alterparam vaz = 0
-
-* RIPPLE
-* Search again around the offset with the ripple on, at two LO phases a quarter period apart.
-alterparam ripple = 6m
-let worst = 0
-let phase = 0
-while phase < 180
-  alterparam rphase = $&phase
-  let low = offset - 0.32m
-  let high = offset + 0.32m
-  let pass = 0
-  while pass < 5
-    let mid = (low + high)/2
-    alterparam vfirst = $&mid
-    alterparam vtest = $&mid
-    reset
-    tran 0.2n 790n 0 50p
-    let decision = v(dec)[length(v(dec)) - 1]
-    set decision = "$&decision"
-    destroy all
-    if $decision gt 0.5
-      let high = mid
-    else
-      let low = mid
-    end
-    let pass = pass + 1
-  end
-  let shift = abs((low + high)/2 - offset)
-  if shift gt worst
-    let worst = shift
-  end
-  let phase = phase + 90
-end
-let ripple_shift_mv = worst*1e3
-echo "ripple_shift_mv = $&ripple_shift_mv"
 .endc
 
 .end
