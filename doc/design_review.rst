@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design by reading and hand calculation, and a second reading of the
 plan and the specification added cases R1 and R2. The first cut was then rerun and read as a
 whole, which gave R3 to R8 and R16, and the changed plan was read again by hand for R9 to R15.
-Each row gives the failing case, its severity, the fix that the design carries, and the run or
+The signed-off macro and the plan for its next two phases (every block drawn, then the
+quadrature variant) were read again for R17 to R30; R22, R23 and R25 belong to the quadrature
+variant and are entered as planned. Each row gives the failing case, its severity, the fix that the design carries, and the run or
 row that covers it. A figure names the run that made it.
 
 .. list-table::
@@ -223,3 +225,98 @@ row that covers it. A figure names the run that made it.
      - The figure is the mean from 1.09 to 1.14 us, after AZ falls at 1.05 us and before the
        first trial code at 1.15 us.
      - Row ``offset_before_mv`` (stretch, printed).
+   * - R17
+     - CI had no room for four more extractions: 1543 s and 174 CPU-minutes on a clean clone,
+       about 90 minutes on a 2-core machine.
+     - Serious
+     - KLU in every transient deck but the stress and noise decks; the calibration LO starts
+       100 ns before auto-zero ends and the run ends at 1.75 us; the comparator's threshold is
+       found in one run; one 100 ns stress dwell at each LO level and code sign; the DAC span run
+       holds each code 200 ns. Each old and new deck ran on the same circuits, with the figures
+       in the design notes.
+     - The clean-clone CI run's wall and CPU time and its per-bench table in the README: @CI_TIME@
+   * - R18
+     - The search truncates, so the residue ends between zero and one LSB on the offset's own
+       side: 2.28 mV worst over CI's 24 draws and 2.60 mV over the model's 600.
+     - Margin
+     - The register holds HALF high from the first magnitude trial until DONE, and the DAC steers a
+       half-LSB sink (two bit-0 devices in series) to the side opposite the sign's sink, so the
+       search rounds.
+     - The logic bench checks the nearest code wherever the offset is more than a tenth of an LSB
+       from a decision level (78 cases, 0 failures); the model's yield record keeps 600 of 600
+       draws within 4 mV, worst 1.87 mV at fast_hot and 15 over the 1.5 mV aim (``make yield``
+       on commit aaf0b0e); the offset rows over CI's draws: @CI_OFFSET@
+   * - R19
+     - The comparator bench biased VBN from an ideal 50 uA source.
+     - Minor
+     - VBN comes from the bias block after a supply ramp, in the macro's comparator row and in the
+       block's own configuration.
+     - Own row ``comparator_offset_mv`` (8 draws at tt): @CI_CMP@
+   * - R20
+     - The datasheet's calibration waveform showed the nominal netlist, whose search drops every
+       trial bit.
+     - Minor
+     - The curve shows the nominal run beside the draw at tt with the largest offset before trim.
+     - The datasheet's calibration plot, from the CI run named on it.
+   * - R21
+     - The review table's DR3 row still said that the quad misses ``hbt_vce_max_v``.
+     - Minor
+     - The row now gives the met figure and the run that made it.
+     - This table.
+   * - R22
+     - In the quadrature variant an HBT tail under the divider's clock pair sees about 1.8 V.
+     - Serious (planned)
+     - sg13_hv NMOS tails on VBN in the divider.
+     - ``hbt_vce_max_v`` with every divider HBT in the stress bench, once the variant is built.
+   * - R23
+     - The quadrature variant cannot meet 30 mW with two 3 mA cores.
+     - Serious (planned)
+     - The variant's cores run at 1.5 mA with RL and RE doubled.
+     - The variant's power row, once the variant is built.
+   * - R24
+     - The 100 CPU-minute budget was not reachable with the levers first named.
+     - Serious
+     - At most 120 CPU-minutes with every block drawn, aiming at 100, with the levers of R17.
+     - The CI time in the README: @CI_TIME@
+   * - R25
+     - The quadrature error is 1.8 degrees per percent of duty-cycle error, not 3.6.
+     - Minor (planned)
+     - The plan's figure; the limiter's duty cycle is printed by its own bench (50.00% at the
+       three corners, ``signoff run signoff/lo_limiter.toml``).
+     - The variant's phase-error row, once the variant is built.
+   * - R26
+     - Two locked block rows could not see the drawing: VBQ over VCC is a passive tap, and a
+       capacitance-only DNL reads the schematic's value.
+     - Serious
+     - The DAC's row is the settling of a 16 LSB step at the IF nodes, and the bias's its settle
+       error 0.5 us after the supplies with a dead reference an error.
+     - Rows ``dac_settle_error_lsb`` and ``bias_settle_error_pct``, pending until the DAC and the
+       bias are drawn.
+   * - R27
+     - The bias loops' phase margin cannot run on the extracted bias, because the loops are
+       opened in a typed copy.
+     - Minor
+     - The row stays on the schematic bias and is labelled so in the README.
+     - Row ``bias_phase_margin_deg``.
+   * - R28
+     - Extraction merges repeated instances that share all their nets, so the comparator's preamp
+       halves get one mismatch draw.
+     - Minor
+     - None needed; the README says that the macro's mismatch figures are conservative for this
+       reason.
+     - Row ``offset_after_mismatch_mv`` on the extracted comparator.
+   * - R29
+     - The rounded offset budget left out the comparator's mean and the DAC's carry DNL.
+     - Minor
+     - The plan's budget (about 2.5 mV worst); the unit-array DAC of the next phase lowers the
+       carry DNL. The fitted binary DAC's bit 0 runs 17 to 36% above its mean step, which the
+       yield record carries.
+     - The offset rows and the model's yield record (R18).
+   * - R30
+     - Mirrored LO wires beside the IF wires would couple differentially, about -53 dBc, and no
+       row of the analog top would see it.
+     - Minor (planned)
+     - The LO pair runs as one tight pair and crosses IF and RF wires only at right angles. The
+       limiter's LOQP and LOQN already leave its top edge as one pair 1.8 um apart.
+     - An own row on the nominal extracted top's LO feedthrough at -40 dBc or better, with the
+       analog top's configuration.

@@ -212,6 +212,51 @@ Failures met while building the first cut, each with its cause and fix. Figures 
   quad, because the limiter is AC coupled to it, and the gain read zero. The noise bench now drives
   the quad bases from VBQ plus and minus 0.15 V through 600 ohm and leaves the limiter out.
 
+## Layout of the LO limiter
+
+- **Stacked via arrays offset from each other.** Where a load sits over its collector, the 1.0 um
+  collector stub and a 1.5 um load stub put two via arrays on one spot, offset by half a pitch,
+  and DRC found 32 V1.b and 32 V2.b errors. Both stubs are now 1.0 um, so the arrays coincide.
+- **Too few breakpoints for the edge time.** With 16 breakpoints an LO period the limiter bench
+  read the swing 2.3% high and the edge 22% slow against 128; with 64 both agree with 128 within
+  0.1% and 0.5% (schematic, tt), so the bench uses 64.
+- **Measure window.** The first bench stopped 8.5 LO periods after its window start and missed
+  the ninth rising crossing ('the measure last_rise found nothing'); it now stops 9.5 periods
+  after.
+- **Extraction against the schematic.** The drawn limiter gives 291.9, 293.6 and 284.4 mV at the
+  quad bases at tt, slow_cold and fast_hot, against 293.8, 297.0 and 286.6 mV for the schematic
+  with its estimated wire loads, both at -3 dBm into the drawn core.
+
+## Layout of the offset comparator
+
+- **Stubs onto the emitter.** The first preamp stubs ran past their terminal onto the emitter's
+  Metal1 and shorted collector, base and emitter of every preamp HBT (LVS). Stubs now end at the
+  terminal.
+- **Floating wells and a divider end on the substrate.** The level shifter's VCC riser missed its
+  ntap, and the reference divider's VSS end reached VSS only through the substrate; LVS found both,
+  and a Metal1 bridge and a Metal4 riser to a tie row close them.
+- **Clock coupling into one latch output.** The first extraction put the threshold at -1.66,
+  -0.87 and -3.18 mV (tt, slow_cold, fast_hot) against the 0.3 mV of the block's row, because the
+  outn track ran beside the latch clock (1.54 fF against 0.85 fF to outp). With the clock track
+  between the two outputs it was +0.14, +0.05 and +0.31 mV; joining the inner PMOS clock gates to
+  the outer ones in Metal1 and centring the clock inverter in the gate row left -0.146, -0.084
+  and -0.182 mV. At fast_hot 0.17 fF more from the clock to outn moves the threshold by
+  -0.67 mV, so the margin is small.
+- **Threshold search in one run.** The old bench bisected the threshold in 10 transient runs of
+  about 130 s. The new bench steps the input on a bench capacitor behind the real 485 ohm and
+  2.5 pF after each of 12 strobes, a successive approximation over +-8 mV that ends in a 4 uV
+  bracket, in about 34 s. At ngspice's default reltol the threshold itself moved with the step cap
+  (one draw read -0.631, -0.818 and -0.705 mV at 0.2, 0.1 and 0.05 ns), and some draws stalled
+  near a metastable decision. With reltol=1e-4 and a 0.1 ns cap that draw reads -0.662 mV at
+  0.1 and 0.05 ns and the same at 1e-5, and the old bisection rerun at reltol=1e-4 agrees with
+  the new deck within 0.002 mV.
+- **VBN from the bias block.** The comparator's own bench now takes VBN from the bias block after
+  a supply ramp. ngspice hands out mismatch draws in instance order, and the bias block puts about
+  75 instances ahead of the comparator, so the 8 draws are new ones. On the new schematic at tt
+  the old deck gives a sigma of 0.424 mV over its 8 draws and the new deck 0.298 mV over its own,
+  both under the 0.5 mV of the row; the last CI run (old deck, old schematic) gave 0.194 mV. The
+  split latch input pair and the new draws were not separated, so the rise is not explained.
+
 ## Benches and tools
 
 - **`meas` on `v(a,b)` inside `.control`** fails with "no such vector". The benches form the
