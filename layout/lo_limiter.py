@@ -1,12 +1,7 @@
 import sys
 
-from drawing import (METAL1, METAL2, METAL3, METAL4, METAL5, VIA1, Drawing, Track, drop, drop_to_track, main,
-                     resistor_top_stack, stub, tie_column, tie_row)
-
-GATPOLY = (5, 0)
-CONTACT = (6, 0)
-TOPVIA1 = (125, 0)
-TOPMETAL1 = (126, 0)
+from drawing import (CONTACT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPVIA1, VIA1, Drawing,
+                     Track, drop, drop_to_track, main, resistor_top_stack, stub, tie_column, tie_row)
 
 # PCELL GEOMETRY
 # npn13G2 with Nx = 2, relative to its centre; the PCell's origin is on its first emitter.

@@ -1,17 +1,10 @@
 import sys
 from collections import defaultdict
 
-from drawing import METAL1, METAL2, METAL3, METAL4, METAL5, VIA1, Drawing, db, main
+from drawing import (CONTACT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, METALS, NWELL, THICK_OXIDE, TOPMETAL1,
+                     TOPVIA1, VIA1, VIAS, Drawing, db, main)
 
-GATPOLY = (5, 0)
-CONT = (6, 0)
-NWELL = (31, 0)
-THICK_OXIDE = (44, 0)
-TOP_VIA1 = (125, 0)
-TOP_METAL1 = (126, 0)
-METAL_ORDER = [METAL1, METAL2, METAL3, METAL4, METAL5]
-VIA_LAYERS = [VIA1, (29, 0), (49, 0), (66, 0)]
-MIN_SPACE = {METAL1: 0.18, METAL2: 0.21, METAL3: 0.21, METAL4: 0.21, METAL5: 0.21, TOP_METAL1: 1.64}
+MIN_SPACE = {METAL1: 0.18, METAL2: 0.21, METAL3: 0.21, METAL4: 0.21, METAL5: 0.21, TOPMETAL1: 1.64}
 
 HALF_WIDTH = 64.5
 HBT_PITCH = 7.7
@@ -54,22 +47,22 @@ class Board:
         The pads between the two ends stand alone, so they are made large enough for the
         minimum metal area."""
         x, y = snap(x), snap(y)
-        first = METAL_ORDER.index(lower)
-        last = METAL_ORDER.index(upper)
+        first = METALS.index(lower)
+        last = METALS.index(upper)
         for index in range(first, last + 1):
             half = size / 2 if index in (first, last) else max(size / 2, 0.2)
-            self.box(net, METAL_ORDER[index], x - half, y - half, x + half, y + half)
+            self.box(net, METALS[index], x - half, y - half, x + half, y + half)
         for index in range(first, last):
-            self.via(VIA_LAYERS[index], x, y)
+            self.via(VIAS[index], x, y)
 
     def area_stack(self, net, lower, upper, left, bottom, right, top):
         left, bottom, right, top = (snap(value, 0.01) for value in (left, bottom, right, top))
-        first = METAL_ORDER.index(lower)
-        last = METAL_ORDER.index(upper)
+        first = METALS.index(lower)
+        last = METALS.index(upper)
         for index in range(first, last + 1):
-            self.box(net, METAL_ORDER[index], left, bottom, right, top)
+            self.box(net, METALS[index], left, bottom, right, top)
         for index in range(first, last):
-            self.drawing.vias(VIA_LAYERS[index], left, bottom, right, top)
+            self.drawing.vias(VIAS[index], left, bottom, right, top)
 
     def label(self, net, layer, x, y):
         self.drawing.label(net, layer, x, y)
@@ -145,7 +138,7 @@ class Mos:
         a, b = self.at(-0.62), self.at(-0.18)
         drawing.box(GATPOLY, left, min(a, b), right, max(a, b))
         a, b = self.at(-0.48), self.at(-0.32)
-        drawing.box(CONT, x_contact - 0.08, min(a, b), x_contact + 0.08, max(a, b))
+        drawing.box(CONTACT, x_contact - 0.08, min(a, b), x_contact + 0.08, max(a, b))
         self.span(net, METAL1, x_contact - 0.15, x_contact + 0.15, -0.55, -0.25)
         if self.oxide:
             a = self.at(-0.95)
@@ -214,16 +207,16 @@ def mim(board, top_net, bottom_net, x, y, size):
     """A cmim with its lower-left MIM corner at (x, y); its plates are recorded under their nets."""
     board.drawing.place("cmim", {"w": f"{size}u", "l": f"{size}u"}, x, y)
     board.shapes[METAL5].append((bottom_net, db.DBox(x - 0.6, y - 0.6, x + size + 0.6, y + size + 0.6)))
-    board.shapes[TOP_METAL1].append((top_net, db.DBox(x + 0.43, y + 0.43, x + size - 0.43, y + size - 0.43)))
+    board.shapes[TOPMETAL1].append((top_net, db.DBox(x + 0.43, y + 0.43, x + size - 0.43, y + size - 0.43)))
 
 
 def top_plate_tap(board, net, x, y, tab):
     """TopMetal1 from the top plate to a Metal5 island at (x, y), down to a Metal4 pad there.
 
     tab is the TopMetal1 rectangle that joins the plate to the island."""
-    board.box(net, TOP_METAL1, *tab)
-    board.box(net, TOP_METAL1, x - 0.82, y - 0.82, x + 0.82, y + 0.82)
-    board.drawing.box(TOP_VIA1, snap(x) - 0.21, snap(y) - 0.21, snap(x) + 0.21, snap(y) + 0.21)
+    board.box(net, TOPMETAL1, *tab)
+    board.box(net, TOPMETAL1, x - 0.82, y - 0.82, x + 0.82, y + 0.82)
+    board.drawing.box(TOPVIA1, snap(x) - 0.21, snap(y) - 0.21, snap(x) + 0.21, snap(y) + 0.21)
     board.area_stack(net, METAL4, METAL5, x - 0.82, y - 0.82, x + 0.82, y + 0.82)
 
 
