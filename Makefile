@@ -4,6 +4,7 @@ IVERILOG ?= iverilog
 CONFIG = signoff/duccalmix.toml
 DRAWN = gilbert_core lo_limiter offset_comparator
 GDS = $(DRAWN:%=build/layout/%.gds)
+SIMPLE = $(DRAWN:%=build/extracted/%.simple.spice)
 
 .PHONY: all rtl layout logic test test-layout layout-rules layout-png check main flow model-params mismatch yield lo-feedthrough datasheet-runs datasheet-plots clean
 
@@ -16,11 +17,18 @@ build/offset_search.vvp: rtl/offset_search.sv
 	$(IVERILOG) -g2012 -o $@ $<
 
 # The kit's PCells need the klayout module, which $(PYTHON_EXE) has.
-layout: $(GDS)
+layout: $(GDS) $(SIMPLE)
 
 build/layout/%.gds: layout/%.py layout/drawing.py
 	mkdir -p build/layout
 	PYTHONPYCACHEPREFIX=build/pycache $(PYTHON_EXE) layout/$*.py $@
+
+# The macro runs on each block's extraction with its MOS fingers merged, its shorted dummies
+# dropped and the schematic's selft settings back on its HBTs: one device a finger made every
+# macro run about a third slower, and extraction drops selft.
+build/extracted/%.simple.spice: build/layout/%.gds circuits/%.sp scripts/simplify_extraction.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) scripts/simplify_extraction.py build/extracted/$*.spice circuits/$*.sp $@
 
 # The layout tests need klayout, which only $(PYTHON_EXE) has.
 LAYOUT_TESTS = tests/test_layout_rules.py

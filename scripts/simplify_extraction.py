@@ -1,0 +1,168 @@
+#!/usr/bin/env python3
+"""Writes an extracted netlist with parallel MOS fingers merged, shorted dummies dropped and the
+schematic's simulation settings put back on its HBTs."""
+
+import argparse
+import re
+import sys
+
+MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+NUMBER = re.compile(r"^([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([fpnum]?)$")
+SUMMED = ("w", "ng", "ad", "as", "pd", "ps")
+HBT = "npn13g2"
+DRAWN_PARAMETERS = {"nx", "le", "we", "ne"}
+
+
+class NetlistError(Exception):
+    pass
+
+
+def value(text, where):
+    match = NUMBER.match(text)
+    if not match:
+        raise NetlistError(f"{where}: cannot read the value {text!r}")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def parse_mos(line, number):
+    """Name, nets (drain, gate, source, bulk), model and parameters of a MOS line, or None."""
+    fields = line.split()
+    if not fields or fields[0][0] not in "xX":
+        return None
+    words = [field for field in fields if "=" not in field]
+    if words[-1].lower() not in MOS_MODELS:
+        return None
+    where = f"line {number}"
+    if len(words) != 6:
+        raise NetlistError(f"{where}: a MOS device needs four nets, found {len(words) - 2}")
+    parameters = {}
+    for field in fields[len(words):]:
+        if "=" not in field:
+            raise NetlistError(f"{where}: {field!r} follows the parameters")
+        key, text = field.split("=", 1)
+        parameters[key.lower()] = text
+    for key in ("w", "l"):
+        if key not in parameters:
+            raise NetlistError(f"{where}: no {key}")
+    return words[0], words[1:5], words[5].lower(), parameters
+
+
+def shorted(line):
+    """A device line whose terminals are all on one net, such as a dummy tied to VSS."""
+    fields = line.split()
+    if not fields or fields[0][0] not in "xX":
+        return False
+    nets = [field for field in fields[1:] if "=" not in field][:-1]
+    return len(nets) > 1 and len(set(nets)) == 1
+
+
+def hbt_settings(schematic, cell):
+    """Parameters of the cell's HBTs that no layout carries (selft), keyed by collector, base and emitter."""
+    settings = {}
+    inside = False
+    for line in schematic:
+        fields = line.split(";")[0].split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = fields[1].lower() == cell
+            continue
+        if fields[0].lower() == ".ends":
+            inside = False
+            continue
+        words = [field for field in fields if "=" not in field]
+        if not inside or words[-1].lower() != HBT:
+            continue
+        extra = tuple(sorted(field.lower() for field in fields if "=" in field
+                             and field.split("=")[0].lower() not in DRAWN_PARAMETERS))
+        nets = tuple(words[1:4])
+        if settings.get(nets, extra) != extra:
+            raise NetlistError(f"{cell}: HBTs on {' '.join(nets)} differ in {extra}")
+        settings[nets] = extra
+    return settings
+
+
+def restore(lines, settings):
+    """Each extracted HBT with the settings of the schematic's HBTs on the same nets."""
+    restored = []
+    for line in lines:
+        fields = line.split()
+        words = [field for field in fields if "=" not in field]
+        if fields and fields[0][0] in "xX" and words[-1].lower() == HBT:
+            extra = settings.get(tuple(words[1:4]), ())
+            line = " ".join([line, *extra]) if extra else line
+        restored.append(line)
+    return restored
+
+
+def merge(lines):
+    """The netlist with every group of parallel fingers as one instance with summed w, ng and junctions."""
+    groups = {}
+    order = []
+    for number, line in enumerate(lines, 1):
+        if line.lstrip().startswith("+"):
+            raise NetlistError(f"line {number}: continuation lines are not read")
+        if shorted(line):
+            continue
+        device = parse_mos(line, number)
+        if device is None:
+            order.append(line)
+            continue
+        name, (drain, gate, source, bulk), model, parameters = device
+        key = (frozenset((drain, source)), gate, bulk, model, value(parameters["l"], f"line {number}"),
+               tuple(sorted((k, v) for k, v in parameters.items() if k not in SUMMED + ("l",))))
+        if key not in groups:
+            groups[key] = {"name": name, "nets": [drain, gate, source, bulk], "model": model,
+                           "l": parameters["l"], "other": key[5], "sums": dict.fromkeys(SUMMED, 0.0)}
+            order.append(key)
+        group = groups[key]
+        swapped = drain != group["nets"][0] and drain != source
+        for field in SUMMED:
+            target = field
+            if swapped and field in ("ad", "as", "pd", "ps"):
+                target = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[field]
+            default = "1" if field == "ng" else "0"
+            group["sums"][target] += value(parameters.get(field, default), f"line {number}")
+
+    merged = []
+    for entry in order:
+        if isinstance(entry, str):
+            merged.append(entry)
+            continue
+        group = groups[entry]
+        sums = group["sums"]
+        fields = [group["name"], *group["nets"], group["model"],
+                  f"w={sums['w']:.6g}", f"l={group['l']}", f"ng={round(sums['ng'])}",
+                  f"ad={sums['ad']:.6g}", f"as={sums['as']:.6g}", f"pd={sums['pd']:.6g}", f"ps={sums['ps']:.6g}"]
+        fields += [f"{key}={text}" for key, text in entry[5]]
+        merged.append(" ".join(fields))
+    return merged
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("extracted", help="flat netlist from signoff extract")
+    parser.add_argument("schematic", help="the cell's schematic, for its HBTs' simulation settings")
+    parser.add_argument("output")
+    options = parser.parse_args(argv)
+    try:
+        with open(options.extracted) as handle:
+            lines = handle.read().splitlines()
+        cells = [line.split()[1].lower() for line in lines if line.lower().startswith(".subckt")]
+        if not cells:
+            raise NetlistError(f"{options.extracted}: no subcircuit")
+        with open(options.schematic) as handle:
+            settings = hbt_settings(handle.read().splitlines(), cells[0])
+        merged = restore(merge(lines), settings)
+    except (OSError, NetlistError) as error:
+        print(f"simplify_extraction: {error}", file=sys.stderr)
+        return 1
+    with open(options.output, "w") as handle:
+        handle.write("\n".join(merged) + "\n")
+    print(f"simplify_extraction: {len(lines)} lines to {len(merged)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
