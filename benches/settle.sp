@@ -17,6 +17,10 @@ X1 vcc vddl 0 rfp rfn lop lon ifp ifn 0 0 done c5 c4 c3 c2 c1 c0 duccalmix
 VMARK mark 0 PWL(0 0 700n 0 701n 1)
 RMARK mark 0 1k
 
+* One run of the first clean-clone CI with the drawn blocks stopped 35 ns into the ramp
+* ('timestep too small' on a bias HBT); a tighter reltol costs little in this short run.
+.options reltol=1e-4
+
 .control
 * Tail current: collector currents of the eight tail HBTs of the RF pair
 save v(x1.xa.vbq) v(x1.xa.vbrf) v(x1.xa.vblo) v(x1.xa.vbt) v(x1.xa.vbn)

@@ -257,6 +257,29 @@ Failures met while building the first cut, each with its cause and fix. Figures 
   both under the 0.5 mV of the row; the last CI run (old deck, old schematic) gave 0.194 mV. The
   split latch input pair and the new draws were not separated, so the rise is not explained.
 
+## Macro on the drawn blocks
+
+- **Every finger a device.** Magic extracts each finger of a multi-finger MOS as a device of its
+  own, so the limiter's two tails became 60 sg13_hv_nmos instances and the comparator's
+  auto-zero short 20. With the limiter and the comparator extracted, one calibration run took
+  228 s against 127 s on the schematics (the clean-clone run of commit 29632e0, 240 CPU-minutes
+  in all). `scripts/simplify_extraction.py` merges parallel fingers into one instance with the
+  summed width, ng and junctions, and drops dummies whose terminals are all on one net; the
+  macro's configuration takes that netlist through `extracted`, while each block's own
+  configuration signs off Magic's netlist unchanged. The same calibration deck then takes 166 s
+  and reads the offset before trim within 0.0004 mV and the power within 0.001 mW. Removing
+  every extracted capacitor as well saved only another 16 s, so the capacitors stay.
+- **Extraction drops selft.** The comparator's preamp HBTs run with `selft=0`, because a
+  self-heating device driven off stalled ngspice, but the extracted instances carry only their
+  size, and the first clean-clone run with the drawn comparator took 466 s a stress run. The
+  simplified netlist takes `selft` back from the schematic's HBT on the same nets.
+- **Stalls after the blocks were drawn.** The same run stopped two benches with 'timestep too
+  small' on bias HBTs that the drawing did not touch: the stress run at fast_hot, 3.6 V, 125 C at
+  1.25 us (xq1a), and the settle run at tt, 3.3 V, 35 ns into the supply ramp (xq2a). On the
+  simplified netlists the stress run still stopped at 1.267 us, with Sparse and with KLU, and with
+  the code change moved by 50 ns; with `reltol=1e-4` it finishes (1.193 V). Both the stress and
+  the settle decks now set that reltol, and the settle runs finish at all nine points.
+
 ## Benches and tools
 
 - **`meas` on `v(a,b)` inside `.control`** fails with "no such vector". The benches form the
