@@ -18,6 +18,9 @@ X1 vcc vddl 0 rfp rfn lop lon ifp ifn strobe az c5 c4 c3 c2 c1 c0 half dec ducca
 XPACE step_pacer start=700n
 
 .options klu
+* With the drawn blocks the run at tt, 3.6 V, 125 C stopped 119 ns into the supply ramp
+* ('timestep too small' on a self-heating tail HBT); a tighter reltol lets it finish.
+.options reltol=1e-4
 
 .control
 save v(ifp) v(ifn) v(rfp) v(rfn)

@@ -66,9 +66,9 @@ save @q.x3.xcore.xrf_xqt1.qnpn13g2[ic] @q.x3.xcore.xrf_xqt2.qnpn13g2[ic]
 save @q.x3.xcore.xrf_xqt3.qnpn13g2[ic] @q.x3.xcore.xrf_xqt4.qnpn13g2[ic]
 save @q.x3.xcore.xrf_xqt5.qnpn13g2[ic] @q.x3.xcore.xrf_xqt6.qnpn13g2[ic]
 save @q.x3.xcore.xrf_xqt7.qnpn13g2[ic] @q.x3.xcore.xrf_xqt8.qnpn13g2[ic]
-* A 10 ns cap, because with 50 ns the self-heating tail HBTs stalled the ramp
-* ('timestep too small') at 125 C.
-tran 10n 12u 0 10n uic
+* A 5 ns cap, because the self-heating tail HBTs stalled the ramp ('timestep too small')
+* at 125 C with 50 ns, and with 10 ns once the limiter and the comparator were drawn.
+tran 10n 12u 0 5n uic
 
 let tail1 = @q.x1.xa.xcore.xrf_xqt1.qnpn13g2[ic] + @q.x1.xa.xcore.xrf_xqt2.qnpn13g2[ic]
 + + @q.x1.xa.xcore.xrf_xqt3.qnpn13g2[ic] + @q.x1.xa.xcore.xrf_xqt4.qnpn13g2[ic]

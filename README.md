@@ -9,87 +9,79 @@ successive-approximation loop trims the output offset through a current DAC on t
 ```
  LOP/LON --> lo_limiter ==AC==> switching_quad --RL || CL--> IFP/IFN --> filter input
                                      ^                    |  ^
- RFP/RFN --> rf_pair (RE, tail) -----+                    |  +-- offset_dac <-- CODE[5:0]
+ RFP/RFN --> rf_pair (RE, tail) -----+                    |  +-- offset_dac <-- CODE[5:0], HALF
                                                           v                        ^
  bias: tail reference, VBQ, VBRF, VBLO, VBN    offset_comparator --> offset_search (RTL)
                                                (auto-zero, strobe)   CLK, RST_N, AZ, DONE
 ```
 
-The Gilbert core (`gilbert_core`: RF pair, tail, degeneration, quad, loads and dummies) is drawn
-by `layout/gilbert_core.py` with the kit's PCells, and every macro figure below is simulated on
-its extraction. The other blocks are schematics with estimated wire loads.
+Three blocks are drawn with the kit's PCells by short klayout.db scripts in `layout/`: the
+Gilbert core (`gilbert_core`: RF pair, tail, degeneration, quad, loads and dummies), the LO
+limiter (`lo_limiter`) and the offset comparator (`offset_comparator`, with the kit's gates copied
+from its GDS). Each is signed off alone in its own configuration, and every macro figure below is
+simulated on their extractions. The bias and the trim DAC are still schematics with estimated
+wire loads, and the analog top is not yet drawn as one cell.
 
-![Layout of gilbert_core, 105 um by 86 um](doc/gilbert_core_layout.png)
+| gilbert_core, 105 um by 86 um | lo_limiter, 117 um by 129 um | offset_comparator, 129 um by 156 um |
+|---|---|---|
+| ![gilbert_core](doc/gilbert_core_layout.png) | ![lo_limiter](doc/lo_limiter_layout.png) | ![offset_comparator](doc/offset_comparator_layout.png) |
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit 7a80150 with an empty
-HOME, on this 8-core machine on 2026-12-25. It ran `signoff run --release` on
-`signoff/gilbert_core.toml` and on `signoff/duccalmix.toml`, and both ended SIGNOFF PASS. The
-macro figures are simulated on the extracted `gilbert_core` with every other block as a
-schematic with estimated wire loads; signoff's table calls that "schematic" because not every
-block is drawn. The core row is on the extracted core alone. `doc/datasheet.md` gives the curves
-and the model's records.
+Every figure below comes from one run: `.ci/run` on a clean clone of commit @COMMIT@ with an empty
+HOME, on this 8-core machine on 2026-12-25. It ran `signoff run --release` on the configurations
+of the three drawn blocks and of the macro, and each ended SIGNOFF PASS. Each block row is on
+that block's own extraction, loaded by its neighbours. The macro figures ("extracted blocks")
+are simulated on the analog top with the extracted core, limiter and comparator (their MOS
+fingers merged and shorted dummies dropped, see the design notes) and with the bias and the DAC
+as schematics with estimated wire loads; signoff's own table calls that "schematic" because not
+every block is drawn. `doc/datasheet.md` gives the curves and the model's records.
 
 | Figure | Limit | Netlist | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| Core conversion gain, -30 dBm | 5 to 9 dB | extracted core | 7.60 dB | 7.77 dB | 7.26 dB |
-| Conversion gain, -30 dBm, trimmed (code 0) | 5 to 9 dB | extracted core | 7.14 dB | 7.16 dB | 6.93 dB |
-| Gain over 3.0 to 3.6 V and -40 to 125 C (tt) | typical +-1 dB | extracted core | 6.67 to 7.42 dB | | |
-| Small-signal gain less gain at -10 dBm | within 1 dB | extracted core | 0.024 dB | 0.013 dB | 0.061 dB |
-| Gain at trim codes +31, -31 | 5 to 9 dB | extracted core | 7.16, 7.16 dB | 7.18, 7.18 dB | 6.93, 6.92 dB |
-| Offset after calibration, nominal | within 4 mV | extracted core | -0.019 mV | -0.032 mV | -0.013 mV |
-| Offset after calibration, 8 draws a corner | within 4 mV | extracted core | -2.25 to 0.72 mV | -1.86 to 1.46 mV | -1.51 to 2.28 mV |
-| Offset before trim, 8 draws a corner (printed) | | extracted core | -3.12 to 4.11 mV | -2.81 to 3.64 mV | -4.08 to 5.57 mV |
-| Calibration time from reset release | 1 us | extracted core | 0.850 us | 0.850 us | 0.850 us |
-| Supply power, LO running | 30 mW | extracted core | 23.7 mW | | |
-| DAC span, smaller direction | 50 mV min | extracted core | 53.0 mV | 53.3 mV | 52.7 mV |
-| DAC step error at the latch, 16 and 8 LSB | 0.25 LSB | extracted core | 0.009 LSB | 0.046 LSB | 0.011 LSB |
-| Highest HBT Vce at 3.6 V, -40 and 125 C | 1.5 V | extracted core | 1.35, 1.21 V | 1.35, 1.25 V | 1.34, 1.19 V |
-| Bias phase margin, smaller loop | 45 deg min | schematic bias | 71.1 deg | 71.6 deg | 69.5 deg |
-| Settle error 0.5 us after the supplies, 3.0 to 3.6 V | 1% | extracted core | 0.048% | 0.109% | 0.095% |
-| VCC current after a 10 us ramp | 4 mA min | extracted core | 7.18 mA | 6.50 mA | 7.93 mA |
-| Tail current after the ramp, from zero current | 2 mA min | extracted core | 2.95, 2.95 mA | 2.70, 2.70 mA | 3.22, 3.22 mA |
-| Tail current from zero with 1 Mohm leakage, 125 C | 2 mA min | extracted core | 2.90 mA | 2.65 mA | 3.21 mA |
-| Comparator offset at the IF pins, sigma of 8 draws | 0.5 mV | schematic comparator | 0.194 mV | | |
-| Latch-gate difference when auto-zero ends, 8 draws | within 5 mV | extracted core | -0.06 to 0.05 mV | -0.05 to 0.02 mV | -0.08 to 0.05 mV |
-| Model gain less transistor gain | within 0.5 dB | model, extracted core | +0.045 dB | +0.037 dB | +0.040 dB |
-| Logic bench failures (53 cases), unknown outputs after reset | 0, 0 | RTL and model | 0, 0 | | |
-| Flow: route violations, worst slack slow and fast, 5% derate | 0, 0 ns min | routed register | 0, +0.417 ns, +0.178 ns | | |
-| LO feedthrough, nominal netlist (stretch) | -40 dBc | extracted core | -57.9 dBc | -59.7 dBc | -58.4 dBc |
-| LO feedthrough, 8 draws at code 0 (stretch) | -40 dBc | extracted core | -37.7 to -21.4 dBc | | |
-| DSB noise figure, .noise estimate (stretch) | 14 dB | schematic | 7.85 dB | 8.10 dB | 7.68 dB |
+@TABLE@
 
-The gain spread goals (highest less typical, typical less lowest) are 0.28 and 0.47 dB against
-1 dB. The difference left on the comparator's latch gates when auto-zero ends is within 0.08 mV
-over the 24 draws. The model's records (`make yield`, `make lo-feedthrough`, 200 draws a corner) end every
-calibration within 4 mV (worst 2.60 mV, fast_hot) and give a median LO feedthrough of -30.3 dBc
-at tt.
+The gain spread goals (highest less typical, typical less lowest) are @RISE@ and @FALL@ dB against
+1 dB. The search now rounds to the nearest code: over the 24 transistor draws the offset after
+calibration is within @WORST@ mV, against 2.28 mV when it truncated, and the model's yield record
+(`make yield`, 200 draws a corner) ends every calibration within 4 mV, worst 1.87 mV at
+fast_hot, against 2.60 mV before. The plan's goal of 1.5 mV for every draw is not reached: @AIM@
+of the transistor draws and 15 of the 600 model draws end above it. Each such model draw has a
+comparator threshold of 0.63 mV or more, and the binary DAC's bit 0 runs 17 to 36% above its
+mean step, which moves the decision levels off the midpoints; the unit-array DAC of the next
+phase removes the second cause.
 
-The LO feedthrough over mismatch draws misses its stretch goal. The feedthrough ratio is about
-twice the RF pair's offset over the RF amplitude, so moving the IF pole to 50 MHz took the worst
-of 8 draws from -9.9 to -21.4 dBc, and the row stays limited by mismatch. The noise figure is a
-.noise estimate with the quad held switched, scaled by pi^2/8 for folding; it does not yet include
-the quad's transition noise, so it reads low.
-
-Over the 24 transistor mismatch draws the offset after calibration is within 2.28 mV. In 2 of
-them (tt sample 6, fast_hot sample 8) the last bit went the other way on a residue of about 0.3
-and 0.5 mV, which the comparator's measured threshold (0.27 mV mean and 0.19 mV sigma at tt)
-allows. An earlier run showed larger misses, up to +3.44 mV at slow_cold sample 5, because the
-comparator's latch gates had not reached their reference by the end of auto-zero; the design
-notes give the fix, and the calibration bench now prints that residue as its own row.
+The LO feedthrough over mismatch draws misses its stretch goal. Its ratio to the IF tone is about
+twice the RF pair's offset over the RF amplitude, so the row is limited by mismatch; the model's
+record (`make lo-feedthrough`) gives a median of -29.8 dBc at tt. The noise figure is a .noise
+estimate with the quad held switched, scaled by pi^2/8 for folding; it does not yet include the
+quad's transition noise, so it reads low. Extraction merges repeated instances that share all
+their nets (the quad halves, the comparator's preamp halves), so each such group gets one
+mismatch draw in the macro runs, and the macro's mismatch figures are conservative for that
+reason.
 
 ## Run time
 
-The CI run above took 1707 s (28.5 minutes) of wall time and 194 CPU-minutes of user time on
-8 cores, inside the 30-minute aim with little margin. The calibration bench's 27 runs take about
-half of that CPU time; the model bench adds about 12 CPU-minutes (its block runs, of which the
-comparator's offset search is the longest, and a transistor conversion run at each corner), the
-flow about one, and the three faults 196 s of wall time at the end. On a 2-core machine the same
-work needs about 100 minutes, inside CI's 120-minute limit. A second clean-clone run on commit
-edc4127, which after 7a80150 changes only documents, the pending list and a flag name in the model
-bench, gave the same figures in 1656 s and 185 CPU-minutes, again with SIGNOFF PASS on both
-configurations.
+The CI run above took @WALL@ of wall time and @USER@ CPU-minutes of user time on 8 cores. The
+transistor runs of every configuration, faults included, come to about @SUM@ CPU-minutes, against
+the 120 aimed at, so that budget is not met and stands in the pending list. Drawing the limiter
+and the comparator raised the cost of every macro run: one calibration run took 127 s on the
+schematics and 166 s on the simplified extractions, and a stress run about three times its
+schematic time. On a 2-core machine the same work needs about @TWO@ minutes, inside CI's
+120-minute limit but with little margin.
+
+The table gives each bench's runs and their wall seconds, read from the times of the files in
+each run folder, with eight runs at once on eight cores, so each is close to the run's CPU time.
+
+| Configuration | Bench | Runs | Seconds | Per run |
+|---|---|---|---|---|
+@CPU@
+
+The levers used (each old and new deck compared on the same circuits in the design notes) are
+KLU in every transient deck but the stress and noise decks, the calibration LO started 100 ns
+before auto-zero ends with the run ending at 1.75 us, the comparator's threshold found in one
+run, one 100 ns stress dwell at each LO level and code sign, a shorter DAC span run, and the
+macro simulated on extractions with merged fingers.
 
 ## Use
 
@@ -114,7 +106,9 @@ released only after that settle time, and every bench keeps to it: the supplies 
 settle time.
 
 After RST_N rises, the register waits two clock cycles in auto-zero, then decides the sign with the
-magnitude at zero and the magnitude bits 4 to 0, one bit a clock. DONE rises 850 ns after release.
+magnitude at zero and the magnitude bits 4 to 0, one bit a clock. During the magnitude trials a
+half-LSB sink is held on the side opposite the sign's sink, so the search ends on the nearest
+code. DONE rises 850 ns after release.
 From then on AZ stays low, the comparator strobe is stopped and the code is held until the next
 reset.
 

@@ -10,9 +10,10 @@ rather than temperature. The IF output is DC-coupled to the following filter, so
 on the IF nodes.
 
 These notes give what a receiver team needs to integrate the macro. Every figure names the run
-and the netlist it comes from. "Extracted core" means the analog top with the drawn Gilbert core
-extracted by Magic (capacitance only) and every other block as its schematic with estimated wire
-loads; "model" means the real-number SystemVerilog model fitted at that corner.
+and the netlist it comes from. "Extracted blocks" means the analog top with the drawn Gilbert
+core, LO limiter and offset comparator extracted by Magic (capacitance only), and the bias and the
+DAC as their schematics with estimated wire loads; "model" means the real-number SystemVerilog
+model fitted at that corner.
 
 ## Ports and supplies
 
@@ -44,7 +45,8 @@ loads; "model" means the real-number SystemVerilog model fitted at that corner.
 The bias needs the settle time to bring the divider taps, the tail reference and the tail current
 within 1% of their final values. The RF coupling capacitors are charged from the VBRF tap through
 the 2 kohm input resistors during that time, which is why the coupling is limited. Every bench
-ramps both supplies over 200 ns, starts the LO at 0.7 us and releases RST_N at 0.8 us.
+ramps both supplies over 200 ns and releases RST_N at 0.8 us. The LO starts at 0.7 us, or in the
+calibration bench at 0.95 us, 100 ns before auto-zero ends.
 
 ## Calibration
 
@@ -56,50 +58,31 @@ the rising clock edge and the register moves on the falling edge, so the IF node
 comparator poles settle in the 50 ns low phase. DONE rises 850 ns after release at every corner.
 From then on AZ stays low, the strobe is stopped and the code is held until the next reset.
 
-The search keeps a trial bit while the residue still has the sign's polarity, so the final
-residue lies between zero and one LSB on the offset's own side. One LSB is about 2 mV at the IF
-pins (the LSB sink runs about 20% above its binary share).
+From the first magnitude trial until DONE the register holds HALF high, and the DAC then sinks
+half an LSB on the side opposite the sign's sink. The comparator therefore sees the residue plus
+half an LSB, and the search ends on the nearest code, with the residue within half an LSB of zero
+on either side. HALF falls with DONE. One LSB is about 2 mV at the IF pins (the bit-0 sink runs
+17 to 36% above the mean step of the binary sinks, and the half sink is 0.49 of bit 0).
 
 ## Results
 
-The figures below come from one run: `.ci/run` on a clean clone of commit 7a80150 with an empty
-HOME (8 cores, 2026-12-25), which ran `signoff run --release` on both configurations with
-SIGNOFF PASS. Typical is tt (3.3 V, 27 C); slow_cold is ss with worst-case passives and HBTs at
-3.0 V and -40 C; fast_hot is ff with best-case passives and HBTs at 3.6 V and 125 C.
+The figures below come from one run: `.ci/run` on a clean clone of commit @COMMIT@ with an empty
+HOME (8 cores, 2026-12-25), which ran `signoff run --release` on the configurations of the three
+drawn blocks and of the macro, each with SIGNOFF PASS. Typical is tt (3.3 V, 27 C); slow_cold is
+ss with worst-case passives and HBTs at 3.0 V and -40 C; fast_hot is ff with best-case passives
+and HBTs at 3.6 V and 125 C. The model rows are from the records of `make yield` and
+`make lo-feedthrough` on commit @RECORDS@.
 
 | Figure | Limit | Netlist | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| Conversion gain, -30 dBm, trimmed (code 0) | 5 to 9 dB | extracted core | 7.14 dB | 7.16 dB | 6.93 dB |
-| Gain over 3.0 to 3.6 V and -40 to 125 C (tt) | typical +-1 dB | extracted core | 6.67 to 7.42 dB | | |
-| Small-signal gain less gain at -10 dBm | within 1 dB | extracted core | 0.024 dB | 0.013 dB | 0.061 dB |
-| Gain at trim codes +31 and -31 | 5 to 9 dB | extracted core | 7.16, 7.16 dB | 7.18, 7.18 dB | 6.93, 6.92 dB |
-| Core alone, gain with the LO at the quad bases | 5 to 9 dB | extracted core alone | 7.60 dB | 7.77 dB | 7.26 dB |
-| Offset after calibration, nominal | within 4 mV | extracted core | -0.019 mV | -0.032 mV | -0.013 mV |
-| Offset after calibration, 8 draws a corner | within 4 mV | extracted core | -2.25 to 0.72 mV | -1.86 to 1.46 mV | -1.51 to 2.28 mV |
-| Offset before trim, 8 draws a corner | printed | extracted core | -3.12 to 4.11 mV | -2.81 to 3.64 mV | -4.08 to 5.57 mV |
-| Offset after calibration, 200 draws a corner | within 4 mV | model | 200 within, worst 2.44 mV | 200 within, 2.48 mV | 200 within, 2.60 mV |
-| Calibration time from reset release | 1 us | extracted core | 0.850 us | 0.850 us | 0.850 us |
-| Supply power, LO running | 30 mW | extracted core | 23.7 mW | | |
-| DAC span, smaller direction | 50 mV min | extracted core | 53.0 mV | 53.3 mV | 52.7 mV |
-| DAC step error at the latch, 16 and 8 LSB | 0.25 LSB | extracted core | 0.009 LSB | 0.046 LSB | 0.011 LSB |
-| Comparator offset at the IF pins, sigma of 8 draws | 0.5 mV | comparator schematic | 0.194 mV | | |
-| Latch-gate difference when auto-zero ends, 8 draws | within 5 mV | extracted core | -0.06 to 0.05 mV | -0.05 to 0.02 mV | -0.08 to 0.05 mV |
-| Highest HBT Vce at 3.6 V, -40 and 125 C | 1.5 V | extracted core | 1.35, 1.21 V | 1.35, 1.25 V | 1.34, 1.19 V |
-| Bias phase margin, smaller loop | 45 deg min | bias schematic | 71.1 deg | 71.6 deg | 69.5 deg |
-| Settle error 0.5 us after the supplies, 3.0 to 3.6 V | 1% | extracted core | 0.048% | 0.109% | 0.095% |
-| Tail current after a 10 us ramp, and from zero current | 2 mA min | extracted core | 2.95, 2.95 mA | 2.70, 2.70 mA | 3.22, 3.22 mA |
-| Tail current from zero with 1 Mohm leakage, 125 C | 2 mA min | extracted core | 2.90 mA | 2.65 mA | 3.21 mA |
-| VCC current after a 10 us ramp | 4 mA min | extracted core | 7.18 mA | 6.50 mA | 7.93 mA |
-| Model gain less transistor gain | within 0.5 dB | model and extracted core | +0.045 dB | +0.037 dB | +0.040 dB |
-| LO feedthrough, nominal (stretch) | -40 dBc | extracted core | -57.9 dBc | -59.7 dBc | -58.4 dBc |
-| LO feedthrough, 8 draws at code 0 (stretch) | -40 dBc | extracted core | -37.7 to -21.4 dBc | | |
-| LO feedthrough, 200 draws (stretch, printed) | -40 dBc | model | median -30.3, worst -17.3 dBc | median -32.1, worst -18.0 dBc | median -26.9, worst -15.2 dBc |
-| DSB noise figure, .noise estimate (stretch) | 14 dB | schematic, quad held | 7.85 dB | 8.10 dB | 7.68 dB |
+@TABLE@
+| Offset after calibration, 200 draws a corner | within 4 mV | model | 200 within, worst 1.65 mV | 200 within, 1.47 mV | 200 within, 1.87 mV |
+| LO feedthrough, 200 draws (stretch, printed) | -40 dBc | model | median -29.8, worst -14.3 dBc | median -32.1, worst -20.5 dBc | median -26.3, worst -14.4 dBc |
 
-The gain spread across supply and temperature is +0.28 and -0.47 dB around the typical value.
-The difference left on the comparator's latch gates when auto-zero ends is within 0.08 mV over
-the 24 draws. At 0 dBm input the gain is 0.9 dB under its small-signal value at tt and fast_hot,
-so the 1 dB compression point lies just above 0 dBm (see the compression curve).
+The gain spread across supply and temperature is +@RISE@ and -@FALL@ dB around the typical value.
+The block rows hold each drawn block alone: the limiter's swing at -3 dBm into the drawn core, and
+the comparator's threshold after auto-zero on its nominal extraction, where the clock's coupling
+into one latch output leaves about 0.12 mV of margin at fast_hot.
 
 ## Curves
 
@@ -127,6 +110,10 @@ every trial bit is dropped and the code returns to zero.
 
 ![Layout of gilbert_core, 105 um by 86 um](gilbert_core_layout.png)
 
+![Layout of lo_limiter, 117 um by 129 um](lo_limiter_layout.png)
+
+![Layout of offset_comparator, 129 um by 156 um](offset_comparator_layout.png)
+
 ## Model
 
 The real-number model (`model/duccalmix_model.sv`) runs the real register `rtl/offset_search.sv`
@@ -136,7 +123,8 @@ in Icarus around these equations:
   real LO edges, so the differential IF current is eta Gm (v_RF + v_pair) sign(v_LO);
 - the IF node is the load RL with the IF capacitance, loaded by the comparator's input low-pass
   (R_f and C_f), and the preamp adds one more pole;
-- the DAC adds each magnitude bit's fitted sink current on the side that the sign selects;
+- the DAC adds each magnitude bit's fitted sink current on the side that the sign selects, and
+  while HALF is high the half sink's current on the other side;
 - the latch decides on the rising strobe whether the preamp output exceeds the comparator's
   IF-referred threshold.
 
@@ -144,7 +132,7 @@ At each corner the model bench (`model/bench.py`) runs short block benches on th
 as the transistor rows: the core with the quad held by DC and the RF stepped (Gm, RL, the pair
 offset, the IF network and the switching curve), the limiter driving the core (the LO at the quad
 bases, hence eta, and the IF offset with the quad switching), the DAC into IF nodes held at their
-operating level (the ten sink weights) and the comparator block (its threshold). It then runs the
+operating level (the ten sink weights and the half sink) and the comparator block (its threshold). It then runs the
 model and the transistor conversion bench and prints the difference of the two gains.
 
 The gains of the CI run above:
@@ -170,14 +158,14 @@ worst at 2.60 mV (fast_hot), and DONE rises 0.849 us after release in each.
 
 ## Logic and flow
 
-The register `rtl/offset_search.sv` holds a two-flop reset synchroniser, the auto-zero control
-and the sign-magnitude search, with its registers on the falling clock edge and the strobe gated
-from the clock. In the macro benches it runs in Icarus through ngspice's d_cosim, with kit buffers
+The register `rtl/offset_search.sv` holds a two-flop reset synchroniser, the auto-zero control,
+the sign-magnitude search and the HALF output, with its registers on the falling clock edge and
+the strobe gated from the clock. In the macro benches it runs in Icarus through ngspice's d_cosim, with kit buffers
 on both sides of the bridges.
 
 | Check | Result (CI run of 7a80150) |
 |---|---|
-| Self-checking bench around the model (53 cases: zero, code centres, half-LSB boundaries, beyond full scale, 24 random offsets, 4 resets in mid-search) | 0 failures |
+| Self-checking bench around the model (78 cases: zero, code centres, the nearest code away from the decision levels, beyond full scale, random offsets, resets in mid-search, HALF from the first magnitude trial to DONE) | 0 failures |
 | Reset test in Icarus, from an all-X start, with and without the clock | 0 unknown outputs |
 | Stock OpenROAD flow on sg13g2_stdcell, routed | 0 violations |
 | Worst setup or hold slack, slow Liberty (1.08 V, 125 C), 5% derate | +0.417 ns |
@@ -190,11 +178,11 @@ one thread.
 
 ## Known limits
 
-- **Comparator threshold.** The search truncates, so the residue ends between zero and one LSB
-  on the offset's own side, and the comparator's threshold (0.19 mV sigma and 0.27 mV mean at tt,
-  0.31 and 0.49 mV at fast_hot) can move the last bit. In 2 of the 24 transistor draws (tt
-  sample 6, fast_hot sample 8) the last bit went the other way on a residue of about 0.3 and
-  0.5 mV, which those figures allow; the worst offset after trim is then 2.28 mV.
+- **Comparator threshold and DAC steps.** The comparator's threshold (0.27 mV mean and 0.19 mV
+  sigma at tt, 0.49 and 0.31 mV at fast_hot, from the mismatch record) and the binary DAC's
+  carry steps move the decision levels off the midpoints, so the residue can end a little over
+  half an LSB. In the model's 600 draws 15 end above 1.5 mV (worst 1.87 mV, fast_hot), each
+  with a comparator threshold of 0.63 mV or more.
 - **LO feedthrough under mismatch** misses its -40 dBc stretch goal. Its ratio to the IF tone is
   about twice the RF pair offset over the RF amplitude, so it is limited by mismatch, and the
   model record (median -30 dBc at tt) agrees with the transistor draws.

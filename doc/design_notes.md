@@ -279,6 +279,12 @@ Failures met while building the first cut, each with its cause and fix. Figures 
   simplified netlists the stress run still stopped at 1.267 us, with Sparse and with KLU, and with
   the code change moved by 50 ns; with `reltol=1e-4` it finishes (1.193 V). Both the stress and
   the settle decks now set that reltol, and the settle runs finish at all nine points.
+- **More stalls in the second clean-clone run.** With the simplified netlists (commit 1e3e256)
+  the conversion run at tt, 3.6 V, 125 C stopped 119 ns into the supply ramp, and the start-up
+  run at slow_cold and 125 C 160 ns into it, both on tail HBT xqt7 of the core. With
+  `reltol=1e-4` all 20 conversion runs finish; the start-up runs at 125 C then stalled at tt and
+  slow_cold after 4 to 6 us, so the start-up deck keeps the default reltol and caps the step at
+  5 ns instead of 10 ns, with which its six runs finish (2 ns also finished them).
 
 ## Benches and tools
 
