@@ -121,7 +121,7 @@ the core).
     make main            # the whole macro at tt: calibration from reset, then conversion, figures printed
     make test            # the project's tests, the logic bench and the generated-bench checks
     make check           # make test, then signoff run --release on every configuration (what CI runs)
-    make layout          # build/layout/CELL.gds from layout/CELL.py for every drawn block
+    make layout          # build/layout/CELL.gds for every drawn block, and the simplified extraction the macro runs on
     make layout-rules    # the LU.b and wide-line spacing measurement on every drawn block's GDS
     make layout-png      # doc/CELL_layout.png from every drawn block's GDS
     make logic           # the self-checking logic bench around the model and the reset test, in Icarus
@@ -156,7 +156,7 @@ The crossing runs, which are not part of CI, are listed with their figures in
 | benches/blocks | block benches used while designing |
 | benches/crossings | configurations of the crossing runs, run by hand outside CI |
 | layout | klayout.db scripts that draw gilbert_core, lo_limiter and offset_comparator with the kit's PCells, and their shared drawing helpers |
-| scripts | generators of the stress and stability benches, the layout-rule measurement, the layout picture and the datasheet plots |
+| scripts | generators of the stress and stability benches, the layout-rule measurement, the extraction simplifier, the layout pictures and the datasheet plots |
 | signoff | configuration, locked limits and the pending list |
 | tests | tests of the measurement scripts and generated files, and the planted faults |
 | doc | datasheet and its plots, design review, design notes, crossing runs and the layout picture |

@@ -87,8 +87,8 @@ into one latch output leaves about 0.12 mV of margin at fast_hot.
 ## Curves
 
 Each curve names its run in its footer. The transistor curves are simulated on the analog top
-with the extracted core; the model curves are from the records of `make yield` and
-`make lo-feedthrough`.
+with the extracted core, limiter and comparator; the model curves are from the records of
+`make yield` and `make lo-feedthrough`.
 
 ![Gain against input level at the three corners](plots/compression.png)
 
@@ -103,8 +103,9 @@ bench, at the same commit as the CI run).
 ![Calibration from reset at tt](plots/calibration.png)
 
 The IF difference settles to the auto-zero level while RST_N is low, then each trial code moves it
-by the DAC step and the search keeps or drops the bit. The nominal macro has almost no offset, so
-every trial bit is dropped and the code returns to zero.
+by the DAC step and the search keeps or drops the bit. The nominal macro (top) has almost no
+offset, so every trial bit is dropped and the code returns to zero. The lower trace is the draw
+at tt with the largest offset before trim, which the search takes to the nearest code.
 
 ![LO feedthrough over mismatch draws](plots/lo_feedthrough.png)
 
@@ -139,9 +140,7 @@ The gains of the CI run above:
 
 | Corner | Model | Transistors | Difference | eta | Gm | RL |
 |---|---|---|---|---|---|---|
-| tt | 7.188 dB | 7.143 dB | +0.045 dB | 0.998 | 7.96 mS | 483 ohm |
-| slow_cold | 7.200 dB | 7.163 dB | +0.037 dB | 0.999 | 7.53 mS | 523 ohm |
-| fast_hot | 6.966 dB | 6.925 dB | +0.040 dB | 0.994 | 8.30 mS | 445 ohm |
+@MODEL@
 
 The LO reaches the quad bases at 0.30 V differential peak with edges steep enough that eta is
 within 0.6% of one, so the gain is set by Gm times RL and the IF network's 0.5 to 0.7 dB loss at
@@ -151,10 +150,11 @@ The fitted parameters of each corner are committed in `model/params` (`make mode
 the logic bench reads the typical ones. The calibration-yield and LO-feedthrough records run the
 model over 200 fixed-seed draws a corner, with the IF offset, the pair offset, the DAC weights and
 the comparator threshold drawn from the sigmas that block runs over 8 mismatch draws measure
-(`make mismatch`, `model/records/mismatch_sigmas.csv`). At tt those sigmas are 1.9 mV for the IF
-offset with the quad switching, 2.5 mV for the RF pair offset, 1 to 2.6% for the DAC weights and
-0.19 mV for the comparator (0.27 mV mean). Every one of the 600 yield draws ends within 4 mV, the
-worst at 2.60 mV (fast_hot), and DONE rises 0.849 us after release in each.
+(`make mismatch`, `model/records/mismatch_sigmas.csv`, recorded before the limiter and the
+comparator were drawn, and not rerun since). At tt those sigmas are 1.9 mV for the IF offset with
+the quad switching, 2.5 mV for the RF pair offset, 1 to 2.6% for the DAC weights and 0.19 mV for
+the comparator (0.27 mV mean); the half sink's error is drawn with bit 0's sigma. Every one of the
+600 yield draws ends within 4 mV, the worst at 1.87 mV (fast_hot), and 15 end above 1.5 mV.
 
 ## Logic and flow
 
@@ -163,13 +163,13 @@ the sign-magnitude search and the HALF output, with its registers on the falling
 the strobe gated from the clock. In the macro benches it runs in Icarus through ngspice's d_cosim, with kit buffers
 on both sides of the bridges.
 
-| Check | Result (CI run of 7a80150) |
+| Check | Result (@RUN@) |
 |---|---|
 | Self-checking bench around the model (78 cases: zero, code centres, the nearest code away from the decision levels, beyond full scale, random offsets, resets in mid-search, HALF from the first magnitude trial to DONE) | 0 failures |
 | Reset test in Icarus, from an all-X start, with and without the clock | 0 unknown outputs |
 | Stock OpenROAD flow on sg13g2_stdcell, routed | 0 violations |
-| Worst setup or hold slack, slow Liberty (1.08 V, 125 C), 5% derate | +0.417 ns |
-| Worst setup or hold slack, fast Liberty (1.32 V, -40 C), 5% derate | +0.178 ns |
+| Worst setup or hold slack, slow Liberty (1.08 V, 125 C), 5% derate | @SLOW@ |
+| Worst setup or hold slack, fast Liberty (1.32 V, -40 C), 5% derate | @FAST@ |
 
 The SDC constrains the 10 MHz clock, the strobe as a generated clock at its pin, and the strobe
 gate's enable with explicit data checks, because OpenSTA infers no gating check on the kit's
