@@ -19,9 +19,10 @@ X1 vcc vddl 0 rfp rfn lop lon ifp ifn strobe az c5 c4 c3 c2 c1 c0 half dec ducca
 
 * REGISTER OUTPUTS
 * Kit buffers drive every digital input of the analog top, as the register's do. The
-* levels step through PWL sources, whose breakpoints the solver meets, and the step
-* is capped at 50 ps: with a 200 ps cap the run stalled ('timestep too small') at
-* fast_hot.
+* levels step through PWL sources, whose breakpoints the solver meets. From 10 ns
+* before the first strobe the LTE pacer holds the step near 40 ps, as the old 50 ps
+* cap did (with a 200 ps cap the run stalled, 'timestep too small', at fast_hot);
+* the supply ramp and settle before it run under a 1 ns cap.
 VSTB strobe_src 0 PULSE(0 1 700n 1n 1n 49n 100n)
 BSTB strobe_level 0 V=v(strobe_src)*v(vddl)
 VAZ az_src 0 PWL(0 1 750n 1 750.1n 0)
@@ -45,11 +46,12 @@ XB0 c0 bit0_level vddl 0 sg13g2_buf_1
 XBH half 0 vddl 0 sg13g2_buf_1
 XLD dec_load dec vddl 0 sg13g2_buf_1
 
+XPACE lte_pacer start=690n freq=2e9
 .options klu
 
 .control
 save v(x1.xcmp.latp) v(x1.xcmp.latn)
-tran 50p 1.9u 0 50p
+tran 50p 1.9u 0 1n
 let latch = v(x1.xcmp.latp) - v(x1.xcmp.latn)
 
 * MEASURE

@@ -89,3 +89,23 @@ RR SRL RST_N 50
 VPACE PACE 0 PULSE(0 1 {start} {2.272727n/steps} {2.272727n/steps} {2.272727n/steps} {4*2.272727n/steps})
 RPACE PACE 0 1k
 .ends step_pacer
+
+* LTE PACER
+* Four isolated dummy nodes, each a behavioural sine of freq across 1 pF,
+* spaced by an eighth of a period. Their truncation-error control holds every
+* step after start near a tenth of a period without setting a breakpoint (a
+* breakpoint cuts the next step to a tenth) and without cutting the integration
+* order, so a bench under a 1 ns cap takes small steps only from start on.
+* Before start the nodes are constant and cost nothing. The step scales as
+* (trtol * reltol)^(1/3) / freq, so freq is set per deck: 2 GHz gives about
+* 40 ps at reltol 1e-3 with trtol 7 and gear, as the configuration runs.
+.subckt lte_pacer start=940n freq=2e9
+BLP0 LP0 0 V = 2 + sin(6.283185307*{freq}*max(time-{start}, 0) + 0.0000000000)
+BLP1 LP1 0 V = 2 + sin(6.283185307*{freq}*max(time-{start}, 0) + 0.7853981634)
+BLP2 LP2 0 V = 2 + sin(6.283185307*{freq}*max(time-{start}, 0) + 1.5707963268)
+BLP3 LP3 0 V = 2 + sin(6.283185307*{freq}*max(time-{start}, 0) + 2.3561944902)
+CLP0 LP0 0 1p
+CLP1 LP1 0 1p
+CLP2 LP2 0 1p
+CLP3 LP3 0 1p
+.ends lte_pacer

@@ -49,7 +49,10 @@ fast_hot, against 2.60 mV before. The plan's goal of 1.5 mV for every draw is no
 of the transistor draws and 15 of the 600 model draws end above it. Each such model draw has a
 comparator threshold of 0.63 mV or more, and the binary DAC's bit 0 runs 17 to 36% above its
 mean step, which moves the decision levels off the midpoints; the unit-array DAC of the next
-phase removes the second cause.
+phase removes the second cause. The calibration deck's 50 ps step cap itself leaves up to
+0.46 mV of error in the offset after trim and up to 1.5 mV before it, against the same draws
+under a 10 ps cap, and one of the five runs redone that way ends one code apart (design notes,
+"The calibration figures carry step error").
 
 The LO feedthrough over mismatch draws misses its stretch goal. Its ratio to the IF tone is about
 twice the RF pair's offset over the RF amplitude, so the row is limited by mismatch; the model's
@@ -80,8 +83,10 @@ each run folder, with eight runs at once on eight cores, so each is close to the
 The levers used (each old and new deck compared on the same circuits in the design notes) are
 KLU in every transient deck but the stress and noise decks, the calibration LO started 100 ns
 before auto-zero ends with the run ending at 1.75 us, the comparator's threshold found in one
-run, one 100 ns stress dwell at each LO level and code sign, a shorter DAC span run, and the
-macro simulated on extractions with merged fingers.
+run, one 100 ns stress dwell at each LO level and code sign, a shorter DAC span run, the DAC
+settling run under a 1 ns cap until its first strobe, and the macro simulated on extractions
+with merged fingers. The calibration, stress and conversion decks on a pacer without
+breakpoints were faster but moved a code, a peak or the feedthrough, so they were not kept.
 
 ## Use
 

@@ -189,6 +189,42 @@ Failures met while building the first cut, each with its cause and fix. Figures 
   compression within 0.0006 dB, 108 s against 125 s; DAC step errors equal to the last digit,
   84 s against 101 s. The DAC span run now holds each code for 200 ns instead of 300 ns and
   reads 53.036 mV in both, in 74 s against 134 s.
+- **DAC settling run time.** The settling deck ran under a 50 ps cap from zero, though nothing
+  moves fast before the first strobe at 0.7 us. It now runs under a 1 ns cap with the LTE pacer
+  (fixtures) from 690 ns, which holds the steps near 40 ps from there on. Old and new deck on the
+  same circuits (`signoff sim signoff/duccalmix.toml dac_settling --corner C --samples 0 -j 1` on
+  commit 174b917 with the change, both decks side by side), new against old: step error
+  0.040396 against 0.040470 LSB at tt, 0.031234 against 0.031172 at slow_cold and 0.087145
+  against 0.087174 at fast_hot; user time 169.7 s against 205.7 s for tt and slow_cold together
+  and 82.2 s against 104.4 s at fast_hot, on a loaded machine. Rerun alone at tt with `rusage`,
+  the new deck takes 22,345 timepoints and 68 s against 38,219 and 94 s.
+- **Calibration on the LTE pacer (tried, not kept).** A 1 ns cap with the LTE pacer from 940 ns
+  (about 40 ps steps, 20,307 timepoints against 35,419 at tt) cut the user time of the nominal
+  netlist and the 8 draws from 1246 s to 909 s at tt and from 1377 s to 1022 s at slow_cold
+  (`signoff sim signoff/duccalmix.toml calibration --corner C --samples 8 -j 4` on commit 174b917,
+  old and new deck side by side). At tt the nine codes were the same; at slow_cold draws 1 and 7
+  ended at -4 and 1 where the 50 ps deck ended at -3 and 2, so the deck keeps its 50 ps cap. The
+  pacer started at 790 ns gave -4 again at draw 1; a 3 GHz pacer gave -3.
+- **The calibration figures carry step error (open).** The same run folders rerun under a 10 ps
+  cap (175,249 timepoints, about 640 s each on a loaded machine) give these offsets before trim,
+  against the 50 ps deck and the pacer: tt nominal -0.004 mV (-0.026, -0.032); tt draw 5 1.840
+  (2.205, 2.410); tt draw 7 2.140 (2.482, 2.378); slow_cold draw 1 -5.525 (-5.797, -5.834);
+  slow_cold draw 7 1.584 (3.078, 2.239). The codes under 10 ps are 0, 1, 1, -3 and 1, so the 50 ps
+  deck's code 2 at slow_cold draw 7 is a step artefact: under 10 ps that draw ends at -0.785 mV
+  with code 1, where the 50 ps deck gives -0.502 mV with code 2. After trim the 50 ps deck is off
+  by up to 0.46 mV (tt draw 5: +0.311 against -0.152 mV). Every calibration row is still met with
+  that much error, but the offsets that the README gives from the 50 ps deck hold it. Whether
+  10 ps has converged was not run; a finer cap costs about six times the run time.
+- **Stress on the LTE pacer (tried, not kept).** With a 1.6 GHz LTE pacer from 690 ns in place of
+  the 32-step pacer, all six runs finished (`signoff sim signoff/duccalmix.toml stress --corner
+  tt,slow_cold,fast_hot --samples 0 -j 3` on commit 174b917, both decks side by side), in 154 to
+  413 s a run against 234 to 569 s. The highest Vce read up to 3.4 mV low (1.35698 against 1.36034
+  V at slow_cold and -40 C, 1.34831 against 1.35086 V at tt and -40 C), because the peaks fall
+  between wider steps, so the deck keeps the 32-step pacer.
+- **Conversion on the LTE pacer (tried, not kept).** On one run folder at tt (commit 174b917): a
+  1.3 GHz pacer from 690 ns read the gain 7.1282 against 7.1312 dB and the LO feedthrough -59.58
+  against -58.98 dBc, with 17,867 timepoints against 20,619 (97 s against 103 s); a 0.93 GHz
+  pacer read 7.1018 dB, 0.029 dB low. A 13 % saving did not pay for the feedthrough's move.
 
 - **A calibration draw stalled with the half sink.** On commit 32eae57 with the half sink added,
   tt sample 3 stopped at 1.141 us ('timestep too small' on bias HBT xq2a), before the DAC
