@@ -232,9 +232,13 @@ row that covers it. A figure names the run that made it.
      - KLU in every transient deck but the stress and noise decks; the calibration LO starts
        100 ns before auto-zero ends and the run ends at 1.75 us; the comparator's threshold is
        found in one run; one 100 ns stress dwell at each LO level and code sign; the DAC span run
-       holds each code 200 ns. Each old and new deck ran on the same circuits, with the figures
-       in the design notes.
-     - The clean-clone CI run's wall and CPU time and its per-bench table in the README: @CI_TIME@
+       holds each code 200 ns; the DAC settling run has a 1 ns cap until its first strobe. Each
+       old and new deck ran on the same circuits, with the figures in the design notes, which
+       also give the levers tried and not kept.
+     - The clean-clone CI run's wall and CPU time and its per-bench table in the README: 1567 s
+       (26.1 minutes) of wall time and 175 CPU-minutes of user time, about 174 of them in
+       transistor runs, on a clean clone of commit 0672fd8; the 120 CPU-minute budget is not met
+       and stays in the pending list
    * - R18
      - The search truncates, so the residue ends between zero and one LSB on the offset's own
        side: 2.28 mV worst over CI's 24 draws and 2.60 mV over the model's 600.
@@ -245,13 +249,16 @@ row that covers it. A figure names the run that made it.
      - The logic bench checks the nearest code wherever the offset is more than a tenth of an LSB
        from a decision level (78 cases, 0 failures); the model's yield record keeps 600 of 600
        draws within 4 mV, worst 1.87 mV at fast_hot and 15 over the 1.5 mV aim (``make yield``
-       on commit aaf0b0e); the offset rows over CI's draws: @CI_OFFSET@
+       on commit aaf0b0e); the offset rows over CI's draws: -0.96 to +0.93 mV after trim over
+       the 24 draws, none above 1.5 mV (clean-clone CI of commit 0672fd8), with up to 0.46 mV
+       of step error in the calibration deck (design notes)
    * - R19
      - The comparator bench biased VBN from an ideal 50 uA source.
      - Minor
      - VBN comes from the bias block after a supply ramp, in the macro's comparator row and in the
        block's own configuration.
-     - Own row ``comparator_offset_mv`` (8 draws at tt): @CI_CMP@
+     - Own row ``comparator_offset_mv`` (8 draws at tt): sigma 0.310 mV against 0.5 mV
+       (clean-clone CI of commit 0672fd8)
    * - R20
      - The datasheet's calibration waveform showed the nominal netlist, whose search drops every
        trial bit.
@@ -277,7 +284,10 @@ row that covers it. A figure names the run that made it.
      - The 100 CPU-minute budget was not reachable with the levers first named.
      - Serious
      - At most 120 CPU-minutes with every block drawn, aiming at 100, with the levers of R17.
-     - The CI time in the README: @CI_TIME@
+     - The CI time in the README: 1567 s (26.1 minutes) of wall time and 175 CPU-minutes of user
+       time, about 174 of them in transistor runs, on a clean clone of commit 0672fd8; the 120
+       CPU-minute budget is not met and stays in the pending list, with the analysis in the design
+       notes
    * - R25
      - The quadrature error is 1.8 degrees per percent of duty-cycle error, not 3.6.
      - Minor (planned)

@@ -28,7 +28,7 @@ wire loads, and the analog top is not yet drawn as one cell.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit @COMMIT@ with an empty
+Every figure below comes from one run: `.ci/run` on a clean clone of commit 0672fd8 with an empty
 HOME, on this 8-core machine on 2026-12-25. It ran `signoff run --release` on the configurations
 of the three drawn blocks and of the macro, and each ended SIGNOFF PASS. Each block row is on
 that block's own extraction, loaded by its neighbours. The macro figures ("extracted blocks")
@@ -39,14 +39,42 @@ every block is drawn. `doc/datasheet.md` gives the curves and the model's record
 
 | Figure | Limit | Netlist | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-@TABLE@
+| Core alone, gain with the LO at the quad bases | 5 to 9 dB | extracted core alone | 7.60 dB | 7.76 dB | 7.25 dB |
+| LO swing at the quad bases, -3 dBm, into the core | 200 mV min | extracted limiter and core | 292 mV | 294 mV | 284 mV |
+| Comparator threshold after auto-zero, nominal | within 0.3 mV | extracted comparator | -0.146 mV | -0.084 mV | -0.182 mV |
+| Conversion gain, -30 dBm, trimmed (code 0) | 5 to 9 dB | core, limiter, comparator extracted | 7.13 dB | 7.15 dB | 6.91 dB |
+| Gain over 3.0 to 3.6 V and -40 to 125 C (tt) | typical +-1 dB | core, limiter, comparator extracted | 6.66 to 7.41 dB |  |  |
+| Small-signal gain less gain at -10 dBm | within 1 dB | core, limiter, comparator extracted | 0.026 dB | 0.014 dB | 0.056 dB |
+| Gain at trim codes +31, -31 | 5 to 9 dB | core, limiter, comparator extracted | 7.15, 7.16 dB | 7.17, 7.18 dB | 6.93, 6.93 dB |
+| Offset after calibration, nominal | within 4 mV | core, limiter, comparator extracted | -0.033 mV | -0.051 mV | -0.018 mV |
+| Offset after calibration, 8 draws a corner | within 4 mV | core, limiter, comparator extracted | -0.46 to 0.48 mV | -0.89 to 0.93 mV | -0.96 to 0.12 mV |
+| Offset before trim, 8 draws a corner (printed) |  | core, limiter, comparator extracted | -6.03 to 4.93 mV | -5.80 to 4.49 mV | -6.81 to 6.04 mV |
+| Calibration time from reset release | 1 us | core, limiter, comparator extracted | 0.850 us | 0.850 us | 0.850 us |
+| Supply power, LO running | 30 mW | core, limiter, comparator extracted | 23.9 mW |  |  |
+| DAC span, smaller direction | 50 mV min | core, limiter, comparator extracted | 53.0 mV | 53.3 mV | 52.7 mV |
+| DAC step error at the latch, 16 and 8 LSB | 0.25 LSB | core, limiter, comparator extracted | 0.040 LSB | 0.031 LSB | 0.087 LSB |
+| Comparator offset at the IF pins, sigma of 8 draws | 0.5 mV | extracted comparator in the macro | 0.310 mV |  |  |
+| Latch-gate difference when auto-zero ends, 8 draws | within 5 mV | core, limiter, comparator extracted | -0.06 to 0.08 mV | -0.07 to 0.05 mV | -0.06 to 0.11 mV |
+| Highest HBT Vce at 3.6 V, -40 and 125 C | 1.5 V | core, limiter, comparator extracted | 1.35, 1.21 V | 1.36, 1.25 V | 1.34, 1.19 V |
+| Bias phase margin, smaller loop | 45 deg min | bias schematic | 71.1 deg | 71.6 deg | 69.5 deg |
+| Settle error 0.5 us after the supplies, 3.0 to 3.6 V | 1% | core, limiter, comparator extracted | 0.061% | 0.138% | 0.099% |
+| VCC current after a 10 us ramp | 4 mA min | core, limiter, comparator extracted | 7.24 mA | 6.59 mA | 7.95 mA |
+| Tail current after the ramp, and from zero current | 2 mA min | core, limiter, comparator extracted | 2.95, 2.95 mA | 2.70, 2.70 mA | 3.22, 3.22 mA |
+| Tail current from zero with 1 Mohm leakage, 125 C | 2 mA min | core, limiter, comparator extracted | 2.90 mA | 2.65 mA | 3.21 mA |
+| Model gain less transistor gain | within 0.5 dB | model and core, limiter, comparator extracted | +0.057 dB | +0.054 dB | +0.053 dB |
+| Logic bench failures (78 cases), unknown outputs after reset | 0, 0 | RTL and model | 0, 0 |  |  |
+| Flow: route violations, worst slack slow and fast, 5% derate | 0, 0 ns min | routed register | 0, +0.426 ns, +0.181 ns |  |  |
+| LO feedthrough, nominal (stretch) | -40 dBc | core, limiter, comparator extracted | -59.0 dBc | -59.9 dBc | -58.4 dBc |
+| LO feedthrough, 8 draws at code 0 (stretch) | -40 dBc | core, limiter, comparator extracted | -44.9 to -23.0 dBc |  |  |
+| DSB noise figure, .noise estimate (stretch) | 14 dB | core and comparator extracted, quad held | 7.85 dB | 8.10 dB | 7.68 dB |
 
-The gain spread goals (highest less typical, typical less lowest) are @RISE@ and @FALL@ dB against
+The gain spread goals (highest less typical, typical less lowest) are 0.28 and 0.47 dB against
 1 dB. The search now rounds to the nearest code: over the 24 transistor draws the offset after
-calibration is within @WORST@ mV, against 2.28 mV when it truncated, and the model's yield record
+calibration is within 0.96 mV, against 2.28 mV when it truncated, and the model's yield record
 (`make yield`, 200 draws a corner) ends every calibration within 4 mV, worst 1.87 mV at
-fast_hot, against 2.60 mV before. The plan's goal of 1.5 mV for every draw is not reached: @AIM@
-of the transistor draws and 15 of the 600 model draws end above it. Each such model draw has a
+fast_hot, against 2.60 mV before. The plan's goal of 1.5 mV for every draw is met by the 24
+transistor draws of this run, within the step error given below, but not by the model: 15 of its
+600 draws end above it. Each such model draw has a
 comparator threshold of 0.63 mV or more, and the binary DAC's bit 0 runs 17 to 36% above its
 mean step, which moves the decision levels off the midpoints; the unit-array DAC of the next
 phase removes the second cause. The calibration deck's 50 ps step cap itself leaves up to
@@ -65,20 +93,38 @@ reason.
 
 ## Run time
 
-The CI run above took @WALL@ of wall time and @USER@ CPU-minutes of user time on 8 cores. The
-transistor runs of every configuration, faults included, come to about @SUM@ CPU-minutes, against
+The CI run above took 1567 s (26.1 minutes) of wall time, inside the 30-minute aim, and 175
+CPU-minutes of user time on 8 cores. The transistor runs of every configuration, faults included, come to about 174 CPU-minutes, against
 the 120 aimed at, so that budget is not met and stands in the pending list. Drawing the limiter
 and the comparator raised the cost of every macro run: one calibration run took 127 s on the
 schematics and 166 s on the simplified extractions, and a stress run about three times its
-schematic time. On a 2-core machine the same work needs about @TWO@ minutes, inside CI's
-120-minute limit but with little margin.
+schematic time. On a 2-core machine the same work would need about 90 minutes (this run's CPU
+time over two cores; CI was not run on a 2-core machine), inside CI's 120-minute limit but with
+little margin.
 
 The table gives each bench's runs and their wall seconds, read from the times of the files in
 each run folder, with eight runs at once on eight cores, so each is close to the run's CPU time.
 
 | Configuration | Bench | Runs | Seconds | Per run |
 |---|---|---|---|---|
-@CPU@
+| duccalmix | calibration | 27 | 3658 | 135 |
+| duccalmix | stress | 6 | 2193 | 365 |
+| duccalmix | conversion | 20 | 2058 | 103 |
+| duccalmix | model | 15 | 541 | 36 |
+| duccalmix | conversion_codes | 3 | 335 | 112 |
+| duccalmix | comparator | 8 | 285 | 36 |
+| duccalmix | dac | 3 | 268 | 89 |
+| duccalmix | fault dac_msb_as_bit3 (dac bench) | 3 | 248 | 83 |
+| duccalmix | dac_settling | 3 | 227 | 76 |
+| duccalmix | startup | 6 | 219 | 36 |
+| offset_comparator | comparator | 3 | 130 | 43 |
+| duccalmix | fault kick_gate_on_sense (startup bench) | 3 | 87 | 29 |
+| gilbert_core | core | 3 | 80 | 27 |
+| lo_limiter | limiter | 3 | 40 | 13 |
+| duccalmix | settle | 9 | 37 | 4 |
+| duccalmix | noise | 3 | 4 | 1 |
+| duccalmix | stability | 3 | 3 | 1 |
+| All | | 121 | 10413 (173.6 minutes) | |
 
 The levers used (each old and new deck compared on the same circuits in the design notes) are
 KLU in every transient deck but the stress and noise decks, the calibration LO started 100 ns

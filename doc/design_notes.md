@@ -225,6 +225,18 @@ Failures met while building the first cut, each with its cause and fix. Figures 
   1.3 GHz pacer from 690 ns read the gain 7.1282 against 7.1312 dB and the LO feedthrough -59.58
   against -58.98 dBc, with 17,867 timepoints against 20,619 (97 s against 103 s); a 0.93 GHz
   pacer read 7.1018 dB, 0.029 dB low. A 13 % saving did not pay for the feedthrough's move.
+- **The CPU budget is out of reach with these benches (open).** The clean-clone CI of commit
+  0672fd8 spent about 174 CPU-minutes in transistor runs, 61 of them in the 27 calibration runs.
+  In a calibration run 19,130 of 35,419 timepoints fall before the LO starts, but only a step cap
+  that changes at the LO start would save them without moving the codes, and ngspice 45 keeps one
+  cap for the whole run; every change to the steps once the LO runs (a pacer, a finer or a
+  coarser cap) moved a code in some draw. With the settle phase free the calibration runs would
+  still cost about 28 CPU-minutes and the whole about 141, and the other benches hold no lever
+  left that keeps their figures within the review's tolerances (a 13 % cut in conversion moved the
+  feedthrough by 0.6 dB, a 30 % cut in stress lowered a peak by 3.4 mV). The row stays in the
+  pending list with its best figure, 174 CPU-minutes; the attempts are the ones above and the
+  levers of the earlier entries (KLU, the LO start, one threshold ramp, one stress dwell, merged
+  fingers).
 
 - **A calibration draw stalled with the half sink.** On commit 32eae57 with the half sink added,
   tt sample 3 stopped at 1.141 us ('timestep too small' on bias HBT xq2a), before the DAC
