@@ -84,15 +84,24 @@ def hbt_settings(schematic, cell):
 
 
 def restore(lines, settings):
-    """Each extracted HBT with the settings of the schematic's HBTs on the same nets."""
+    """Each extracted HBT with the settings of the schematic's HBTs on the same nets; a setting
+    that no extracted HBT takes (its nets renamed in the layout, say) is an error."""
     restored = []
+    used = set()
     for line in lines:
         fields = line.split()
         words = [field for field in fields if "=" not in field]
         if fields and fields[0][0] in "xX" and words[-1].lower() == HBT:
-            extra = settings.get(tuple(words[1:4]), ())
-            line = " ".join([line, *extra]) if extra else line
+            nets = tuple(words[1:4])
+            extra = settings.get(nets, ())
+            if extra:
+                used.add(nets)
+                line = " ".join([line, *extra])
         restored.append(line)
+    missed = sorted(nets for nets, extra in settings.items() if extra and nets not in used)
+    if missed:
+        raise NetlistError("no extracted HBT on the nets of the schematic's "
+                           + ", ".join(f"{' '.join(nets)} ({' '.join(settings[nets])})" for nets in missed))
     return restored
 
 

@@ -158,6 +158,18 @@ class SettingsTest(unittest.TestCase):
     def test_other_cell_ignored(self):
         self.assertEqual(simplify_extraction.hbt_settings(SCHEMATIC, "other"), {("x", "y", "z"): ("selft=1",)})
 
+    def test_settings_restored_by_nets(self):
+        settings = simplify_extraction.hbt_settings(SCHEMATIC, "cell")
+        restored = simplify_extraction.restore(EXTRACTED, settings)
+        self.assertIn("X4 pren inp tail VSS npn13g2 nx=1 selft=0", restored)
+        self.assertIn("X5 out inp tail VSS npn13g2 nx=1", restored)
+
+    def test_setting_without_extracted_hbt_fails(self):
+        settings = simplify_extraction.hbt_settings(SCHEMATIC, "cell")
+        renamed = [line.replace("pren", "a_12_34#") for line in EXTRACTED]
+        with self.assertRaisesRegex(simplify_extraction.NetlistError, "pren inp tail"):
+            simplify_extraction.restore(renamed, settings)
+
     def test_conflicting_settings_fail(self):
         lines = [".subckt cell A", "XQ1 c b e VSS npn13G2 Nx=1 selft=0", "XQ2 c b e VSS npn13G2 Nx=1", ".ends"]
         with self.assertRaises(simplify_extraction.NetlistError):
