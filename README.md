@@ -100,7 +100,11 @@ and the comparator raised the cost of every macro run: one calibration run took 
 schematics and 166 s on the simplified extractions, and a stress run about three times its
 schematic time. On a 2-core machine the same work would need about 90 minutes (this run's CPU
 time over two cores; CI was not run on a 2-core machine), inside CI's 120-minute limit but with
-little margin.
+little margin. A second clean-clone run on commit a55f364, which after 0672fd8 changes only
+documents, the pending list, the end of `.ci/run` (it prints that list) and a check in the
+extraction's simplification (the netlists are the same), gave the same figures in 1543 s of wall
+time and 173 CPU-minutes of user time, 171 of them in transistor runs, again with SIGNOFF PASS on
+every configuration.
 
 The table gives each bench's runs and their wall seconds, read from the times of the files in
 each run folder, with eight runs at once on eight cores, so each is close to the run's CPU time.

@@ -234,7 +234,8 @@ Failures met while building the first cut, each with its cause and fix. Figures 
   still cost about 28 CPU-minutes and the whole about 141, and the other benches hold no lever
   left that keeps their figures within the review's tolerances (a 13 % cut in conversion moved the
   feedthrough by 0.6 dB, a 30 % cut in stress lowered a peak by 3.4 mV). The row stays in the
-  pending list with its best figure, 174 CPU-minutes; the attempts are the ones above and the
+  pending list with its best figure, 171 CPU-minutes (a second clean-clone CI, of commit a55f364,
+  with the same figures); the attempts are the ones above and the
   levers of the earlier entries (KLU, the LO start, one threshold ramp, one stress dwell, merged
   fingers).
 
