@@ -68,37 +68,37 @@ every block is drawn. `doc/datasheet.md` gives the curves and the model's record
 | LO feedthrough, 8 draws at code 0 (stretch) | -40 dBc | core, limiter, comparator extracted | -44.9 to -23.0 dBc |  |  |
 | DSB noise figure, .noise estimate (stretch) | 14 dB | core and comparator extracted, quad held | 7.85 dB | 8.10 dB | 7.68 dB |
 
-The gain spread goals (highest less typical, typical less lowest) are 0.28 and 0.47 dB against
-1 dB. The search now rounds to the nearest code: over the 24 transistor draws the offset after
-calibration is within 0.96 mV, against 2.28 mV when it truncated, and the model's yield record
-(`make yield`, 200 draws a corner) ends every calibration within 4 mV, worst 1.87 mV at
-fast_hot, against 2.60 mV before. The plan's goal of 1.5 mV for every draw is met by the 24
-transistor draws of this run, within the step error given below, but not by the model: 15 of its
-600 draws end above it. Each such model draw has a
-comparator threshold of 0.63 mV or more, and the binary DAC's bit 0 runs 17 to 36% above its
-mean step, which moves the decision levels off the midpoints; the unit-array DAC of the next
-phase removes the second cause. The calibration deck's 50 ps step cap itself leaves up to
-0.46 mV of error in the offset after trim and up to 1.5 mV before it, against the same draws
-under a 10 ps cap, and one of the five runs redone that way ends one code apart (design notes,
-"The calibration figures carry step error").
+The gain spread goals (highest less typical, typical less lowest) are 0.28 and 0.47 dB against 1
+dB. The search now rounds to the nearest code: over the 24 transistor draws the offset after
+calibration is within 0.96 mV, against 2.28 mV when it truncated (CI run of 7a80150), and the
+model's yield record (`make yield`, 200 draws a corner, record of commit cd9e1da) ends every
+calibration within 4 mV, worst 1.87 mV at fast_hot, against 2.60 mV before (record of 7a80150).
+The plan's goal of 1.5 mV for every draw is met by the 24 transistor draws of this run, within
+the step error given below, but not by the model: 15 of its 600 draws end above it. Each such
+model draw has a comparator threshold of 0.63 mV or more, and the binary DAC's bit 0 runs 17 to
+36% above its mean step (model parameters of commit cd9e1da), which moves the decision levels
+off the midpoints; the unit-array DAC of the next phase removes the second cause. The
+calibration deck's 50 ps step cap itself leaves up to 0.46 mV of error in the offset after trim
+and up to 1.5 mV before it, against the same draws under a 10 ps cap, and one of the five runs
+redone that way ends one code apart (design notes, "The calibration figures carry step error").
 
 The LO feedthrough over mismatch draws misses its stretch goal. Its ratio to the IF tone is about
 twice the RF pair's offset over the RF amplitude, so the row is limited by mismatch; the model's
-record (`make lo-feedthrough`) gives a median of -29.8 dBc at tt. The noise figure is a .noise
+record (`make lo-feedthrough`, commit cd9e1da) gives a median of -29.8 dBc at tt. The noise figure is a .noise
 estimate with the quad held switched, scaled by pi^2/8 for folding; it does not yet include the
 quad's transition noise, so it reads low. Extraction merges repeated instances that share all
 their nets (the quad halves, the comparator's preamp halves), so each such group gets one
-mismatch draw in the macro runs, and the macro's mismatch figures are conservative for that
-reason.
+mismatch draw in the macro runs; whether that widens or narrows the macro's mismatch spread
+against separate draws was not measured.
 
 ## Run time
 
 The CI run above took 1567 s (26.1 minutes) of wall time, inside the 30-minute aim, and 175
-CPU-minutes of user time on 8 cores. The transistor runs of every configuration, faults included, come to about 174 CPU-minutes, against
-the 120 aimed at, so that budget is not met and stands in the pending list. Drawing the limiter
+CPU-minutes of user time on 8 cores. The transistor runs of every configuration, faults
+included, come to about 174 CPU-minutes, against the 120 aimed at, so that budget is not met and stands in the pending list. Drawing the limiter
 and the comparator raised the cost of every macro run: one calibration run took 127 s on the
 schematics and 166 s on the simplified extractions, and a stress run about three times its
-schematic time. On a 2-core machine the same work would need about 90 minutes (this run's CPU
+schematic time (design notes, "Every finger a device", around commit 29632e0). On a 2-core machine the same work would need about 90 minutes (this run's CPU
 time over two cores; CI was not run on a 2-core machine), inside CI's 120-minute limit but with
 little margin. A second clean-clone run on commit a55f364, which after 0672fd8 changes only
 documents, the pending list, the end of `.ci/run` (it prints that list) and a check in the

@@ -62,7 +62,8 @@ From the first magnitude trial until DONE the register holds HALF high, and the 
 half an LSB on the side opposite the sign's sink. The comparator therefore sees the residue plus
 half an LSB, and the search ends on the nearest code, with the residue within half an LSB of zero
 on either side. HALF falls with DONE. One LSB is about 2 mV at the IF pins (the bit-0 sink runs
-17 to 36% above the mean step of the binary sinks, and the half sink is 0.49 of bit 0).
+17 to 36% above the mean step of the binary sinks, and the half sink is 0.49 of bit 0, in the
+model parameters of commit cd9e1da).
 
 ## Results
 

@@ -337,6 +337,14 @@ Failures met while building the first cut, each with its cause and fix. Figures 
 
 ## Benches and tools
 
+- **CI did not print the pending list.** `signoff run` does not print `signoff/pending`, and
+  `.ci/run` ended at `make check`, so no CI log showed the open items. `.ci/run` now prints the
+  list after the sign-off whatever its outcome, fails if the file is missing, and exits with the
+  sign-off's status.
+- **A lost HBT setting went unnoticed.** The extraction's simplification put the schematic's
+  `selft` back on each extracted HBT found on the same nets, and kept the kit's default without a
+  word where none was found (a net renamed in the layout, say). It now fails on any setting that
+  no extracted HBT takes; the three netlists it writes are unchanged.
 - **`meas` on `v(a,b)` inside `.control`** fails with "no such vector". The benches form the
   difference with `let` first.
 - **`>` inside `let` is read as an output redirect.** The benches use `gt`.
