@@ -9,9 +9,7 @@ import numpy as np
 
 from spectrum import SpectrumError, read_wrdata
 
-# The LO starts at 0.7 us, after the macro's settle time, and each code holds
-# until 0.9, 1.1 and 1.3 us; the last 100 ns of each (44 LO periods) is averaged.
-WINDOWS = {"zero": (800e-9, 900e-9), "pos": (1000e-9, 1100e-9), "neg": (1200e-9, 1300e-9)}
+CODES = ("zero", "pos", "neg")
 
 
 def window_mean(time, value, start, stop, points=4096):
@@ -19,6 +17,17 @@ def window_mean(time, value, start, stop, points=4096):
         raise SpectrumError(f"window {start:g} s to {stop:g} s lies outside the record")
     grid = start + (stop - start) * np.arange(points) / points
     return float(np.mean(np.interp(grid, time, value)))
+
+
+def parse_starts(text, span):
+    """ZERO,POS,NEG: window starts in seconds, one for each code, each window span long."""
+    try:
+        starts = [float(field) for field in text.split(",")]
+    except ValueError:
+        raise SpectrumError(f"window starts {text!r} are not numbers")
+    if len(starts) != len(CODES):
+        raise SpectrumError(f"window starts {text!r}: expected {len(CODES)}, for codes 0, +31 and -31")
+    return {code: (start, start + span) for code, start in zip(CODES, starts)}
 
 
 def spans(levels):
@@ -31,13 +40,16 @@ def spans(levels):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--data", required=True, help="wrdata record of the IF difference")
+    parser.add_argument("--span", type=float, default=100e-9, help="window length, s")
+    parser.add_argument("starts", help="ZERO,POS,NEG window starts, s")
     options = parser.parse_args(argv)
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), options.data)
     try:
+        windows = parse_starts(options.starts, options.span)
         time, columns = read_wrdata(path)
         if len(columns) != 1:
             raise SpectrumError(f"{path}: {len(columns)} signals, expected the IF difference alone")
-        levels = {code: window_mean(time, columns[0], *window) for code, window in WINDOWS.items()}
+        levels = {code: window_mean(time, columns[0], *window) for code, window in windows.items()}
     except SpectrumError as error:
         print(f"dac_span: {error}", file=sys.stderr)
         return 1

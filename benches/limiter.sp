@@ -2,11 +2,11 @@ lo_limiter at -3 dBm, loaded by the drawn core and biased by the bias block
 .include $ROOT/benches/fixtures.sp
 .include $ROOT/circuits/bias.sp
 
-* The supply ramps from zero as in the macro benches, and the LO starts once the
-* bias has settled. The core's RF pair is biased with the RF source muted.
-VCC vcc 0 PWL(0 0 200n {vdd})
+* The run starts from the operating point with the supply up. The core's RF pair is
+* biased with the RF source muted.
+VCC vcc 0 {vdd}
 XBIAS vcc 0 vbq vbrf vblo vbt vbn bias
-XLO lop lon lo_source level=-3 start=700n
+XLO lop lon lo_source level=-3 delay=60n start=60n
 XLIM vcc 0 lop lon vblo vbq vbn loqp loqn lo_limiter
 XRF rfp rfn rf_source start=10u step=10u
 XCORE vcc 0 rfp rfn loqp loqn ifp ifn vbt vbrf gilbert_core
@@ -16,13 +16,13 @@ XLOAD ifp ifn if_load
 
 * Sixteen breakpoints a period read the edge about 20% slow against 128; 64 agree with 128
 * within 0.5%.
-XPACE step_pacer start=700n steps=64
+XPACE step_pacer start=60n steps=64
 
 .control
 * The coupling settles within about 30 ns of the LO start, so eight whole
-* periods from 730 ns are measured.
+* periods from 90 ns are measured.
 let period = 1/440e6
-let start = 730n
+let start = 90n
 let periods = 8
 let stop = start + (periods + 1.5)*period
 save v(loqp) v(loqn)

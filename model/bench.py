@@ -22,9 +22,10 @@ BLOCK_RUNS = {
     "conversion": "benches/conversion.sp",
 }
 LO_WINDOW_START = 900e-9          # lo_drive.sp: 200 ns after the LO starts
-CONVERSION_WINDOW = (850e-9, 100e-9)
+CONVERSION_WINDOW = (210e-9, 100e-9)
 MODEL_WINDOW = (300e-9, 100e-9)
 MODEL_SOURCES = ["rtl/offset_search.sv", "model/duccalmix_model.sv", "model/tb_conversion.sv"]
+OPERATING_POINT = ["first_tail_ma", "first_icc_ma", "icc_drift_pct"]
 
 
 class BenchError(Exception):
@@ -74,6 +75,11 @@ def simulate(name, header, netlist, work):
             if "error" in lowered or "aborted" in lowered or "too small" in lowered:
                 raise BenchError(f"{name}: {line.strip()} (see {log})")
     return folder
+
+
+def operating_point(log):
+    """The tail and supply currents that the conversion deck prints from its first timepoints."""
+    return {name: fit.read_figure(log, name) for name in OPERATING_POINT}
 
 
 def model_gain(parameters_path, work):
@@ -159,10 +165,11 @@ def main(argv=None):
         fit.write_parameters(parameters_path, parameters,
                              f"Fitted at {environment['SIGNOFF_CORNER']} by model/bench.py from the block runs\n"
                              f"of model/blocks and benches/blocks on the cells of {netlist}.")
-        simulate("conversion", header, netlist, work)
+        folder = simulate("conversion", header, netlist, work)
         start, span = CONVERSION_WINDOW
-        transistors = conversion_figures(os.path.join(work, "conversion", "conversion.dat"),
+        transistors = conversion_figures(os.path.join(folder, "conversion.dat"),
                                          start, start + 200e-9, span)["gain_db"]
+        currents = operating_point(os.path.join(folder, "run.log"))
         model = model_gain(parameters_path, work)
     except (BenchError, fit.FitError, SpectrumError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
@@ -177,6 +184,8 @@ def main(argv=None):
     print(f"if_cap_pf = {parameters['if_cap_f'] * 1e12:.3f}")
     print(f"dac_half_ua = {parameters['dac_half_a'] * 1e6:.4f}")
     print(f"half_to_bit0 = {half_to_bit0(parameters):.4f}")
+    for name, value in currents.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

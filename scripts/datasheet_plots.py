@@ -20,7 +20,7 @@ from spectrum import SpectrumError, read_wrdata, tone  # noqa: E402
 
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 SWEEP_LEVELS_DBM = [-30, -20, -15, -10, -7, -5, -3, 0]
-SWEEP_START, SWEEP_STEP = 760e-9, 150e-9
+SWEEP_START, SWEEP_STEP = 120e-9, 150e-9
 TRANSISTORS = "transistors, analog top with the extracted core, limiter and comparator"
 
 
@@ -149,17 +149,16 @@ def calibration_waveform(run, rows, label, target):
     for (name, folder), axes in zip(folders.items(), (top, bottom)):
         path = os.path.join(run, "spec", "calibration", folder, "calibration.dat")
         time, (vif, code) = read_wrdata(path)
-        inside = time > 0.7e-6
-        axes.plot(time[inside] * 1e6, vif[inside] * 1e3, linewidth=0.6)
+        axes.plot(time * 1e6, vif * 1e3, linewidth=0.6)
         axes.set_ylabel("IFP - IFN (mV)")
         codes = axes.twinx()
-        codes.step(time[inside] * 1e6, code[inside], where="post", color="C3")
+        codes.step(time * 1e6, code, where="post", color="C3")
         codes.set_ylabel("Code", color="C3")
-        axes.axvline(0.801, color="0.5", linestyle=":", linewidth=0.8)
+        axes.axvline(0.101, color="0.5", linestyle=":", linewidth=0.8)
         axes.grid(True, alpha=0.3)
     bottom.set_title(draw, fontsize=10)
     bottom.set_xlabel("Time (us)")
-    finish(figure, top, "Calibration from reset release at 0.8 us: nominal (top) and a mismatch draw",
+    finish(figure, top, "Calibration from reset release at 0.1 us: nominal (top) and a mismatch draw",
            f"{label}; calibration bench at tt; {TRANSISTORS}", os.path.join(target, "calibration.png"))
 
 

@@ -12,8 +12,8 @@ import dac_span  # noqa: E402
 SCRIPT = os.path.join(os.path.dirname(__file__), "..", "benches", "dac_span.py")
 
 
-def run(folder):
-    return subprocess.run([sys.executable, SCRIPT, "--data", "dac.dat"], capture_output=True, text=True,
+def run(folder, starts="800e-9,1000e-9,1200e-9"):
+    return subprocess.run([sys.executable, SCRIPT, "--data", "dac.dat", starts], capture_output=True, text=True,
                           env=dict(os.environ, SIGNOFF_DIR=folder))
 
 
@@ -69,6 +69,22 @@ class SpanTest(unittest.TestCase):
             result = run(folder)
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("outside the record", result.stderr)
+
+    def test_windows_follow_the_starts(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_steps(folder, zero=0.004, positive=-0.048, negative=0.060)
+            result = run(folder, "1000e-9,1200e-9,800e-9")
+        values = figures(result.stdout)
+        self.assertAlmostEqual(values["span_pos_mv"], -108.0, delta=0.1)
+        self.assertAlmostEqual(values["span_neg_mv"], 52.0, delta=0.1)
+
+    def test_garbled_starts_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_steps(folder, zero=0.0, positive=-0.05, negative=0.05)
+            for starts in ("800e-9,1000e-9", "800e-9,x,1200e-9"):
+                result = run(folder, starts)
+                self.assertNotEqual(result.returncode, 0, starts)
+                self.assertEqual(result.stdout, "")
 
     def test_garbled_record_fails(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -331,6 +331,21 @@ class Files(unittest.TestCase):
         with self.assertRaises(fit.FitError):
             fit.read_figure(self.path("absent"), "offset_mv")
 
+    def test_operating_point(self):
+        log = ("icc_held = -7.2e-03\nfirst_tail_ma = 2.95393\nfirst_icc_ma = 7.24245\n"
+               "icc_drift_pct = -1.1516E-06\n")
+        self.assertEqual(bench.operating_point(self.path("log", log)),
+                         {"first_tail_ma": 2.95393, "first_icc_ma": 7.24245, "icc_drift_pct": -1.1516e-06})
+
+    def test_operating_point_missing_or_garbled_fails(self):
+        for text in ("first_tail_ma = 2.95\nfirst_icc_ma = 7.24\n",
+                     "first_tail_ma = \nfirst_icc_ma = 7.24\nicc_drift_pct = 0.01\n",
+                     "first_tail_ma = 2.95\nfirst_icc_ma = 7.24\nicc_drift_pct = nan\n"):
+            with self.assertRaises(fit.FitError, msg=text):
+                bench.operating_point(self.path("log", text))
+        with self.assertRaises(fit.FitError):
+            bench.operating_point(self.path("absent"))
+
     def test_parameters_round_trip(self):
         parameters = {name: 1e-6 * (index + 1) for index, name in enumerate(fit.PARAMETER_ORDER)}
         path = self.path("model.params")

@@ -2,16 +2,15 @@ offset_comparator threshold at the IF pins after auto-zero, found by one search 
 .include $ROOT/circuits/bias.sp
 
 .param vcm={vdd-0.8}
-.param range=8m first=1100n
+.param range=8m first=300n
 
 * SUPPLIES
-* Everything rises from zero, because the bias has no reliable full-supply operating
-* point. Bias, drivers and load run from their own sources so that VCC and VDDL carry
-* the block alone.
-VCC vcc 0 PWL(0 0 200n {vdd})
-VDL vddl 0 PWL(0 0 200n {vddl})
-VBS vcc_bench 0 PWL(0 0 200n {vdd})
-VDB vddl_bench 0 PWL(0 0 200n {vddl})
+* The run starts from the operating point with every supply up. Bias, drivers and load
+* run from their own sources so that VCC and VDDL carry the block alone.
+VCC vcc 0 {vdd}
+VDL vddl 0 {vddl}
+VBS vcc_bench 0 {vdd}
+VDB vddl_bench 0 {vddl}
 
 * BIAS
 XBIAS vcc_bench 0 vbq vbrf vblo vbt vbn bias
@@ -28,7 +27,7 @@ CSEARCH search 0 1p
 RSEARCH search 0 1e12
 
 * IF PINS
-VCM cm 0 PWL(0 0 200n {vcm})
+VCM cm 0 {vcm}
 BSP srcp 0 V=v(cm) + v(search)/2
 BSN srcn 0 V=v(cm) - v(search)/2
 RSP srcp ifp 485
@@ -37,8 +36,8 @@ CIP ifp 0 2.5p
 CIN ifn 0 2.5p
 
 * CLOCKING
-* Auto-zero ends on the falling strobe edge at 1050 ns, 0.85 us after the supplies are up,
-* as in the macro, and the first decision is taken at 1100 ns.
+* Auto-zero ends on the falling strobe edge at 250 ns, as in the macro's calibration bench,
+* and the first decision is taken at 300 ns.
 VST strobe_src 0 PULSE(0 {vddl} 0 1n 1n 49n 100n)
 XBST strobe strobe_src vddl_bench 0 sg13g2_buf_1
 VAZ az_src 0 PWL(0 {vddl} {first-51n} {vddl} {first-50n} 0)
@@ -58,10 +57,10 @@ CWD dec 0 20f
 
 .control
 save v(dec) v(search) i(VCC) i(VDL)
-tran 0.1n 2.26u 0 0.1n
-meas tran vcc_avg avg i(VCC) from=850n to=1050n
-meas tran vddl_avg avg i(VDL) from=1090n to=1290n
-meas tran threshold find v(search) at=2.26u
+tran 0.1n 1.46u 0 0.1n
+meas tran vcc_avg avg i(VCC) from=50n to=250n
+meas tran vddl_avg avg i(VDL) from=290n to=490n
+meas tran threshold find v(search) at=1.46u
 let offset_mv = threshold*1e3
 let icc_ma = -vcc_avg*1e3
 let iddl_ua = -vddl_avg*1e6
