@@ -6,7 +6,9 @@ plan and the specification added cases R1 and R2. The first cut was then rerun a
 whole, which gave R3 to R8 and R16, and the changed plan was read again by hand for R9 to R15.
 The signed-off macro and the plan for its next two phases (every block drawn, then the
 quadrature variant) were read again for R17 to R30; R22, R23 and R25 belong to the quadrature
-variant and are entered as planned. Each row gives the failing case, its severity, the fix that the design carries, and the run or
+variant and are entered as planned. The macro with the limiter and the comparator drawn was rerun
+by hand from its calibration netlists for R31 to R34, and the changed plan read again for R35 to
+R39; R38 and R39 belong to the third phase and are entered as planned. Each row gives the failing case, its severity, the fix that the design carries, and the run or
 row that covers it. A figure names the run that made it.
 
 .. list-table::
@@ -330,3 +332,86 @@ row that covers it. A figure names the run that made it.
        limiter's LOQP and LOQN already leave its top edge as one pair 1.8 um apart.
      - An own row on the nominal extracted top's LO feedthrough at -40 dBc or better, with the
        analog top's configuration.
+   * - R31
+     - The pending ``operating_point`` row said that ngspice finds no full-supply operating point
+       of the macro, yet gmin stepping finds it on the extracted blocks at every corner, supply,
+       temperature and draw of the calibration bench, while every macro bench paid for a ramp
+       and 0.7 to 0.95 us of settling under its fine step cap.
+     - Serious
+     - Every macro bench but settle, startup and stress starts from the operating point with both
+       supplies as DC sources, with KLU at the default reltol (reltol=1e-4 fails the operating
+       point at slow_cold). The block benches of the core, limiter and comparator do too. The
+       README, the datasheet and the design notes no longer repeat the old claim.
+     - The first-point rows of R35 at every corner, supply, temperature and draw that each
+       bench runs; the design notes give each deck's old and new figures.
+   * - R32
+     - Faster decks were judged against the deck they replaced, though the 50 ps calibration deck
+       itself ends one code off a 10 ps run on slow_cold draw 7.
+     - Serious
+     - A deck change is judged against a converged reference on the same netlists at two
+       corners, a finer step at reltol=1e-4 refined until two refinements agree. The conversion
+       deck keeps a 25 ps cap at the default reltol, whose gain lies within 0.004 dB of a 12.5 ps
+       reference where the old deck was 0.022 dB low. On slow_cold draw 7 the calibration
+       references at 10 and 5 ps agree within 0.043 mV and end at code 1, where the old and the
+       new 50 ps decks both end at code 2; the new deck's trimmed offset is no further off.
+     - The design notes (Benches from the operating point) and the step error stated in the
+       README.
+   * - R33
+     - The README counted 24 transistor draws, but signoff draws the same 8 mismatch vectors at
+       every corner.
+     - Minor
+     - The README, the datasheet and this table say 8 draws, each at the three corners.
+     - Text only.
+   * - R34
+     - The noise figure left out the quad's noise while both sides conduct, so it read low.
+     - Serious
+     - The noise bench holds the quad at 32 instants of one LO period and averages ``.noise`` of
+       the analog top without the limiter, with the conversion gain from the signed ``.ac`` gain
+       of the same instants.
+     - Stretch row ``noise_figure_db`` on ``nf_dsb_db``, with ``nf_held_dsb_db`` and ``gc_db``
+       printed beside it.
+   * - R35
+     - A printed first-point current stops nothing: a zero-current or half-started reference
+       still trims to near zero and passes every calibration row, and a fallback operating point
+       looks normal by its current.
+     - Serious
+     - Each bench that starts from the operating point prints the tail and VCC currents at its
+       first timepoint and VCC again at least 50 ns later, before its first event.
+     - Own rows ``*_op_tail*_ma`` (at least 2.0 mA), ``*_op_icc*_ma`` (5.5 to 9.5 mA) and
+       ``*_op_drift*_pct`` (within 1%) for the calibration, conversion, conversion_codes, dac,
+       dac_settling and model benches, and ``noise_tail_min_ma`` at every held instant. The
+       planted case ``reference_held_at_zero`` holds the bias core at zero current through an
+       initial condition on the conversion bench and fails ``conversion_op_tail_ma``.
+   * - R36
+     - The noise estimate's formula was wrong four ways: ``.noise`` gives only the gain's
+       magnitude, a plain mean over uneven instants overweights the crossings, the source sat at
+       the simulation temperature, and the 5 pF RF coupling cut the held path.
+     - Serious
+     - The signed complex gain from ``.ac``, weights by the time around each instant (the phase
+       factor integrated over each instant's share, with the gain linear between instants), the
+       source resistors at 290 K through ``dtemp``, and 100 pF of coupling in this bench alone.
+       The LO's own noise is left out and the bench says so.
+     - Tests of ``benches/noise_estimate.py``: a square wave of plus and minus G gives 2G/pi,
+       uneven instants give the same figures as even ones, and a missing or garbled record
+       fails.
+   * - R37
+     - The run-time budget did not close: about 139 CPU-minutes with the measured levers, and
+       155 to 180 once every block is drawn.
+     - Serious
+     - Hard bar of 190 CPU-minutes for a whole ``.ci/run``, at most 120 for the transistor runs
+       and an aim of 100 to 110. The levers taken: the operating-point start, a 50 ns stress
+       dwell and the 25 ps conversion deck, each judged against a reference.
+     - The CI run's user time and per-bench table in the README.
+   * - R38
+     - An enable mode that turns every VCC current off would hold HBTs above 1.5 V for as long as
+       the receiver sleeps.
+     - Serious (planned)
+     - Power-down keeps every HBT stack node held, with sg13_hv clamps on the quad's emitter node
+       or the IF nodes.
+     - The stress bench's EN-low dwell and EN edges, once the mode is built.
+   * - R39
+     - The quadrature variant was priced at a third of its cost: about 260 CPU-minutes held to
+       every binding row with today's benches.
+     - Serious (planned)
+     - A lean set of about 21 runs in which one run serves both channels and several rows.
+     - The CI time of the third phase.

@@ -155,10 +155,12 @@ breakpoints were faster but moved a code, a peak or the feedthrough, so they wer
 
 The macro needs 0.5 us after both supplies are up before the bias is within 1% of its final
 value (divider taps, tail reference and tail current). The LO may start and RST_N may be
-released only after that settle time, and every bench keeps to it: the supplies ramp over
-200 ns, the LO starts at 0.7 us and RST_N is released at 0.8 us. The RF coupling must stay at
-5 pF a pin or less, because the input bias resistors charge it from the VBRF tap during the
-settle time.
+released only after that settle time. The power-up benches (settle, start-up and stress) ramp
+both supplies over 200 ns and keep to it. Every other bench starts from the macro's DC operating
+point with both supplies up, which stands for a macro whose settle time has passed, and checks
+the tail and supply currents at its first timepoint. There RST_N is released at 0.1 us and the
+LO starts at 0.25 us, 100 ns before auto-zero ends. The RF coupling must stay at 5 pF a pin or
+less, because the input bias resistors charge it from the VBRF tap during the settle time.
 
 After RST_N rises, the register waits two clock cycles in auto-zero, then decides the sign with the
 magnitude at zero and the magnitude bits 4 to 0, one bit a clock. During the magnitude trials a

@@ -44,9 +44,11 @@ model fitted at that corner.
 
 The bias needs the settle time to bring the divider taps, the tail reference and the tail current
 within 1% of their final values. The RF coupling capacitors are charged from the VBRF tap through
-the 2 kohm input resistors during that time, which is why the coupling is limited. Every bench
-ramps both supplies over 200 ns and releases RST_N at 0.8 us. The LO starts at 0.7 us, or in the
-calibration bench at 0.95 us, 100 ns before auto-zero ends.
+the 2 kohm input resistors during that time, which is why the coupling is limited. The settle,
+start-up and stress benches ramp both supplies over 200 ns. Every other bench starts from the
+macro's DC operating point with both supplies up, as a macro whose settle time has passed, and
+its first timepoint's tail and supply currents are held by rows. The calibration bench releases
+RST_N at 0.1 us and starts the LO at 0.25 us, 100 ns before auto-zero ends.
 
 ## Calibration
 
@@ -216,9 +218,12 @@ one thread.
 - **LO feedthrough under mismatch** misses its -40 dBc stretch goal. Its ratio to the IF tone is
   about twice the RF pair offset over the RF amplitude, so it is limited by mismatch, and the
   model record (median -30 dBc at tt) agrees with the transistor draws.
-- **Noise figure.** The figure is a .noise estimate with the quad held switched, scaled by pi^2/8
-  for folding. It does not yet include the quad's transition noise, so it reads low.
-- **Operating point.** ngspice finds no full-supply operating point of the whole macro at 3.6 V or
-  -40 C, so every transistor bench ramps the supplies from zero.
+- **Noise figure.** The figure is a quasi-static .noise estimate: the quad is held at 32 instants
+  of one LO period, and the held output densities and signed gains are averaged over the period.
+  It leaves the LO's own noise out, and the RF coupling in that bench is 100 pF a pin.
+- **Operating point.** ngspice finds the macro's full-supply operating point by gmin stepping
+  with KLU at the default reltol; with `reltol=1e-4` it fails at slow_cold, and with the tail at
+  zero current it fails at fast_hot. Every bench that starts from it checks the tail and supply
+  currents at its first timepoint.
 - **Quad mismatch on the extraction.** Extraction merges the two halves of each quad device, so
   quad mismatch is drawn once per device, which overstates it.

@@ -86,7 +86,8 @@ Failures met while building the first cut, each with its cause and fix. Figures 
   operating point with a supply ramp failed too, on bias HBTs at zero current. The macro benches
   now raise both supplies from zero over 200 ns and start the LO and the search at 1 us, when the
   bias has settled (VBT within 10 mV at slow_cold, 3.6 V, -40 C). The start-up overshoot on such a
-  fast ramp (32 mA at 300 ns) is part of the stress run.
+  fast ramp (32 mA at 300 ns) is part of the stress run. On the drawn blocks the operating point
+  converges, and the benches now start from it (Benches from the operating point, below).
 - **Ramp start stalled with reltol 1e-4.** With the supplies ramping from zero and reltol at
   1e-4, the transient stopped at 251 ns with "timestep too small" on a bias core HBT at a few
   nA. At the default reltol the same run passes in 3.3 minutes and the calibration figures agree
@@ -237,7 +238,8 @@ Failures met while building the first cut, each with its cause and fix. Figures 
   pending list with its best figure, 171 CPU-minutes (a second clean-clone CI, of commit a55f364,
   with the same figures); the attempts are the ones above and the
   levers of the earlier entries (KLU, the LO start, one threshold ramp, one stress dwell, merged
-  fingers).
+  fingers). The claim that the settle phase cannot be dropped no longer holds: the benches now
+  start from the operating point (Benches from the operating point, below).
 
 - **A calibration draw stalled with the half sink.** On commit 32eae57 with the half sink added,
   tt sample 3 stopped at 1.141 us ('timestep too small' on bias HBT xq2a), before the DAC
@@ -334,6 +336,112 @@ Failures met while building the first cut, each with its cause and fix. Figures 
   `reltol=1e-4` all 20 conversion runs finish; the start-up runs at 125 C then stalled at tt and
   slow_cold after 4 to 6 us, so the start-up deck keeps the default reltol and caps the step at
   5 ns instead of 10 ns, with which its six runs finish (2 ns also finished them).
+
+## Benches from the operating point
+
+- **The macro's operating point converges.** On the drawn blocks, ngspice finds the macro's
+  full-supply operating point by dynamic gmin stepping, which the first cut's schematic did not
+  (Whole macro, above). Every macro bench but settle, startup and stress now starts from it with
+  both supplies as DC sources, and so do the block benches of the core, the limiter and the
+  comparator. The operating point is not the reset state, because d_cosim's outputs start at
+  zero, so the calibration bench holds RST_N low from the start and releases it on the second
+  clock edge (100 ns), and the LO starts at 250 ns, 100 ns before auto-zero ends. Each macro
+  bench reads the tail and VCC currents at its first timepoint and VCC again at least 50 ns
+  later, before its first event; own rows hold them at every corner, supply, temperature and
+  draw that the bench runs.
+- **Calibration deck, old against new.** Both decks ran on the same netlists (`signoff sim
+  signoff/duccalmix.toml calibration --corner tt,slow_cold --samples 8 -j 2`, working tree on
+  commit ff2aff3, the old deck from a copy). The codes are the same in all 18 runs, the offsets
+  after trim agree within 0.040 mV (slow_cold draw 1: 0.302 against 0.341 mV) and the offsets
+  before trim within 0.05 mV at tt. At slow_cold the offset before trim moved by 0.24 mV at draw
+  5 (1.834 against 1.592 mV) and by 0.17 mV at draw 7 (3.078 against 3.249 mV). The user time
+  fell from 2442 s to 1788 s for the 18 runs (136 s to 99 s a run).
+- **Calibration reference.** Draw 7 at slow_cold was rerun from the new deck's netlist under
+  10 ps and 5 ps caps at `reltol=1e-4` with the Sparse solver (KLU at that reltol finds no
+  operating point there, as the stress netlist showed before). The two refinements agree within
+  0.043 mV: code 1, offset before trim 1.606 and 1.563 mV, after trim -0.763 and -0.806 mV. Against
+  the 5 ps run both 50 ps decks end one code high (2), with the offset after trim off by +0.303
+  mV (old) and +0.296 mV (new) and the offset before trim off by +1.52 mV (old) and +1.69 mV
+  (new). The new deck is kept: its code and trimmed offset are no further off than the old
+  deck's, and the printed offset before trim carries about 1.5 mV of step error in either deck,
+  which the README states.
+- **Comparator bench.** The threshold search now starts from the operating point and ends
+  auto-zero at 250 ns. Over the 8 draws at tt the thresholds agree within 0.004 mV, and the
+  nominal slow_cold one moved from -0.084 to -0.127 mV in the macro's configuration; the block's
+  own configuration reads the three corners within 0.00001 mV. The 8 draws took 196 s against
+  285 s of user time.
+- **Core and limiter benches.** On their own configurations the core's gain agrees within
+  0.0001 dB at the three corners, its compression within 0.0016 dB and its LO feedthrough within
+  0.07 dB, and the limiter's swing within 0.2 mV and its edge within 0.15 ps. Neither run got
+  cheaper (their settle phase already ran under a 1 ns cap); they were moved so that no bench
+  claims a ramp that it no longer needs.
+
+- **Conversion, codes and DAC benches.** Each starts from the operating point, reads the
+  supply current again at 55 ns, starts its first event at 60 ns and keeps every later event at
+  its old distance, so each waveform is the ramped deck's shifted by 640 ns. With KLU at the
+  default reltol, gmin stepping found the point on all 20 conversion netlists and at the three
+  corners of the others (tail 2.70 to 3.22 mA, VCC 6.59 to 7.95 mA, drift within 1e-5 %). With
+  `reltol=1e-4` it failed at slow_cold and at tt, 3.0 V, 125 C, and Sparse with that reltol and
+  a `.nodeset` of every node from the default-reltol point failed at slow_cold as well. Old
+  against new deck on the same netlists at tt and slow_cold: gain at codes +31 and -31 within
+  0.004 dB (97.6 s against 115.2 s at tt), DAC span within 0.002 mV (72.5 s against 79.8 s),
+  DAC step error within 0.0007 LSB (69.7 s against 74.5 s).
+- **Conversion deck step.** At the default reltol, the 1 ns cap with the step pacer moved the
+  LO feedthrough at tt from -58.98 to -57.26 dBc; with `reltol=1e-4` the same deck read the
+  ramped deck's figures to the last digit, so the start itself moved nothing. The reference is
+  the same netlists at `reltol=1e-4` without a pacer (tt from the operating point, slow_cold at
+  3.0 V, -40 C on the ramped deck, because the operating point fails there at that reltol). At
+  25 and 12.5 ps it gives 7.1471 and 7.1528 dB with -59.63 and -58.79 dBc at tt, and 7.1617 and
+  7.1686 dB with -60.28 and -59.59 dBc at slow_cold. Against the 12.5 ps runs the ramped deck is
+  0.022 dB low at both corners and off by -0.19 and -0.27 dB in feedthrough; a 25 ps cap at the
+  default reltol is off by +0.003 and +0.004 dB and by -0.18 and -0.33 dB, inside the
+  reference's own 0.7 to 0.84 dB step. The deck keeps that cap: 71.9 s against 95.1 s at tt
+  and 79.0 s against 107.0 s at slow_cold. The gain reads about 0.024 dB higher than before
+  for that reason, and the model bench's gain error at tt is 0.032 dB.
+- **Calibration on a 100 ps cap (tried, not kept).** From the operating point a 100 ps cap took
+  52 to 56 s a run at tt against about 95 s, but all nine slow_cold runs stopped 22 ns after
+  the LO start ('timestep too small' on the bias replica HBT), and at tt draws 4 and 5 ended at
+  codes 2 and 2 where the 50 ps deck ends at 3 and 1.
+- **Stress on a 50 ns dwell (tried, not kept).** One 50 ns dwell at each LO level and code sign
+  would end the run at 1.0 us. Old and new deck ran on the same netlists at 3.6 V (commit
+  ff2aff3 with the change, decks copied), with references of the old stimulus at 64 and 128
+  pacer steps an LO period (Sparse, `reltol=1e-4`). At tt, -40 C the references agree within
+  0.24 mV (1.35213 and 1.35237 V); the old deck reads 1.35086 V (-1.5 mV) and the new one
+  1.34913 V (-3.2 mV). At slow_cold, -40 C the peak still rises with each halving of the step
+  (1.36034, 1.36114, 1.36269 V, and a 256-step run did not finish within signoff's 30 minutes),
+  and against the 128-step run the old deck is 2.4 mV low and the new one 5.2 mV low. The peak
+  is on quad Q4 at an IF maximum, and a 50 ns dwell is half the 100 ns IF period, so each LO
+  level sees only half of the IF swing at each code sign; with 64 steps the new deck still
+  reads 2.7 mV under the tt reference, which puts the loss in the stimulus. The deck keeps its
+  100 ns dwell, and the README gives the peak's step error.
+- **LO feedthrough from the calibration draws (not taken).** Applying the tone after DONE in
+  every calibration run would add about 150 ns of LO time to each of the 27 runs, about 20 s
+  each, which is as much as the 8 conversion draws that it would replace cost.
+- **Noise with the quad switching.** The noise bench holds the quad at 32 instants of one LO
+  period. A transient of the limiter driving its own core gives the quad base voltages, and at
+  each instant `.noise` and `.ac` of the analog top without the limiter give the output density
+  and the signed gain from the source EMF. The source resistors are held at 290 K through
+  `dtemp`: in ngspice 45 an instance `temp=16.85` gave 317 K at every circuit temperature. A
+  `save` list left from the transient stops `.noise` from writing its vectors, so the deck
+  deletes it first. Sampling the phase factor at the instants read Gc 0.08 dB low on a
+  178-instant reference at tt, because it turns by 0.3 rad between instants on the flats, so
+  `benches/noise_estimate.py` integrates it over each instant's share with the gain linear
+  between instants. With 42 instants at 8 ps steps (commit ff2aff3 with the change) the
+  estimate read 8.31, 7.69 and 9.19 dB DSB at tt, slow_cold and fast_hot, the held-switch figure
+  of the same runs 8.08, 7.47 and 8.92 dB, and Gc 6.86, 6.91 and 6.61 dB from the EMF, of which
+  0.25 dB is the source divider at 10 MHz; 32 instants at 10 ps steps read within 0.003 dB of
+  that at tt and fast_hot in about 16% less time. `noopiter` saved 40% at tt but failed every
+  fallback at one fast_hot instant, so each instant's operating point is found by gmin
+  stepping.
+- **A dead reference voids an operating-point run.** With the bias block's supply pin on VSS
+  the operating point failed at slow_cold (KLU) and at tt and slow_cold (Sparse); with the
+  core's tail line on VSS it failed at all three corners. An initial condition that holds the
+  bias core at zero current gives values at tt (tail under 0.001 mA, VCC 0.25 to 0.33 mA at all
+  nine supply and temperature points) and at slow_cold, but fails the operating point at
+  fast_hot, and the same start with `uic` stalled at fast_hot 40 ps in. A zero-current tail
+  therefore either voids the run or fails the first-point rows, and the planted case
+  `reference_held_at_zero` is aimed at the conversion rows over supply and temperature at tt,
+  where every run gives a value.
 
 ## Benches and tools
 
