@@ -7,7 +7,7 @@ whole, which gave R3 to R8 and R16, and the changed plan was read again by hand 
 The signed-off macro and the plan for its next two phases (every block drawn, then the
 quadrature variant) were read again for R17 to R30; R22, R23 and R25 belong to the quadrature
 variant and are entered as planned. The macro with the limiter and the comparator drawn was rerun
-by hand from its calibration netlists for R31 to R34, and the changed plan read again for R35 to
+outside CI from its calibration netlists for R31 to R34, and the changed plan read again for R35 to
 R39; R38 and R39 belong to the third phase and are entered as planned. Each row gives the failing case, its severity, the fix that the design carries, and the run or
 row that covers it. A figure names the run that made it.
 
@@ -243,7 +243,8 @@ row that covers it. A figure names the run that made it.
        and stays in the pending list
    * - R18
      - The search truncates, so the residue ends between zero and one LSB on the offset's own
-       side: 2.28 mV worst over CI's 24 draws and 2.60 mV over the model's 600.
+       side: 2.28 mV worst over CI's 8 draws, each at the three corners, and 2.60 mV over the
+       model's 600.
      - Margin
      - The register holds HALF high from the first magnitude trial until DONE, and the DAC steers a
        half-LSB sink (two bit-0 devices in series) to the side opposite the sign's sink, so the
@@ -252,8 +253,8 @@ row that covers it. A figure names the run that made it.
        from a decision level (78 cases, 0 failures); the model's yield record keeps 600 of 600
        draws within 4 mV, worst 1.87 mV at fast_hot and 15 over the 1.5 mV aim (``make yield``
        on commit aaf0b0e); the offset rows over CI's draws: -0.96 to +0.93 mV after trim over
-       the 24 draws, none above 1.5 mV (clean-clone CI of commit 0672fd8), with up to 0.46 mV
-       of step error in the calibration deck (design notes)
+       the 8 draws at each of the three corners, none above 1.5 mV (clean-clone CI of commit
+       0672fd8), with up to 0.46 mV of step error in the calibration deck (design notes)
    * - R19
      - The comparator bench biased VBN from an ideal 50 uA source.
      - Minor
@@ -314,8 +315,8 @@ row that covers it. A figure names the run that made it.
      - Extraction merges repeated instances that share all their nets, so the comparator's preamp
        halves get one mismatch draw.
      - Minor
-     - None needed; the README says that the macro's mismatch figures are conservative for this
-       reason.
+     - None needed; the README says that each such group gets one mismatch draw in the macro
+       runs, and that whether this widens or narrows the macro's spread was not measured.
      - Row ``offset_after_mismatch_mv`` on the extracted comparator.
    * - R29
      - The rounded offset budget left out the comparator's mean and the DAC's carry DNL.
@@ -369,7 +370,9 @@ row that covers it. A figure names the run that made it.
        the analog top without the limiter, with the conversion gain from the signed ``.ac`` gain
        of the same instants.
      - Stretch row ``noise_figure_db`` on ``nf_dsb_db``, with ``nf_held_dsb_db`` and ``gc_db``
-       printed beside it.
+       printed beside it: 8.31, 7.69 and 9.20 dB at tt, slow_cold and fast_hot, with Gc 0.27 to
+       0.33 dB under the conversion bench's gain of the same run (clean-clone CI of commit
+       47c53c1).
    * - R35
      - A printed first-point current stops nothing: a zero-current or half-started reference
        still trims to near zero and passes every calibration row, and a fallback operating point
@@ -380,8 +383,11 @@ row that covers it. A figure names the run that made it.
      - Own rows ``*_op_tail*_ma`` (at least 2.0 mA), ``*_op_icc*_ma`` (5.5 to 9.5 mA) and
        ``*_op_drift*_pct`` (within 1%) for the calibration, conversion, conversion_codes, dac,
        dac_settling and model benches, and ``noise_tail_min_ma`` at every held instant. The
-       planted case ``reference_held_at_zero`` holds the bias core at zero current through an
-       initial condition on the conversion bench and fails ``conversion_op_tail_ma``.
+       planted case ``reference_held_at_zero`` holds the bias's mirror gate lines near VCC
+       through an initial condition on the conversion bench, so the tail starts near zero while
+       the gain rows still pass, and fails ``conversion_op_tail_ma``. In the clean-clone CI of
+       commit 47c53c1 the first-point tail current was 2.61 to 3.51 mA and the VCC current 6.50
+       to 8.14 mA over 59 runs.
    * - R36
      - The noise estimate's formula was wrong four ways: ``.noise`` gives only the gain's
        magnitude, a plain mean over uneven instants overweights the crossings, the source sat at
@@ -399,9 +405,12 @@ row that covers it. A figure names the run that made it.
        155 to 180 once every block is drawn.
      - Serious
      - Hard bar of 190 CPU-minutes for a whole ``.ci/run``, at most 120 for the transistor runs
-       and an aim of 100 to 110. The levers taken: the operating-point start, a 50 ns stress
-       dwell and the 25 ps conversion deck, each judged against a reference.
-     - The CI run's user time and per-bench table in the README.
+       and an aim of 100 to 110. The levers taken are the operating-point start and the 25 ps
+       conversion deck; a 50 ns stress dwell and a 100 ps calibration cap, judged against finer
+       runs, were not kept.
+     - The CI run's user time and per-bench table in the README: 1576 s and 159.3 CPU-minutes
+       (clean-clone CI of commit 47c53c1), about 158 of them in transistor runs, so the bar is
+       met and the 120 CPU-minute budget is not, which stays in the pending list.
    * - R38
      - An enable mode that turns every VCC current off would hold HBTs above 1.5 V for as long as
        the receiver sleeps.

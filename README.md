@@ -28,115 +28,141 @@ wire loads, and the analog top is not yet drawn as one cell.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit 0672fd8 with an empty
-HOME, on this 8-core machine on 2026-12-25. It ran `signoff run --release` on the configurations
+Every figure below comes from one run: `.ci/run` on a clean clone of commit 47c53c1 with an empty
+HOME, on this 8-core machine on 2026-12-26. It ran `signoff run --release` on the configurations
 of the three drawn blocks and of the macro, and each ended SIGNOFF PASS. Each block row is on
 that block's own extraction, loaded by its neighbours. The macro figures ("extracted blocks")
 are simulated on the analog top with the extracted core, limiter and comparator (their MOS
 fingers merged and shorted dummies dropped, see the design notes) and with the bias and the DAC
 as schematics with estimated wire loads; signoff's own table calls that "schematic" because not
-every block is drawn. `doc/datasheet.md` gives the curves and the model's records.
+every block is drawn. Every bench but settle, startup and stress starts from the macro's DC
+operating point. Mismatch rows use 8 draws, each at the three corners (signoff draws the same 8
+mismatch vectors at every corner). `doc/datasheet.md` gives the curves and the model's records.
 
 | Figure | Limit | Netlist | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | Core alone, gain with the LO at the quad bases | 5 to 9 dB | extracted core alone | 7.60 dB | 7.76 dB | 7.25 dB |
-| LO swing at the quad bases, -3 dBm, into the core | 200 mV min | extracted limiter and core | 292 mV | 294 mV | 284 mV |
+| LO swing at the quad bases, -3 dBm, into the core | 200 mV min | extracted limiter and core | 292 mV | 294 mV | 285 mV |
 | Comparator threshold after auto-zero, nominal | within 0.3 mV | extracted comparator | -0.146 mV | -0.084 mV | -0.182 mV |
-| Conversion gain, -30 dBm, trimmed (code 0) | 5 to 9 dB | core, limiter, comparator extracted | 7.13 dB | 7.15 dB | 6.91 dB |
-| Gain over 3.0 to 3.6 V and -40 to 125 C (tt) | typical +-1 dB | core, limiter, comparator extracted | 6.66 to 7.41 dB |  |  |
-| Small-signal gain less gain at -10 dBm | within 1 dB | core, limiter, comparator extracted | 0.026 dB | 0.014 dB | 0.056 dB |
-| Gain at trim codes +31, -31 | 5 to 9 dB | core, limiter, comparator extracted | 7.15, 7.16 dB | 7.17, 7.18 dB | 6.93, 6.93 dB |
+| Conversion gain, -30 dBm, trimmed (code 0) | 5 to 9 dB | core, limiter, comparator extracted | 7.16 dB | 7.17 dB | 6.94 dB |
+| Gain over 3.0 to 3.6 V and -40 to 125 C (tt) | typical +-1 dB | core, limiter, comparator extracted | 6.68 to 7.44 dB |  |  |
+| Small-signal gain less gain at -10 dBm | within 1 dB | core, limiter, comparator extracted | 0.025 dB | 0.014 dB | 0.054 dB |
+| Gain at trim codes +31, -31 | 5 to 9 dB | core, limiter, comparator extracted | 7.16, 7.16 dB | 7.18, 7.18 dB | 6.93, 6.93 dB |
 | Offset after calibration, nominal | within 4 mV | core, limiter, comparator extracted | -0.033 mV | -0.051 mV | -0.018 mV |
-| Offset after calibration, 8 draws a corner | within 4 mV | core, limiter, comparator extracted | -0.46 to 0.48 mV | -0.89 to 0.93 mV | -0.96 to 0.12 mV |
-| Offset before trim, 8 draws a corner (printed) |  | core, limiter, comparator extracted | -6.03 to 4.93 mV | -5.80 to 4.49 mV | -6.81 to 6.04 mV |
+| Offset after calibration, 8 draws | within 4 mV | core, limiter, comparator extracted | -0.46 to 0.48 mV | -0.89 to 0.90 mV | -0.96 to 0.99 mV |
+| Offset before trim, 8 draws (printed) |  | core, limiter, comparator extracted | -6.03 to 4.93 mV | -5.88 to 4.49 mV | -6.80 to 6.04 mV |
 | Calibration time from reset release | 1 us | core, limiter, comparator extracted | 0.850 us | 0.850 us | 0.850 us |
 | Supply power, LO running | 30 mW | core, limiter, comparator extracted | 23.9 mW |  |  |
 | DAC span, smaller direction | 50 mV min | core, limiter, comparator extracted | 53.0 mV | 53.3 mV | 52.7 mV |
-| DAC step error at the latch, 16 and 8 LSB | 0.25 LSB | core, limiter, comparator extracted | 0.040 LSB | 0.031 LSB | 0.087 LSB |
-| Comparator offset at the IF pins, sigma of 8 draws | 0.5 mV | extracted comparator in the macro | 0.310 mV |  |  |
-| Latch-gate difference when auto-zero ends, 8 draws | within 5 mV | core, limiter, comparator extracted | -0.06 to 0.08 mV | -0.07 to 0.05 mV | -0.06 to 0.11 mV |
+| DAC step error at the latch, 16 and 8 LSB | 0.25 LSB | core, limiter, comparator extracted | 0.040 LSB | 0.031 LSB | 0.086 LSB |
+| Comparator offset at the IF pins, sigma of 8 draws | 0.5 mV | extracted comparator in the macro | 0.309 mV |  |  |
+| Latch-gate difference when auto-zero ends, 8 draws | within 5 mV | core, limiter, comparator extracted | -0.06 to 0.08 mV | -0.05 to 0.05 mV | -0.06 to 0.11 mV |
 | Highest HBT Vce at 3.6 V, -40 and 125 C | 1.5 V | core, limiter, comparator extracted | 1.35, 1.21 V | 1.36, 1.25 V | 1.34, 1.19 V |
 | Bias phase margin, smaller loop | 45 deg min | bias schematic | 71.1 deg | 71.6 deg | 69.5 deg |
 | Settle error 0.5 us after the supplies, 3.0 to 3.6 V | 1% | core, limiter, comparator extracted | 0.061% | 0.138% | 0.099% |
 | VCC current after a 10 us ramp | 4 mA min | core, limiter, comparator extracted | 7.24 mA | 6.59 mA | 7.95 mA |
 | Tail current after the ramp, and from zero current | 2 mA min | core, limiter, comparator extracted | 2.95, 2.95 mA | 2.70, 2.70 mA | 3.22, 3.22 mA |
 | Tail current from zero with 1 Mohm leakage, 125 C | 2 mA min | core, limiter, comparator extracted | 2.90 mA | 2.65 mA | 3.21 mA |
-| Model gain less transistor gain | within 0.5 dB | model and core, limiter, comparator extracted | +0.057 dB | +0.054 dB | +0.053 dB |
+| Tail current at the first timepoint, every operating-point run | 2 mA min | core, limiter, comparator extracted | 2.72 to 3.19 mA | 2.61 to 2.91 mA | 3.09 to 3.51 mA |
+| VCC current at the first timepoint, every operating-point run | 5.5 to 9.5 mA | core, limiter, comparator extracted | 6.94 to 7.50 mA | 6.50 to 6.74 mA | 7.79 to 8.14 mA |
+| VCC change before the first event, every operating-point run | within 1% | core, limiter, comparator extracted | 0.00 to 0.09% | 0.00 to 0.10% | 0.00 to 0.08% |
+| Model gain less transistor gain | within 0.5 dB | model and core, limiter, comparator extracted | +0.032 dB | +0.028 dB | +0.028 dB |
 | Logic bench failures (78 cases), unknown outputs after reset | 0, 0 | RTL and model | 0, 0 |  |  |
 | Flow: route violations, worst slack slow and fast, 5% derate | 0, 0 ns min | routed register | 0, +0.426 ns, +0.181 ns |  |  |
-| LO feedthrough, nominal (stretch) | -40 dBc | core, limiter, comparator extracted | -59.0 dBc | -59.9 dBc | -58.4 dBc |
-| LO feedthrough, 8 draws at code 0 (stretch) | -40 dBc | core, limiter, comparator extracted | -44.9 to -23.0 dBc |  |  |
-| DSB noise figure, .noise estimate (stretch) | 14 dB | core and comparator extracted, quad held | 7.85 dB | 8.10 dB | 7.68 dB |
+| LO feedthrough, nominal (stretch) | -40 dBc | core, limiter, comparator extracted | -59.0 dBc | -59.9 dBc | -58.6 dBc |
+| LO feedthrough, 8 draws at code 0 (stretch) | -40 dBc | core, limiter, comparator extracted | -44.8 to -23.1 dBc |  |  |
+| DSB noise figure, estimate with the quad switching (stretch) | 14 dB | core, limiter, comparator extracted | 8.31 dB | 7.69 dB | 9.20 dB |
+| DSB noise figure with the quad held switched (printed) |  | core, limiter, comparator extracted | 8.08 dB | 7.47 dB | 8.92 dB |
+| Conversion gain of the noise instants, from the source EMF (printed) |  | core, limiter, comparator extracted | 6.86 dB | 6.91 dB | 6.61 dB |
+| Smallest tail current over the noise instants | 2 mA min | core, limiter, comparator extracted | 2.95 mA | 2.70 mA | 3.22 mA |
 
 The gain spread goals (highest less typical, typical less lowest) are 0.28 and 0.47 dB against 1
-dB. The search now rounds to the nearest code: over the 24 transistor draws the offset after
-calibration is within 0.96 mV, against 2.28 mV when it truncated (CI run of 7a80150), and the
-model's yield record (`make yield`, 200 draws a corner, record of commit cd9e1da) ends every
-calibration within 4 mV, worst 1.87 mV at fast_hot, against 2.60 mV before (record of 7a80150).
-The plan's goal of 1.5 mV for every draw is met by the 24 transistor draws of this run, within
-the step error given below, but not by the model: 15 of its 600 draws end above it. Each such
-model draw has a comparator threshold of 0.63 mV or more, and the binary DAC's bit 0 runs 17 to
-36% above its mean step (model parameters of commit cd9e1da), which moves the decision levels
-off the midpoints; the unit-array DAC of the next phase removes the second cause. The
-calibration deck's 50 ps step cap itself leaves up to 0.46 mV of error in the offset after trim
-and up to 1.5 mV before it, against the same draws under a 10 ps cap, and one of the five runs
-redone that way ends one code apart (design notes, "The calibration figures carry step error").
+dB. The search rounds to the nearest code: over the 8 draws, each at the three corners, the
+offset after calibration is within 0.99 mV, against 2.28 mV when it truncated (CI run of
+7a80150), and the model's yield record (`make yield`, 200 draws a corner, record of commit
+cd9e1da) ends every calibration within 4 mV, worst 1.87 mV at fast_hot, against 2.60 mV before
+(record of 7a80150). The plan's goal of 1.5 mV for every draw is met by the transistor draws of
+this run, within the step error given below, but not by the model: 15 of its 600 draws end above
+it. Each such model draw has a comparator threshold of 0.63 mV or more, and the binary DAC's
+bit 0 runs 17 to 36% above its mean step (model parameters of commit cd9e1da), which moves the
+decision levels off the midpoints; the unit-array DAC of the next phase removes the second
+cause.
+
+Three figures depend on the simulator's step, and their errors were measured against finer runs
+of the same netlists (design notes, "Benches from the operating point"). The calibration deck's
+50 ps cap ends slow_cold draw 7 one code above a 5 ps run at `reltol=1e-4`, with the offset after
+trim 0.30 mV and before trim 1.69 mV off (earlier 10 ps runs of the ramped deck gave up to 0.46
+and 1.5 mV on five draws). The conversion deck's 25 ps cap reads the gain within 0.004 dB and
+the LO feedthrough within 0.33 dB of a 12.5 ps run. The stress deck's 32 steps an LO period read
+the highest Vce at slow_cold, -40 C at least 2.4 mV under a 128-step run, which had not itself
+converged (1.3627 V).
 
 The LO feedthrough over mismatch draws misses its stretch goal. Its ratio to the IF tone is about
 twice the RF pair's offset over the RF amplitude, so the row is limited by mismatch; the model's
-record (`make lo-feedthrough`, commit cd9e1da) gives a median of -29.8 dBc at tt. The noise figure is a .noise
-estimate with the quad held switched, scaled by pi^2/8 for folding; it does not yet include the
-quad's transition noise, so it reads low. Extraction merges repeated instances that share all
-their nets (the quad halves, the comparator's preamp halves), so each such group gets one
-mismatch draw in the macro runs; whether that widens or narrows the macro's mismatch spread
-against separate draws was not measured.
+record (`make lo-feedthrough`, commit cd9e1da) gives a median of -29.8 dBc at tt.
+
+The noise figure is a quasi-static `.noise` estimate, labelled so. The noise bench holds the quad
+at 32 instants of one LO period, taken from a transient of the limiter driving its own core, and
+averages `.noise` of the analog top without the limiter over the period, with the conversion gain
+from the signed `.ac` gain of the same instants and the source resistors at 290 K. The LO's own
+noise is left out, and in that bench alone the RF coupling is 100 pF a pin. The conversion gain
+of the instants is 0.30, 0.27 and 0.33 dB under the conversion bench's gain of the same run
+(tt, slow_cold, fast_hot), of which about 0.25 dB is the source divider at 10 MHz, so the
+quasi-static hold describes the quad within the 0.5 dB that the estimate is held to. The quad's
+switching noise adds 0.22 to 0.28 dB to the held-switch figure.
+
+Every bench that starts from the operating point reads the tail and VCC currents at its first
+timepoint and VCC again at least 50 ns later, before its first event, and own rows hold them in
+every run. The calibration bench's change of about 0.1% comes from reset turning auto-zero on.
+Extraction merges repeated instances that share all their nets (the quad halves, the
+comparator's preamp halves), so each such group gets one mismatch draw in the macro runs;
+whether that widens or narrows the macro's mismatch spread against separate draws was not
+measured.
 
 ## Run time
 
-The CI run above took 1567 s (26.1 minutes) of wall time, inside the 30-minute aim, and 175
-CPU-minutes of user time on 8 cores. The transistor runs of every configuration, faults
-included, come to about 174 CPU-minutes, against the 120 aimed at, so that budget is not met and stands in the pending list. Drawing the limiter
-and the comparator raised the cost of every macro run: one calibration run took 127 s on the
-schematics and 166 s on the simplified extractions, and a stress run about three times its
-schematic time (design notes, "Every finger a device", around commit 29632e0). On a 2-core machine the same work would need about 90 minutes (this run's CPU
-time over two cores; CI was not run on a 2-core machine), inside CI's 120-minute limit but with
-little margin. A second clean-clone run on commit a55f364, which after 0672fd8 changes only
-documents, the pending list, the end of `.ci/run` (it prints that list) and a check in the
-extraction's simplification (the netlists are the same), gave the same figures in 1543 s of wall
-time and 173 CPU-minutes of user time, 171 of them in transistor runs, again with SIGNOFF PASS on
-every configuration.
+The CI run above took 1576 s (26.3 minutes) of wall time, inside the 30-minute aim, and 159.3
+CPU-minutes of user time on 8 cores, inside the 190 CPU-minute bar. The transistor runs of every
+configuration, faults included, come to about 158 CPU-minutes by the table below, against the
+120 allowed and the 100 to 110 aimed at, so that budget is not met and stands in the pending
+list. On a 2-core machine the same work would need about 80 minutes (this run's CPU time over two
+cores; CI was not run on a 2-core machine).
 
 The table gives each bench's runs and their wall seconds, read from the times of the files in
 each run folder, with eight runs at once on eight cores, so each is close to the run's CPU time.
+The previous CI run (commit 0672fd8) is given beside it.
 
-| Configuration | Bench | Runs | Seconds | Per run |
-|---|---|---|---|---|
-| duccalmix | calibration | 27 | 3658 | 135 |
-| duccalmix | stress | 6 | 2193 | 365 |
-| duccalmix | conversion | 20 | 2058 | 103 |
-| duccalmix | model | 15 | 541 | 36 |
-| duccalmix | conversion_codes | 3 | 335 | 112 |
-| duccalmix | comparator | 8 | 285 | 36 |
-| duccalmix | dac | 3 | 268 | 89 |
-| duccalmix | fault dac_msb_as_bit3 (dac bench) | 3 | 248 | 83 |
-| duccalmix | dac_settling | 3 | 227 | 76 |
-| duccalmix | startup | 6 | 219 | 36 |
-| offset_comparator | comparator | 3 | 130 | 43 |
-| duccalmix | fault kick_gate_on_sense (startup bench) | 3 | 87 | 29 |
-| gilbert_core | core | 3 | 80 | 27 |
-| lo_limiter | limiter | 3 | 40 | 13 |
-| duccalmix | settle | 9 | 37 | 4 |
-| duccalmix | noise | 3 | 4 | 1 |
-| duccalmix | stability | 3 | 3 | 1 |
-| All | | 121 | 10413 (173.6 minutes) | |
+| Configuration | Bench | Runs | Seconds | Per run | Before |
+|---|---|---|---|---|---|
+| duccalmix | calibration | 27 | 2493 | 92 | 3658 |
+| duccalmix | stress | 6 | 2166 | 361 | 2193 |
+| duccalmix | conversion | 20 | 1531 | 77 | 2058 |
+| duccalmix | fault reference_held_at_zero (conversion bench) | 9 | 679 | 75 | |
+| duccalmix | model | 3 | 417 | 139 | 541 |
+| duccalmix | noise | 3 | 378 | 126 | 4 |
+| duccalmix | conversion_codes | 3 | 345 | 115 | 335 |
+| duccalmix | fault dac_msb_as_bit3 (dac bench) | 3 | 243 | 81 | 248 |
+| duccalmix | dac | 3 | 241 | 80 | 268 |
+| duccalmix | dac_settling | 3 | 239 | 80 | 227 |
+| duccalmix | startup | 6 | 206 | 34 | 219 |
+| duccalmix | comparator | 8 | 194 | 24 | 285 |
+| gilbert_core | core | 3 | 89 | 30 | 80 |
+| duccalmix | fault kick_gate_on_sense (startup bench) | 3 | 85 | 28 | 87 |
+| offset_comparator | comparator | 3 | 84 | 28 | 130 |
+| duccalmix | settle | 9 | 39 | 4 | 37 |
+| lo_limiter | limiter | 3 | 38 | 13 | 40 |
+| duccalmix | stability | 3 | 3 | 1 | 3 |
+| All | | 116 | 9470 (157.8 minutes) | | 10413 |
 
-The levers used (each old and new deck compared on the same circuits in the design notes) are
-KLU in every transient deck but the stress and noise decks, the calibration LO started 100 ns
-before auto-zero ends with the run ending at 1.75 us, the comparator's threshold found in one
-run, one 100 ns stress dwell at each LO level and code sign, a shorter DAC span run, the DAC
-settling run under a 1 ns cap until its first strobe, and the macro simulated on extractions
-with merged fingers. The calibration, stress and conversion decks on a pacer without
-breakpoints were faster but moved a code, a peak or the feedthrough, so they were not kept.
+The operating-point start cut the calibration and comparator runs by about a third, and the
+conversion runs by a quarter with a 25 ps cap in place of the step pacer. It saved little on the
+DAC and code benches, whose settle phase already ran under a 1 ns cap. The noise estimate with
+the quad switching (6 CPU-minutes) and the zero-current planted case (11) are new. The levers
+tried and not kept, each judged against a finer run of the same netlists, are a 50 ns stress
+dwell (half an IF period, which read the peak 3.2 and 5.2 mV under the finer runs), a 100 ps cap
+in calibration (it stalled at slow_cold and moved two codes at tt), and the LO feedthrough taken
+from the calibration draws (as much LO time added as it saves). The design notes give each
+deck's old and new figures.
 
 ## Use
 

@@ -69,50 +69,59 @@ model parameters of commit cd9e1da).
 
 ## Results
 
-The figures below come from one run: `.ci/run` on a clean clone of commit 0672fd8 with an empty
-HOME (8 cores, 2026-12-25), which ran `signoff run --release` on the configurations of the three
+The figures below come from one run: `.ci/run` on a clean clone of commit 47c53c1 with an empty
+HOME (8 cores, 2026-12-26), which ran `signoff run --release` on the configurations of the three
 drawn blocks and of the macro, each with SIGNOFF PASS. Typical is tt (3.3 V, 27 C); slow_cold is
 ss with worst-case passives and HBTs at 3.0 V and -40 C; fast_hot is ff with best-case passives
-and HBTs at 3.6 V and 125 C. The model rows are from the records of `make yield` and
-`make lo-feedthrough` on commit cd9e1da.
+and HBTs at 3.6 V and 125 C. Mismatch rows use 8 draws, each at the three corners. The model rows
+are from the records of `make yield` and `make lo-feedthrough` on commit cd9e1da.
 
 | Figure | Limit | Netlist | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | Core alone, gain with the LO at the quad bases | 5 to 9 dB | extracted core alone | 7.60 dB | 7.76 dB | 7.25 dB |
-| LO swing at the quad bases, -3 dBm, into the core | 200 mV min | extracted limiter and core | 292 mV | 294 mV | 284 mV |
+| LO swing at the quad bases, -3 dBm, into the core | 200 mV min | extracted limiter and core | 292 mV | 294 mV | 285 mV |
 | Comparator threshold after auto-zero, nominal | within 0.3 mV | extracted comparator | -0.146 mV | -0.084 mV | -0.182 mV |
-| Conversion gain, -30 dBm, trimmed (code 0) | 5 to 9 dB | core, limiter, comparator extracted | 7.13 dB | 7.15 dB | 6.91 dB |
-| Gain over 3.0 to 3.6 V and -40 to 125 C (tt) | typical +-1 dB | core, limiter, comparator extracted | 6.66 to 7.41 dB |  |  |
-| Small-signal gain less gain at -10 dBm | within 1 dB | core, limiter, comparator extracted | 0.026 dB | 0.014 dB | 0.056 dB |
-| Gain at trim codes +31, -31 | 5 to 9 dB | core, limiter, comparator extracted | 7.15, 7.16 dB | 7.17, 7.18 dB | 6.93, 6.93 dB |
+| Conversion gain, -30 dBm, trimmed (code 0) | 5 to 9 dB | core, limiter, comparator extracted | 7.16 dB | 7.17 dB | 6.94 dB |
+| Gain over 3.0 to 3.6 V and -40 to 125 C (tt) | typical +-1 dB | core, limiter, comparator extracted | 6.68 to 7.44 dB |  |  |
+| Small-signal gain less gain at -10 dBm | within 1 dB | core, limiter, comparator extracted | 0.025 dB | 0.014 dB | 0.054 dB |
+| Gain at trim codes +31, -31 | 5 to 9 dB | core, limiter, comparator extracted | 7.16, 7.16 dB | 7.18, 7.18 dB | 6.93, 6.93 dB |
 | Offset after calibration, nominal | within 4 mV | core, limiter, comparator extracted | -0.033 mV | -0.051 mV | -0.018 mV |
-| Offset after calibration, 8 draws a corner | within 4 mV | core, limiter, comparator extracted | -0.46 to 0.48 mV | -0.89 to 0.93 mV | -0.96 to 0.12 mV |
-| Offset before trim, 8 draws a corner (printed) |  | core, limiter, comparator extracted | -6.03 to 4.93 mV | -5.80 to 4.49 mV | -6.81 to 6.04 mV |
+| Offset after calibration, 8 draws | within 4 mV | core, limiter, comparator extracted | -0.46 to 0.48 mV | -0.89 to 0.90 mV | -0.96 to 0.99 mV |
+| Offset before trim, 8 draws (printed) |  | core, limiter, comparator extracted | -6.03 to 4.93 mV | -5.88 to 4.49 mV | -6.80 to 6.04 mV |
 | Calibration time from reset release | 1 us | core, limiter, comparator extracted | 0.850 us | 0.850 us | 0.850 us |
 | Supply power, LO running | 30 mW | core, limiter, comparator extracted | 23.9 mW |  |  |
 | DAC span, smaller direction | 50 mV min | core, limiter, comparator extracted | 53.0 mV | 53.3 mV | 52.7 mV |
-| DAC step error at the latch, 16 and 8 LSB | 0.25 LSB | core, limiter, comparator extracted | 0.040 LSB | 0.031 LSB | 0.087 LSB |
-| Comparator offset at the IF pins, sigma of 8 draws | 0.5 mV | extracted comparator in the macro | 0.310 mV |  |  |
-| Latch-gate difference when auto-zero ends, 8 draws | within 5 mV | core, limiter, comparator extracted | -0.06 to 0.08 mV | -0.07 to 0.05 mV | -0.06 to 0.11 mV |
+| DAC step error at the latch, 16 and 8 LSB | 0.25 LSB | core, limiter, comparator extracted | 0.040 LSB | 0.031 LSB | 0.086 LSB |
+| Comparator offset at the IF pins, sigma of 8 draws | 0.5 mV | extracted comparator in the macro | 0.309 mV |  |  |
+| Latch-gate difference when auto-zero ends, 8 draws | within 5 mV | core, limiter, comparator extracted | -0.06 to 0.08 mV | -0.05 to 0.05 mV | -0.06 to 0.11 mV |
 | Highest HBT Vce at 3.6 V, -40 and 125 C | 1.5 V | core, limiter, comparator extracted | 1.35, 1.21 V | 1.36, 1.25 V | 1.34, 1.19 V |
 | Bias phase margin, smaller loop | 45 deg min | bias schematic | 71.1 deg | 71.6 deg | 69.5 deg |
 | Settle error 0.5 us after the supplies, 3.0 to 3.6 V | 1% | core, limiter, comparator extracted | 0.061% | 0.138% | 0.099% |
 | VCC current after a 10 us ramp | 4 mA min | core, limiter, comparator extracted | 7.24 mA | 6.59 mA | 7.95 mA |
 | Tail current after the ramp, and from zero current | 2 mA min | core, limiter, comparator extracted | 2.95, 2.95 mA | 2.70, 2.70 mA | 3.22, 3.22 mA |
 | Tail current from zero with 1 Mohm leakage, 125 C | 2 mA min | core, limiter, comparator extracted | 2.90 mA | 2.65 mA | 3.21 mA |
-| Model gain less transistor gain | within 0.5 dB | model and core, limiter, comparator extracted | +0.057 dB | +0.054 dB | +0.053 dB |
+| Tail current at the first timepoint, every operating-point run | 2 mA min | core, limiter, comparator extracted | 2.72 to 3.19 mA | 2.61 to 2.91 mA | 3.09 to 3.51 mA |
+| VCC current at the first timepoint, every operating-point run | 5.5 to 9.5 mA | core, limiter, comparator extracted | 6.94 to 7.50 mA | 6.50 to 6.74 mA | 7.79 to 8.14 mA |
+| VCC change before the first event, every operating-point run | within 1% | core, limiter, comparator extracted | 0.00 to 0.09% | 0.00 to 0.10% | 0.00 to 0.08% |
+| Model gain less transistor gain | within 0.5 dB | model and core, limiter, comparator extracted | +0.032 dB | +0.028 dB | +0.028 dB |
 | Logic bench failures (78 cases), unknown outputs after reset | 0, 0 | RTL and model | 0, 0 |  |  |
 | Flow: route violations, worst slack slow and fast, 5% derate | 0, 0 ns min | routed register | 0, +0.426 ns, +0.181 ns |  |  |
-| LO feedthrough, nominal (stretch) | -40 dBc | core, limiter, comparator extracted | -59.0 dBc | -59.9 dBc | -58.4 dBc |
-| LO feedthrough, 8 draws at code 0 (stretch) | -40 dBc | core, limiter, comparator extracted | -44.9 to -23.0 dBc |  |  |
-| DSB noise figure, .noise estimate (stretch) | 14 dB | core and comparator extracted, quad held | 7.85 dB | 8.10 dB | 7.68 dB |
+| LO feedthrough, nominal (stretch) | -40 dBc | core, limiter, comparator extracted | -59.0 dBc | -59.9 dBc | -58.6 dBc |
+| LO feedthrough, 8 draws at code 0 (stretch) | -40 dBc | core, limiter, comparator extracted | -44.8 to -23.1 dBc |  |  |
+| DSB noise figure, estimate with the quad switching (stretch) | 14 dB | core, limiter, comparator extracted | 8.31 dB | 7.69 dB | 9.20 dB |
+| DSB noise figure with the quad held switched (printed) |  | core, limiter, comparator extracted | 8.08 dB | 7.47 dB | 8.92 dB |
+| Conversion gain of the noise instants, from the source EMF (printed) |  | core, limiter, comparator extracted | 6.86 dB | 6.91 dB | 6.61 dB |
+| Smallest tail current over the noise instants | 2 mA min | core, limiter, comparator extracted | 2.95 mA | 2.70 mA | 3.22 mA |
 | Offset after calibration, 200 draws a corner | within 4 mV | model | 200 within, worst 1.65 mV | 200 within, 1.47 mV | 200 within, 1.87 mV |
 | LO feedthrough, 200 draws (stretch, printed) | -40 dBc | model | median -29.8, worst -14.3 dBc | median -32.1, worst -20.5 dBc | median -26.3, worst -14.4 dBc |
 
 The gain spread across supply and temperature is +0.28 and -0.47 dB around the typical value.
 The block rows hold each drawn block alone: the limiter's swing at -3 dBm into the drawn core, and
 the comparator's threshold after auto-zero on its nominal extraction, where the clock's coupling
-into one latch output leaves about 0.12 mV of margin at fast_hot.
+into one latch output leaves about 0.12 mV of margin at fast_hot. The calibration offsets carry
+the step error that the README gives (up to 0.30 mV after trim and 1.69 mV before it, and one
+code on one draw, against a 5 ps run), and the highest Vce reads at least 2.4 mV low at
+slow_cold, -40 C.
 
 ## Curves
 
@@ -164,15 +173,17 @@ as the transistor rows: the core with the quad held by DC and the RF stepped (Gm
 offset, the IF network and the switching curve), the limiter driving the core (the LO at the quad
 bases, hence eta, and the IF offset with the quad switching), the DAC into IF nodes held at their
 operating level (the ten sink weights and the half sink) and the comparator block (its threshold). It then runs the
-model and the transistor conversion bench and prints the difference of the two gains.
+model and the transistor conversion bench and prints the difference of the two gains. The
+conversion and comparator runs start from the operating point; the three block runs of
+`model/blocks` still ramp the supplies, which the pending list carries.
 
 The gains of the CI run above:
 
 | Corner | Model | Transistors | Difference | eta | Gm | RL |
 |---|---|---|---|---|---|---|
-| tt | 7.188 dB | 7.131 dB | +0.057 dB | 0.998 | 7.96 mS | 483 ohm |
-| slow_cold | 7.201 dB | 7.147 dB | +0.054 dB | 0.999 | 7.53 mS | 523 ohm |
-| fast_hot | 6.967 dB | 6.914 dB | +0.053 dB | 0.994 | 8.30 mS | 445 ohm |
+| tt | 7.188 dB | 7.156 dB | +0.032 dB | 0.998 | 7.96 mS | 483 ohm |
+| slow_cold | 7.201 dB | 7.173 dB | +0.028 dB | 0.999 | 7.53 mS | 523 ohm |
+| fast_hot | 6.967 dB | 6.939 dB | +0.028 dB | 0.994 | 8.30 mS | 445 ohm |
 
 The LO reaches the quad bases at 0.30 V differential peak with edges steep enough that eta is
 within 0.6% of one, so the gain is set by Gm times RL and the IF network's 0.5 to 0.7 dB loss at
@@ -195,7 +206,7 @@ the sign-magnitude search and the HALF output, with its registers on the falling
 the strobe gated from the clock. In the macro benches it runs in Icarus through ngspice's d_cosim, with kit buffers
 on both sides of the bridges.
 
-| Check | Result (clean-clone CI of commit 0672fd8) |
+| Check | Result (clean-clone CI of commit 47c53c1) |
 |---|---|
 | Self-checking bench around the model (78 cases: zero, code centres, the nearest code away from the decision levels, beyond full scale, random offsets, resets in mid-search, HALF from the first magnitude trial to DONE) | 0 failures |
 | Reset test in Icarus, from an all-X start, with and without the clock | 0 unknown outputs |

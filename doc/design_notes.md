@@ -343,7 +343,7 @@ Failures met while building the first cut, each with its cause and fix. Figures 
   full-supply operating point by dynamic gmin stepping, which the first cut's schematic did not
   (Whole macro, above). Every macro bench but settle, startup and stress now starts from it with
   both supplies as DC sources, and so do the block benches of the core, the limiter and the
-  comparator. The operating point is not the reset state, because d_cosim's outputs start at
+  comparator; the model bench's three block runs still ramp, which the pending list carries. The operating point is not the reset state, because d_cosim's outputs start at
   zero, so the calibration bench holds RST_N low from the start and releases it on the second
   clock edge (100 ns), and the LO starts at 250 ns, 100 ns before auto-zero ends. Each macro
   bench reads the tail and VCC currents at its first timepoint and VCC again at least 50 ns
@@ -436,12 +436,13 @@ Failures met while building the first cut, each with its cause and fix. Figures 
 - **A dead reference voids an operating-point run.** With the bias block's supply pin on VSS
   the operating point failed at slow_cold (KLU) and at tt and slow_cold (Sparse); with the
   core's tail line on VSS it failed at all three corners. An initial condition that holds the
-  bias core at zero current gives values at tt (tail under 0.001 mA, VCC 0.25 to 0.33 mA at all
-  nine supply and temperature points) and at slow_cold, but fails the operating point at
-  fast_hot, and the same start with `uic` stalled at fast_hot 40 ps in. A zero-current tail
-  therefore either voids the run or fails the first-point rows, and the planted case
-  `reference_held_at_zero` is aimed at the conversion rows over supply and temperature at tt,
-  where every run gives a value.
+  bias core's nodes at their zero-current values gives values at tt and slow_cold but fails the
+  operating point at fast_hot, and the same start with `uic` stalled at fast_hot 40 ps in, so a
+  zero tail either voids the run or fails the first-point rows. Holding only the PTAT and CTAT
+  mirror gate lines 0.4 V under VCC gives a tail of 0.0001, 0.0000003 and 0.022 mA at the first
+  timepoint (tt, slow_cold, fast_hot) and runs to the end at every corner, where the reference
+  has started again and the gain reads 7.15, 7.08 and 6.89 dB, inside its rows. That is the
+  planted case `reference_held_at_zero`, which the first-point rows catch and the gain rows do not.
 
 ## Benches and tools
 
