@@ -372,7 +372,7 @@ row that covers it. A figure names the run that made it.
      - Stretch row ``noise_figure_db`` on ``nf_dsb_db``, with ``nf_held_dsb_db`` and ``gc_db``
        printed beside it: 8.31, 7.69 and 9.20 dB at tt, slow_cold and fast_hot, with Gc 0.27 to
        0.33 dB under the conversion bench's gain of the same run (clean-clone CI of commit
-       47c53c1).
+       b785fe2).
    * - R35
      - A printed first-point current stops nothing: a zero-current or half-started reference
        still trims to near zero and passes every calibration row, and a fallback operating point
@@ -386,7 +386,7 @@ row that covers it. A figure names the run that made it.
        planted case ``reference_held_at_zero`` holds the bias's mirror gate lines near VCC
        through an initial condition on the conversion bench, so the tail starts near zero while
        the gain rows still pass, and fails ``conversion_op_tail_ma``. In the clean-clone CI of
-       commit 47c53c1 the first-point tail current was 2.61 to 3.51 mA and the VCC current 6.50
+       commit b785fe2 the first-point tail current was 2.61 to 3.51 mA and the VCC current 6.50
        to 8.14 mA over 59 runs.
    * - R36
      - The noise estimate's formula was wrong four ways: ``.noise`` gives only the gain's
@@ -408,8 +408,8 @@ row that covers it. A figure names the run that made it.
        and an aim of 100 to 110. The levers taken are the operating-point start and the 25 ps
        conversion deck; a 50 ns stress dwell and a 100 ps calibration cap, judged against finer
        runs, were not kept.
-     - The CI run's user time and per-bench table in the README: 1576 s and 159.3 CPU-minutes
-       (clean-clone CI of commit 47c53c1), about 158 of them in transistor runs, so the bar is
+     - The CI run's user time and per-bench table in the README: 1415 s and 159.3 CPU-minutes
+       (clean-clone CI of commit b785fe2), about 157 of them in transistor runs, so the bar is
        met and the 120 CPU-minute budget is not, which stays in the pending list.
    * - R38
      - An enable mode that turns every VCC current off would hold HBTs above 1.5 V for as long as

@@ -28,7 +28,7 @@ wire loads, and the analog top is not yet drawn as one cell.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit 47c53c1 with an empty
+Every figure below comes from one run: `.ci/run` on a clean clone of commit b785fe2 with an empty
 HOME, on this 8-core machine on 2026-12-26. It ran `signoff run --release` on the configurations
 of the three drawn blocks and of the macro, and each ended SIGNOFF PASS. Each block row is on
 that block's own extraction, loaded by its neighbours. The macro figures ("extracted blocks")
@@ -121,43 +121,45 @@ measured.
 
 ## Run time
 
-The CI run above took 1576 s (26.3 minutes) of wall time, inside the 30-minute aim, and 159.3
+The CI run above took 1415 s (23.6 minutes) of wall time, inside the 30-minute aim, and 159.3
 CPU-minutes of user time on 8 cores, inside the 190 CPU-minute bar. The transistor runs of every
-configuration, faults included, come to about 158 CPU-minutes by the table below, against the
+configuration, faults included, come to about 157 CPU-minutes by the table below, against the
 120 allowed and the 100 to 110 aimed at, so that budget is not met and stands in the pending
 list. On a 2-core machine the same work would need about 80 minutes (this run's CPU time over two
-cores; CI was not run on a 2-core machine).
+cores; CI was not run on a 2-core machine). An earlier clean-clone run of commit 47c53c1, whose
+planted zero-current case ran nine conversion runs in place of three, gave the same figures in
+1576 s and 159.3 CPU-minutes.
 
 The table gives each bench's runs and their wall seconds, read from the times of the files in
 each run folder, with eight runs at once on eight cores, so each is close to the run's CPU time.
-The previous CI run (commit 0672fd8) is given beside it.
+The clean-clone CI run of commit 0672fd8, before the operating-point start, is given beside it.
 
 | Configuration | Bench | Runs | Seconds | Per run | Before |
 |---|---|---|---|---|---|
-| duccalmix | calibration | 27 | 2493 | 92 | 3658 |
-| duccalmix | stress | 6 | 2166 | 361 | 2193 |
-| duccalmix | conversion | 20 | 1531 | 77 | 2058 |
-| duccalmix | fault reference_held_at_zero (conversion bench) | 9 | 679 | 75 | |
-| duccalmix | model | 3 | 417 | 139 | 541 |
-| duccalmix | noise | 3 | 378 | 126 | 4 |
-| duccalmix | conversion_codes | 3 | 345 | 115 | 335 |
-| duccalmix | fault dac_msb_as_bit3 (dac bench) | 3 | 243 | 81 | 248 |
-| duccalmix | dac | 3 | 241 | 80 | 268 |
-| duccalmix | dac_settling | 3 | 239 | 80 | 227 |
-| duccalmix | startup | 6 | 206 | 34 | 219 |
-| duccalmix | comparator | 8 | 194 | 24 | 285 |
-| gilbert_core | core | 3 | 89 | 30 | 80 |
-| duccalmix | fault kick_gate_on_sense (startup bench) | 3 | 85 | 28 | 87 |
-| offset_comparator | comparator | 3 | 84 | 28 | 130 |
-| duccalmix | settle | 9 | 39 | 4 | 37 |
-| lo_limiter | limiter | 3 | 38 | 13 | 40 |
+| duccalmix | calibration | 27 | 2561 | 95 | 3658 |
+| duccalmix | stress | 6 | 2244 | 374 | 2193 |
+| duccalmix | conversion | 20 | 1587 | 79 | 2058 |
+| duccalmix | model | 3 | 447 | 149 | 541 |
+| duccalmix | noise | 3 | 411 | 137 | 4 |
+| duccalmix | conversion_codes | 3 | 399 | 133 | 335 |
+| duccalmix | fault dac_msb_as_bit3 (dac bench) | 3 | 252 | 84 | 248 |
+| duccalmix | dac | 3 | 249 | 83 | 268 |
+| duccalmix | comparator | 8 | 242 | 30 | 285 |
+| duccalmix | dac_settling | 3 | 237 | 79 | 227 |
+| duccalmix | fault reference_held_at_zero (conversion bench) | 3 | 232 | 77 | |
+| duccalmix | startup | 6 | 202 | 34 | 219 |
+| duccalmix | fault kick_gate_on_sense (startup bench) | 3 | 95 | 32 | 87 |
+| offset_comparator | comparator | 3 | 94 | 31 | 130 |
+| gilbert_core | core | 3 | 93 | 31 | 80 |
+| lo_limiter | limiter | 3 | 39 | 13 | 40 |
+| duccalmix | settle | 9 | 38 | 4 | 37 |
 | duccalmix | stability | 3 | 3 | 1 | 3 |
-| All | | 116 | 9470 (157.8 minutes) | | 10413 |
+| All | | 112 | 9422 (157.0 minutes) | | 10413 |
 
 The operating-point start cut the calibration and comparator runs by about a third, and the
 conversion runs by a quarter with a 25 ps cap in place of the step pacer. It saved little on the
 DAC and code benches, whose settle phase already ran under a 1 ns cap. The noise estimate with
-the quad switching (6 CPU-minutes) and the zero-current planted case (11) are new. The levers
+the quad switching (7 CPU-minutes) and the zero-current planted case (4) are new. The levers
 tried and not kept, each judged against a finer run of the same netlists, are a 50 ns stress
 dwell (half an IF period, which read the peak 3.2 and 5.2 mV under the finer runs), a 100 ps cap
 in calibration (it stalled at slow_cold and moved two codes at tt), and the LO feedthrough taken

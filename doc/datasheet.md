@@ -69,7 +69,7 @@ model parameters of commit cd9e1da).
 
 ## Results
 
-The figures below come from one run: `.ci/run` on a clean clone of commit 47c53c1 with an empty
+The figures below come from one run: `.ci/run` on a clean clone of commit b785fe2 with an empty
 HOME (8 cores, 2026-12-26), which ran `signoff run --release` on the configurations of the three
 drawn blocks and of the macro, each with SIGNOFF PASS. Typical is tt (3.3 V, 27 C); slow_cold is
 ss with worst-case passives and HBTs at 3.0 V and -40 C; fast_hot is ff with best-case passives
@@ -206,7 +206,7 @@ the sign-magnitude search and the HALF output, with its registers on the falling
 the strobe gated from the clock. In the macro benches it runs in Icarus through ngspice's d_cosim, with kit buffers
 on both sides of the bridges.
 
-| Check | Result (clean-clone CI of commit 47c53c1) |
+| Check | Result (clean-clone CI of commit b785fe2) |
 |---|---|
 | Self-checking bench around the model (78 cases: zero, code centres, the nearest code away from the decision levels, beyond full scale, random offsets, resets in mid-search, HALF from the first magnitude trial to DONE) | 0 failures |
 | Reset test in Icarus, from an all-X start, with and without the clock | 0 unknown outputs |

@@ -343,9 +343,10 @@ Failures met while building the first cut, each with its cause and fix. Figures 
   full-supply operating point by dynamic gmin stepping, which the first cut's schematic did not
   (Whole macro, above). Every macro bench but settle, startup and stress now starts from it with
   both supplies as DC sources, and so do the block benches of the core, the limiter and the
-  comparator; the model bench's three block runs still ramp, which the pending list carries. The operating point is not the reset state, because d_cosim's outputs start at
-  zero, so the calibration bench holds RST_N low from the start and releases it on the second
-  clock edge (100 ns), and the LO starts at 250 ns, 100 ns before auto-zero ends. Each macro
+  comparator; the model bench's three block runs still ramp, which the pending list carries.
+  The operating point is not the reset state, because d_cosim's outputs start at zero, so the
+  calibration bench holds RST_N low from the start and releases it on the second clock edge
+  (100 ns), and the LO starts at 250 ns, 100 ns before auto-zero ends. Each macro
   bench reads the tail and VCC currents at its first timepoint and VCC again at least 50 ns
   later, before its first event; own rows hold them at every corner, supply, temperature and
   draw that the bench runs.
@@ -442,7 +443,8 @@ Failures met while building the first cut, each with its cause and fix. Figures 
   mirror gate lines 0.4 V under VCC gives a tail of 0.0001, 0.0000003 and 0.022 mA at the first
   timepoint (tt, slow_cold, fast_hot) and runs to the end at every corner, where the reference
   has started again and the gain reads 7.15, 7.08 and 6.89 dB, inside its rows. That is the
-  planted case `reference_held_at_zero`, which the first-point rows catch and the gain rows do not.
+  planted case `reference_held_at_zero`, which the first-point rows catch and the gain rows do
+  not.
 
 ## Benches and tools
 
