@@ -113,7 +113,10 @@ switching noise adds 0.22 to 0.28 dB to the held-switch figure.
 
 Every bench that starts from the operating point reads the tail and VCC currents at its first
 timepoint and VCC again at least 50 ns later, before its first event, and own rows hold them in
-every run. The calibration bench's change of about 0.1% comes from reset turning auto-zero on.
+every run. The calibration bench's VCC current changes by about 0.1% between its two readings,
+against under 0.00001% in the other benches; there the register's outputs start at zero at
+the operating point and take their reset values after it, and the change was not traced
+further.
 Extraction merges repeated instances that share all their nets (the quad halves, the
 comparator's preamp halves), so each such group gets one mismatch draw in the macro runs;
 whether that widens or narrows the macro's mismatch spread against separate draws was not
