@@ -365,7 +365,9 @@ Failures met while building the first cut, each with its cause and fix. Figures 
   mV (old) and +0.296 mV (new) and the offset before trim off by +1.52 mV (old) and +1.69 mV
   (new). The new deck is kept: its code and trimmed offset are no further off than the old
   deck's, and the printed offset before trim carries about 1.5 mV of step error in either deck,
-  which the README states.
+  which the README states. The same reference on slow_cold draw 5, where the offset before trim
+  moved by 0.24 mV, found no operating point with Sparse at `reltol=1e-4` either, so that draw
+  has no reference.
 - **Comparator bench.** The threshold search now starts from the operating point and ends
   auto-zero at 250 ns. Over the 8 draws at tt the thresholds agree within 0.004 mV, and the
   nominal slow_cold one moved from -0.084 to -0.127 mV in the macro's configuration; the block's
