@@ -338,7 +338,6 @@ Failures met while building the first cut, each with its cause and fix. Figures 
   5 ns instead of 10 ns, with which its six runs finish (2 ns also finished them).
 
 ## Benches from the operating point
-
 - **The macro's operating point converges.** On the drawn blocks, ngspice finds the macro's
   full-supply operating point by dynamic gmin stepping, which the first cut's schematic did not
   (Whole macro, above). Every macro bench but settle, startup and stress now starts from it with
@@ -369,26 +368,26 @@ Failures met while building the first cut, each with its cause and fix. Figures 
   moved by 0.24 mV, found no operating point with Sparse at `reltol=1e-4` either, so that draw
   has no reference.
 - **Comparator bench.** The threshold search now starts from the operating point and ends
-  auto-zero at 250 ns. Over the 8 draws at tt the thresholds agree within 0.004 mV, and the
-  nominal slow_cold one moved from -0.084 to -0.127 mV in the macro's configuration; the block's
-  own configuration reads the three corners within 0.00001 mV. The 8 draws took 196 s against
-  285 s of user time.
-- **Core and limiter benches.** On their own configurations the core's gain agrees within
-  0.0001 dB at the three corners, its compression within 0.0016 dB and its LO feedthrough within
-  0.07 dB, and the limiter's swing within 0.2 mV and its edge within 0.15 ps. Neither run got
-  cheaper (their settle phase already ran under a 1 ns cap); they were moved so that no bench
-  claims a ramp that it no longer needs.
-
-- **Conversion, codes and DAC benches.** Each starts from the operating point, reads the
-  supply current again at 55 ns, starts its first event at 60 ns and keeps every later event at
-  its old distance, so each waveform is the ramped deck's shifted by 640 ns. With KLU at the
-  default reltol, gmin stepping found the point on all 20 conversion netlists and at the three
-  corners of the others (tail 2.70 to 3.22 mA, VCC 6.59 to 7.95 mA, drift within 1e-5 %). With
-  `reltol=1e-4` it failed at slow_cold and at tt, 3.0 V, 125 C, and Sparse with that reltol and
-  a `.nodeset` of every node from the default-reltol point failed at slow_cold as well. Old
-  against new deck on the same netlists at tt and slow_cold: gain at codes +31 and -31 within
-  0.004 dB (97.6 s against 115.2 s at tt), DAC span within 0.002 mV (72.5 s against 79.8 s),
-  DAC step error within 0.0007 LSB (69.7 s against 74.5 s).
+  auto-zero at 250 ns (old and new deck by `signoff sim` on commit ff2aff3 with the change).
+  Over the 8 draws at tt the thresholds agree within 0.004 mV, and the nominal slow_cold one moved from
+  -0.084 to -0.127 mV in the macro's configuration; the block's own configuration reads the three
+  corners within 0.00001 mV. The 8 draws took 196 s against 285 s of user time.
+- **Core and limiter benches.** On their own configurations (the same way, at the three corners)
+  the core's gain agrees within 0.0001 dB at the three corners, its compression within 0.0016 dB
+  and its LO feedthrough within 0.07 dB, and the limiter's swing within 0.2 mV and its edge within
+  0.15 ps. Neither run got cheaper (their settle phase already ran under a 1 ns cap); they were
+  moved so that no bench claims a ramp that it no longer needs.
+- **Conversion, codes and DAC benches.** Figures from `signoff sim` on commit ff2aff3 with the
+  change, old decks from copies. Each starts from the operating point, reads the supply current
+  again at 55 ns, starts its first event at 60 ns and keeps every later event at its old distance,
+  so each waveform is the ramped deck's shifted by 640 ns. With KLU at the default reltol, gmin
+  stepping found the point on all 20 conversion netlists and at the three corners of the others
+  (tail 2.70 to 3.22 mA, VCC 6.59 to 7.95 mA, drift within 1e-5 %). With `reltol=1e-4` it failed
+  at slow_cold and at tt, 3.0 V, 125 C, and Sparse with that reltol and a `.nodeset` of every node
+  from the default-reltol point failed at slow_cold as well. Old against new deck on the same
+  netlists at tt and slow_cold: gain at codes +31 and -31 within 0.004 dB (97.6 s against 115.2 s
+  at tt), DAC span within 0.002 mV (72.5 s against 79.8 s), DAC step error within 0.0007 LSB (69.7 s
+  against 74.5 s).
 - **Conversion deck step.** At the default reltol, the 1 ns cap with the step pacer moved the
   LO feedthrough at tt from -58.98 to -57.26 dBc; with `reltol=1e-4` the same deck read the
   ramped deck's figures to the last digit, so the start itself moved nothing. The reference is
@@ -401,10 +400,11 @@ Failures met while building the first cut, each with its cause and fix. Figures 
   reference's own 0.7 to 0.84 dB step. The deck keeps that cap: 71.9 s against 95.1 s at tt
   and 79.0 s against 107.0 s at slow_cold. The gain reads about 0.024 dB higher than before
   for that reason, and the model bench's gain error at tt is 0.032 dB.
-- **Calibration on a 100 ps cap (tried, not kept).** From the operating point a 100 ps cap took
-  52 to 56 s a run at tt against about 95 s, but all nine slow_cold runs stopped 22 ns after
-  the LO start ('timestep too small' on the bias replica HBT), and at tt draws 4 and 5 ended at
-  codes 2 and 2 where the 50 ps deck ends at 3 and 1.
+- **Calibration on a 100 ps cap (tried, not kept).** On commit 9ccf393's netlists (`signoff sim
+  --corner tt,slow_cold --samples 8`, deck copied), from the operating point a 100 ps cap took 52
+  to 56 s a run at tt against about 95 s, but all nine slow_cold runs stopped 22 ns after the LO
+  start ('timestep too small' on the bias replica HBT), and at tt draws 4 and 5 ended at codes 2
+  and 2 where the 50 ps deck ends at 3 and 1.
 - **Stress on a 50 ns dwell (tried, not kept).** One 50 ns dwell at each LO level and code sign
   would end the run at 1.0 us. Old and new deck ran on the same netlists at 3.6 V (commit
   ff2aff3 with the change, decks copied), with references of the old stimulus at 64 and 128
