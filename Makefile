@@ -2,8 +2,9 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 IVERILOG ?= iverilog
 CONFIG = signoff/duccalmix.toml
-DRAWN = gilbert_core lo_limiter offset_comparator
-GDS = $(DRAWN:%=build/layout/%.gds)
+DRAWN = gilbert_core lo_limiter offset_comparator offset_dac bias
+TOP = duccalmix_analog
+GDS = $(DRAWN:%=build/layout/%.gds) build/layout/$(TOP).gds
 SIMPLE = $(DRAWN:%=build/extracted/%.simple.spice)
 
 .PHONY: all rtl layout logic test test-layout layout-rules layout-png check main flow model-params mismatch yield lo-feedthrough datasheet-runs datasheet-plots clean
@@ -17,11 +18,21 @@ build/offset_search.vvp: rtl/offset_search.sv
 	$(IVERILOG) -g2012 -o $@ $<
 
 # The kit's PCells need the klayout module, which $(PYTHON_EXE) has.
-layout: $(GDS) $(SIMPLE)
+layout: $(GDS) $(SIMPLE) build/layout/$(TOP).lef
 
 build/layout/%.gds: layout/%.py layout/drawing.py
 	mkdir -p build/layout
 	PYTHONPYCACHEPREFIX=build/pycache $(PYTHON_EXE) layout/$*.py $@
+
+# The bias and the DAC draw with the comparator's Board and Mos helpers.
+build/layout/bias.gds build/layout/offset_dac.gds: layout/offset_comparator.py
+
+# The analog top reads each block's GDS and places it.
+build/layout/$(TOP).gds: layout/$(TOP).py layout/drawing.py $(DRAWN:%=build/layout/%.gds)
+	PYTHONPYCACHEPREFIX=build/pycache $(PYTHON_EXE) layout/$(TOP).py $@
+
+build/layout/$(TOP).lef: build/layout/$(TOP).gds scripts/lef_abstract.py
+	$(PYTHON_EXE) scripts/lef_abstract.py $< $(TOP) $@
 
 # The macro runs on each block's extraction with its MOS fingers merged, its shorted dummies
 # dropped and the schematic's selft settings back on its HBTs: one device a finger made every
@@ -31,7 +42,7 @@ build/extracted/%.simple.spice: build/layout/%.gds circuits/%.sp scripts/simplif
 	$(PYTHON) scripts/simplify_extraction.py build/extracted/$*.spice circuits/$*.sp $@
 
 # The layout tests need klayout, which only $(PYTHON_EXE) has.
-LAYOUT_TESTS = tests/test_layout_rules.py
+LAYOUT_TESTS = tests/test_layout_rules.py tests/test_lef_abstract.py
 PLAIN_TESTS = $(filter-out $(LAYOUT_TESTS),$(wildcard tests/test_*.py))
 
 # Logic bench and reset test in Icarus
@@ -46,21 +57,21 @@ test: rtl logic test-layout
 test-layout:
 	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) -m unittest -v $(LAYOUT_TESTS)
 
-# LU.b and the wide-line spacing rules on every drawn block
+# LU.b and the wide-line spacing rules on every drawn block and the top
 layout-rules: layout
-	for cell in $(DRAWN); do \
+	for cell in $(DRAWN) $(TOP); do \
 	  echo "$$cell:"; $(PYTHON_EXE) scripts/layout_rules.py build/layout/$$cell.gds $$cell || exit 1; \
 	done
 
 layout-png: layout
-	for cell in $(DRAWN); do \
+	for cell in $(DRAWN) $(TOP); do \
 	  $(PYTHON_EXE) scripts/layout_png.py build/layout/$$cell.gds $$cell doc/$${cell}_layout.png || exit 1; \
 	done
 
 # Tests first, then the whole sign-off of every configuration against the release
 # bars, so that an open row fails as well as SIGNOFF FAIL.
 check: test layout-rules
-	status=0; for config in $(DRAWN) duccalmix; do \
+	status=0; for config in $(DRAWN) $(TOP) duccalmix; do \
 	  signoff run signoff/$$config.toml --release || status=1; \
 	done; exit $$status
 

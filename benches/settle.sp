@@ -62,14 +62,9 @@ let vbn_error_pct = 100*abs(vbn_settle - vbn_final)/abs(vbn_final)
 let tail_error_pct = 100*abs(tail_settle - tail_final)/abs(tail_final)
 let tail_ma = tail_final*1e3
 
-* One expression, so that a missing value leaves the figure undefined
-let errors = vector(6)
-let errors[0] = vbq_error_pct
-let errors[1] = vbrf_error_pct
-let errors[2] = vblo_error_pct
-let errors[3] = vbt_error_pct
-let errors[4] = vbn_error_pct
-let errors[5] = tail_error_pct
+* compose leaves the figure undefined when any error is missing, where a vector filled
+* element by element kept its initial 0 to 5 and printed 5.
+compose errors values vbq_error_pct vbrf_error_pct vblo_error_pct vbt_error_pct vbn_error_pct tail_error_pct
 let settle_error_pct = vecmax(errors)
 echo "vbq_error_pct = $&vbq_error_pct"
 echo "vbrf_error_pct = $&vbrf_error_pct"

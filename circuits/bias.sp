@@ -80,19 +80,19 @@ XMPCE ctat_gate ctat_gate VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=5p ad=5p ps=20
 XCF follower_gate VSS cap_cmim w=11.5u l=11.5u        ; 0.2 pF, dominant pole of the Vbe follower loop
 
 * VBN
-XMPNP VBN ptat_gate VCC VCC sg13_hv_pmos w=40u l=4u ng=1 as=20p ad=20p ps=80.6u pd=80.6u  ; 4 units of each share, 50 uA
-XMPNC VBN ctat_gate VCC VCC sg13_hv_pmos w=40u l=4u ng=1 as=20p ad=20p ps=80.6u pd=80.6u
+XMPNP VBN ptat_gate VCC VCC sg13_hv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u  ; 4 units of each share, 50 uA
+XMPNC VBN ctat_gate VCC VCC sg13_hv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
 XMNN VBN VBN VSS VSS sg13_hv_nmos w=10u l=2u ng=1 as=5p ad=5p ps=20.6u pd=20.6u
 
 * TAIL REPLICA
 * The follower closes the loop around the replica, so the tail base current never
 * reaches the 375 uA leg. The capacitor on the high-impedance drain sets the dominant pole.
-XMPRP replica_drain ptat_gate VCC VCC sg13_hv_pmos w=300u l=4u ng=1 as=150p ad=150p ps=600.6u pd=600.6u  ; 30 units of each share, 375 uA
-XMPRC replica_drain ctat_gate VCC VCC sg13_hv_pmos w=300u l=4u ng=1 as=150p ad=150p ps=600.6u pd=600.6u
-XMCR replica_drain cascode_high replica_collector VSS sg13_hv_nmos w=40u l=0.5u ng=1 as=20p ad=20p ps=80.6u pd=80.6u  ; collector 0.8 to 1.2 V
+XMPRP replica_drain ptat_gate VCC VCC sg13_hv_pmos w=300u l=4u ng=30 as=60p ad=57p ps=332u pd=311.4u  ; 30 units of each share, 375 uA
+XMPRC replica_drain ctat_gate VCC VCC sg13_hv_pmos w=300u l=4u ng=30 as=60p ad=57p ps=332u pd=311.4u
+XMCR replica_drain cascode_high replica_collector VSS sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u  ; collector 0.8 to 1.2 V
 XQR replica_collector VBT replica_emitter VSS npn13G2 Nx=2    ; one tail device
 XRR replica_emitter VSS VSS rppd w=2u l=1u b=0
-XMB VCC replica_drain VBT VSS sg13_hv_nmos w=20u l=1u ng=1 as=10p ad=10p ps=40.6u pd=40.6u
+XMB VCC replica_drain VBT VSS sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
 XMBS VBT VBN VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=1p ad=1p ps=4.6u pd=4.6u  ; 10 uA follower bias
 XCR replica_drain VSS cap_cmim w=50u l=50u                ; 3.7 pF, settles in 6 ns without ringing
 
@@ -107,14 +107,42 @@ XMSU kick VSS VCC VCC sg13_hv_pmos w=0.5u l=10u ng=1 as=0.25p ad=0.25p ps=1.6u p
 XMSI ptat_gate kick kick_source VSS sg13_hv_nmos w=1u l=4u ng=1 as=0.5p ad=0.5p ps=2.6u pd=2.6u
 XRSI kick_source VSS VSS rppd w=1u l=20u b=0              ; limits the kick current
 
-* WIRE LOADS
-XCW1 VBQ VSS cparasitic c=20f
-XCW2 VBRF VSS cparasitic c=20f
-XCW3 VBLO VSS cparasitic c=20f
-XCW4 VBT VSS cparasitic c=20f
-XCW5 VBN VSS cparasitic c=20f
-XCW6 ptat_gate VSS cparasitic c=20f
-XCW7 ctat_gate VSS cparasitic c=20f
-XCW8 replica_drain VSS cparasitic c=20f
+* DUMMIES
+* A ring of HBTs round the 2:16 array, a unit at each end of the mirror row and a strip
+* at each end of the divider, R1 and R2 rows, each with all its terminals on one supply.
+XDQ1 VSS VSS VSS VSS npn13G2 Nx=1
+XDQ2 VSS VSS VSS VSS npn13G2 Nx=1
+XDQ3 VSS VSS VSS VSS npn13G2 Nx=1
+XDQ4 VSS VSS VSS VSS npn13G2 Nx=1
+XDQ5 VSS VSS VSS VSS npn13G2 Nx=1
+XDQ6 VSS VSS VSS VSS npn13G2 Nx=1
+XDQ7 VSS VSS VSS VSS npn13G2 Nx=1
+XDQ8 VSS VSS VSS VSS npn13G2 Nx=1
+XDQ9 VSS VSS VSS VSS npn13G2 Nx=1
+XDQ10 VSS VSS VSS VSS npn13G2 Nx=1
+XDQ11 VSS VSS VSS VSS npn13G2 Nx=1
+XDQ12 VSS VSS VSS VSS npn13G2 Nx=1
+XDQ13 VSS VSS VSS VSS npn13G2 Nx=1
+XDQ14 VSS VSS VSS VSS npn13G2 Nx=1
+XDQ15 VSS VSS VSS VSS npn13G2 Nx=1
+XDQ16 VSS VSS VSS VSS npn13G2 Nx=1
+XDQ17 VSS VSS VSS VSS npn13G2 Nx=1
+XDQ18 VSS VSS VSS VSS npn13G2 Nx=1
+XDQ19 VSS VSS VSS VSS npn13G2 Nx=1
+XDQ20 VSS VSS VSS VSS npn13G2 Nx=1
+XDQ21 VSS VSS VSS VSS npn13G2 Nx=1
+XDQ22 VSS VSS VSS VSS npn13G2 Nx=1
+XDQ23 VSS VSS VSS VSS npn13G2 Nx=1
+XDQ24 VSS VSS VSS VSS npn13G2 Nx=1
+XDQ25 VSS VSS VSS VSS npn13G2 Nx=1
+XDQ26 VSS VSS VSS VSS npn13G2 Nx=1
+XDP1 VCC VCC VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+XDP2 VCC VCC VCC VCC sg13_hv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+XDRD1 VSS VSS VSS rppd w=2u l=12u b=0
+XDRD2 VSS VSS VSS rppd w=2u l=12u b=0
+XDR1A VSS VSS VSS rppd w=2u l=24u b=3
+XDR1B VSS VSS VSS rppd w=2u l=24u b=3
+XDR2A VSS VSS VSS rppd w=1u l=31.8u b=9
+XDR2B VSS VSS VSS rppd w=1u l=31.8u b=9
 
 .ends bias

@@ -13,12 +13,4 @@ XCMP VCC VDDL VSS IFP IFN STROBE AZ VBN DEC offset_comparator
 XCIFP IFP VSS cap_cmim w=57u l=57u
 XCIFN IFN VSS cap_cmim w=57u l=57u
 
-* WIRE LOADS
-* Bias lines run the length of the macro; the IF pins also reach the comparator.
-XCWT VBT VSS cparasitic c=40f
-XCWN VBN VSS cparasitic c=60f
-XCWQ VBQ VSS cparasitic c=30f
-XCWR VBRF VSS cparasitic c=30f
-XCWIP IFP VSS cparasitic c=40f
-XCWIN IFN VSS cparasitic c=40f
 .ends duccalmix_analog

@@ -30,15 +30,84 @@ XLHN VCC VSS HNL HNB HN HNX dac_level_up
 XLHD VCC VSS HALFB HALF HD HDX dac_level_up
 
 * SINKS
-* 0.7 um of the bias diode's 5 uA/um gives the 3.5 uA LSB, 1.7 mV on the IF node.
-* l=2u keeps the output resistance high at the 2.2 V drain.
-XM4 K4 VBN VSS VSS sg13_hv_nmos w=11.2u l=2u ng=2 as=3.4p ad=2.8p ps=14.4u pd=11.6u
-XM3 K3 VBN VSS VSS sg13_hv_nmos w=5.6u l=2u ng=1 as=2.8p ad=2.8p ps=12.2u pd=12.2u
-XM2 K2 VBN VSS VSS sg13_hv_nmos w=2.8u l=2u ng=1 as=1.4p ad=1.4p ps=6.6u pd=6.6u
-XM1 K1 VBN VSS VSS sg13_hv_nmos w=1.4u l=2u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XM0 K0 VBN VSS VSS sg13_hv_nmos w=0.7u l=2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
-XMH1 KH VBN KHM VSS sg13_hv_nmos w=0.7u l=2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u  ; LSB unit, so the width error is shared
-XMH2 KHM VBN VSS VSS sg13_hv_nmos w=0.7u l=2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u  ; second unit in series halves the current
+* One unit sink repeated: 31 in binary groups on K0..K4 and two in series for the half LSB.
+* A single 0.7 um finger mirrors the bias diode's 5 uA/um about 18% high (4.2 uA at l=2u, tt),
+* so the unit is drawn at l=2.2u for 3.7 uA, close to the 3.6 uA a unit of the old wide MSB
+* sinks gave; the span stays near 54 mV. The long gate also keeps the output resistance high
+* at the 2.2 V drain.
+XU0 K0 VBN VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+
+XU1_0 K1 VBN VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XU1_1 K1 VBN VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+
+XU2_0 K2 VBN VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XU2_1 K2 VBN VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XU2_2 K2 VBN VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XU2_3 K2 VBN VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+
+XU3_0 K3 VBN VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XU3_1 K3 VBN VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XU3_2 K3 VBN VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XU3_3 K3 VBN VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XU3_4 K3 VBN VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XU3_5 K3 VBN VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XU3_6 K3 VBN VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XU3_7 K3 VBN VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+
+XU4_0 K4 VBN VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XU4_1 K4 VBN VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XU4_2 K4 VBN VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XU4_3 K4 VBN VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XU4_4 K4 VBN VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XU4_5 K4 VBN VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XU4_6 K4 VBN VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XU4_7 K4 VBN VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XU4_8 K4 VBN VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XU4_9 K4 VBN VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XU4_10 K4 VBN VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XU4_11 K4 VBN VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XU4_12 K4 VBN VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XU4_13 K4 VBN VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XU4_14 K4 VBN VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XU4_15 K4 VBN VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+
+XMH1 KH VBN KHM VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u  ; the LSB unit, so the width error is shared
+XMH2 KHM VBN VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u  ; second unit in series halves the current
+
+* DUMMY RING
+* Every terminal on VSS, so LVS drops them as shorted devices.
+XDU0 VSS VSS VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XDU1 VSS VSS VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XDU2 VSS VSS VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XDU3 VSS VSS VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XDU4 VSS VSS VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XDU5 VSS VSS VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XDU6 VSS VSS VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XDU7 VSS VSS VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XDU8 VSS VSS VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XDU9 VSS VSS VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XDU10 VSS VSS VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XDU11 VSS VSS VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XDU12 VSS VSS VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XDU13 VSS VSS VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XDU14 VSS VSS VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XDU15 VSS VSS VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XDU16 VSS VSS VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XDU17 VSS VSS VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XDU18 VSS VSS VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XDU19 VSS VSS VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XDU20 VSS VSS VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XDU21 VSS VSS VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XDU22 VSS VSS VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XDU23 VSS VSS VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XDU24 VSS VSS VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XDU25 VSS VSS VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XDU26 VSS VSS VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XDU27 VSS VSS VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XDU28 VSS VSS VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XDU29 VSS VSS VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XDU30 VSS VSS VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
+XDU31 VSS VSS VSS VSS sg13_hv_nmos w=0.7u l=2.2u ng=1 as=0.35p ad=0.35p ps=2.4u pd=2.4u
 
 * MAGNITUDE STEERING
 * A bit that is off dumps to VCC, so its sink never leaves saturation.
@@ -64,9 +133,6 @@ XHP IFP HP KH VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u    
 XHN IFN HN KH VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u    ; the LSB's switch, ample for 2 uA
 XHD VCC HD KH VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u    ; the LSB's switch, ample for 2 uA
 
-* WIRE LOADS
-XCWS SUM VSS cparasitic c=20f
-XCWB VBN VSS cparasitic c=20f
 .ends offset_dac
 
 * dac_level_up: VDDL to VCC, true and complement outputs
