@@ -37,9 +37,13 @@ build/layout/$(TOP).lef: build/layout/$(TOP).gds scripts/lef_abstract.py
 # The macro runs on each block's extraction with its MOS fingers merged, its shorted dummies
 # dropped and the schematic's selft settings back on its HBTs: one device a finger made every
 # macro run about a third slower, and extraction drops selft.
+# In the bias, whose nets are all DC, couplings under 1 fF go to ground: among its 50 nets they
+# doubled the Sparse factor time of the stress runs.
+GROUND_bias = --ground-below 1e-15
+
 build/extracted/%.simple.spice: build/layout/%.gds circuits/%.sp scripts/simplify_extraction.py
 	signoff extract signoff/$*.toml $*
-	$(PYTHON) scripts/simplify_extraction.py build/extracted/$*.spice circuits/$*.sp $@
+	$(PYTHON) scripts/simplify_extraction.py build/extracted/$*.spice circuits/$*.sp $@ $(GROUND_$*)
 
 # The layout tests need klayout, which only $(PYTHON_EXE) has.
 LAYOUT_TESTS = tests/test_layout_rules.py tests/test_lef_abstract.py
@@ -99,15 +103,16 @@ model-params: rtl layout
 	done; for pid in $$pids; do wait $$pid || exit 1; done
 	$(PYTHON) model/records.py params build/model-params model/params
 
-# A sample whose simulation stops makes signoff sim exit non-zero; records.py keeps it
-# as a failed draw and fails if fewer than 4 samples a bench finished.
+# A sample whose simulation stops, or a row missed at a corner that the configuration does not
+# hold it at, makes signoff sim exit non-zero; records.py keeps a stopped sample as a failed draw
+# and fails if fewer than 4 samples a bench finished.
 mismatch: rtl layout
 	rm -rf build/mismatch
 	for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) model_draw --corner $$corner --samples $(MISMATCH_SAMPLES) \
-	    --out build/mismatch/$$corner; \
+	    --out build/mismatch/$$corner || echo "mismatch: model_draw at $$corner exited non-zero"; \
 	  signoff sim $(CONFIG) comparator --corner $$corner --samples $(MISMATCH_SAMPLES) \
-	    --out build/mismatch/comparator_$$corner; \
+	    --out build/mismatch/comparator_$$corner || echo "mismatch: comparator at $$corner exited non-zero"; \
 	done
 	$(PYTHON) model/records.py sigmas build/mismatch model/records/mismatch_sigmas.csv
 

@@ -67,33 +67,50 @@ def db(ratio):
     return 20.0 * math.log10(ratio)
 
 
-def conversion_figures(path, small, large, span, rf=450e6, lo=440e6, reference_ohm=100.0):
-    """Gain, compression, LO feedthrough and RF level from a record of the IF and RF pin voltages."""
+def read_conversion(path):
     time, columns = read_wrdata(path)
     if len(columns) != 2:
         raise SpectrumError(f"{path}: {len(columns)} signals, expected the IF and the RF differences")
-    intermediate, radio = columns
-    figures = {}
-    for window, start in (("small", small), ("large", large)):
-        if_amplitude, _ = tone(time, intermediate, rf - lo, start, span)
-        rf_amplitude, _ = tone(time, radio, rf, start, span)
-        inside = (time >= start) & (time <= start + span)
-        swing = 0.5 * (radio[inside].max() - radio[inside].min())
-        if rf_amplitude < 0.5 * swing or rf_amplitude == 0.0:
-            raise SpectrumError(f"{path}: the RF signal in the {window} window is not a {rf:g} Hz tone")
-        figures[window] = (if_amplitude, rf_amplitude)
-    if_small, rf_small = figures["small"]
-    if_large, rf_large = figures["large"]
+    return time, columns[0], columns[1]
+
+
+def window_tones(path, time, intermediate, radio, window, start, span, rf, lo):
+    """IF and RF amplitudes over one window, with a check that the RF column holds the RF tone."""
+    if_amplitude, _ = tone(time, intermediate, rf - lo, start, span)
+    rf_amplitude, _ = tone(time, radio, rf, start, span)
+    inside = (time >= start) & (time <= start + span)
+    swing = 0.5 * (radio[inside].max() - radio[inside].min())
+    if rf_amplitude < 0.5 * swing or rf_amplitude == 0.0:
+        raise SpectrumError(f"{path}: the RF signal in the {window} window is not a {rf:g} Hz tone")
+    return if_amplitude, rf_amplitude
+
+
+def small_signal_figures(path, small, span, rf=450e6, lo=440e6, reference_ohm=100.0):
+    """Gain, LO feedthrough and RF level from one small-signal window of the IF and RF pin voltages."""
+    time, intermediate, radio = read_conversion(path)
+    if_small, rf_small = window_tones(path, time, intermediate, radio, "small", small, span, rf, lo)
     feedthrough, _ = tone(time, intermediate, lo, small, span)
-    gain = db(if_small / rf_small)
-    gain_large = db(if_large / rf_large)
     return {
-        "gain_db": gain,
-        "gain_large_db": gain_large,
-        "gain_drop_db": gain - gain_large,
+        "gain_db": db(if_small / rf_small),
         "lo_feedthrough_dbc": db(feedthrough / if_small),
         "rf_level_dbm": 10.0 * math.log10(rf_small ** 2 / 2.0 / reference_ohm / 1e-3),
         "if_level_mv": 1e3 * if_small,
+    }
+
+
+def conversion_figures(path, small, large, span, rf=450e6, lo=440e6, reference_ohm=100.0):
+    """Gain, compression, LO feedthrough and RF level from a record of the IF and RF pin voltages."""
+    figures = small_signal_figures(path, small, span, rf, lo, reference_ohm)
+    time, intermediate, radio = read_conversion(path)
+    if_large, rf_large = window_tones(path, time, intermediate, radio, "large", large, span, rf, lo)
+    gain_large = db(if_large / rf_large)
+    return {
+        "gain_db": figures["gain_db"],
+        "gain_large_db": gain_large,
+        "gain_drop_db": figures["gain_db"] - gain_large,
+        "lo_feedthrough_dbc": figures["lo_feedthrough_dbc"],
+        "rf_level_dbm": figures["rf_level_dbm"],
+        "if_level_mv": figures["if_level_mv"],
     }
 
 
@@ -111,12 +128,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--data", required=True, help="wrdata record, relative to SIGNOFF_DIR when set")
     parser.add_argument("--span", type=float, default=200e-9, help="window length, s")
-    parser.add_argument("cases", nargs="+", help="[PREFIX:]SMALL,LARGE window starts, s")
+    parser.add_argument("--small", type=float, help="start of the one small-signal window, s, in place of cases")
+    parser.add_argument("cases", nargs="*", help="[PREFIX:]SMALL,LARGE window starts, s")
     options = parser.parse_args(argv)
+    if (options.small is None) == (not options.cases):
+        parser.error("give either --small or one or more cases")
 
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), options.data)
     try:
         results = []
+        if options.small is not None:
+            results.extend(small_signal_figures(path, options.small, options.span).items())
         for case in options.cases:
             prefix, small, large = parse_case(case)
             figures = conversion_figures(path, small, large, options.span)

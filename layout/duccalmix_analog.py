@@ -31,7 +31,7 @@ def snap(value, grid=0.005):
 class Block:
     """A drawn block read from its own GDS and placed once; pins are in the top's coordinates."""
 
-    def __init__(self, top, name, x, bottom, flip=False, left=None):
+    def __init__(self, top, name, x, bottom, flip=False, right=None):
         options = db.LoadLayoutOptions()
         options.cell_conflict_resolution = db.LoadLayoutOptions.CellConflictResolution.RenameCell
         source = db.Layout()
@@ -39,8 +39,8 @@ class Block:
         cell = top.layout.create_cell(name)
         cell.copy_tree(source.cell(name))
         extent = cell.dbbox()
-        if left is not None:
-            x = left - extent.left
+        if right is not None:
+            x = right - extent.right
         y = bottom + extent.top if flip else bottom - extent.bottom
         transform = db.DCplxTrans(1.0, 0.0, flip, x, y)
         top.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(0, flip, x, y)))
@@ -161,10 +161,10 @@ def build():
     core = Block(top, "gilbert_core", 0.0, limiter.box.top + CORE_GAP)
     comparator = Block(top, "offset_comparator", 0.0, core.box.top + IF_GAP, flip=True)
     column = comparator.box.left - CHANNEL
-    bias = Block(top, "bias", 0.0, 0.0, left=column - 234.02)
+    bias = Block(top, "bias", 0.0, 0.0, right=column)
     if_rows = {"IFP": core.box.top + 5.0, "IFN": core.box.top + 8.0}
     dac_bottom = if_rows["IFN"] + 4.5
-    dac = Block(top, "offset_dac", 0.0, dac_bottom, flip=True, left=column - 47.3)
+    dac = Block(top, "offset_dac", 0.0, dac_bottom, flip=True, right=column)
     core_y = core.box.bottom
     straps = []
 

@@ -18,7 +18,8 @@ UNITS = [
 UNIT_NETS = {"4": ("K4", "VSS"), "3": ("K3", "VSS"), "2": ("K2", "VSS"), "1": ("K1", "VSS"),
              "0": ("K0", "VSS"), "h": ("KH", "KHM"), "m": ("KHM", "VSS"), "d": ("VSS", "VSS")}
 
-UNIT_LENGTH = 2.2
+UNIT_WIDTH = 1.4
+UNIT_LENGTH = 3.8
 UNIT_PITCH = UNIT_LENGTH + 1.3
 ARRAY_LEFT = 2.5
 COLUMNS = len(UNITS[0].split()) + 2
@@ -298,11 +299,11 @@ def build(counts):
         for column, symbol in enumerate(line.split()):
             drain, source = UNIT_NETS[symbol]
             gate = "VSS" if symbol == "d" else "VBN"
-            device(board, router, channel, "nmosHV", 0.7, UNIT_LENGTH, 1, ARRAY_LEFT + column * UNIT_PITCH, a_row,
+            device(board, router, channel, "nmosHV", UNIT_WIDTH, UNIT_LENGTH, 1, ARRAY_LEFT + column * UNIT_PITCH, a_row,
                    (drain, source), gate, False)
-        oxide(board, ARRAY_LEFT - 0.5, a_row - 0.95, ARRAY_LEFT + (COLUMNS - 1) * UNIT_PITCH + UNIT_LENGTH + 1.45, a_row + 1.3)
+        oxide(board, ARRAY_LEFT - 0.5, a_row - 0.95, ARRAY_LEFT + (COLUMNS - 1) * UNIT_PITCH + UNIT_LENGTH + 1.45, a_row + UNIT_WIDTH + 0.6)
         router.ring[channel].add("VSS")
-        bases[channel] = a_row + 1.4
+        bases[channel] = a_row + UNIT_WIDTH + 0.7
         y = bases[channel] + array_height
     top_edge = snap(y + 1.3)
 

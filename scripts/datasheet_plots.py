@@ -21,7 +21,7 @@ from spectrum import SpectrumError, read_wrdata, tone  # noqa: E402
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 SWEEP_LEVELS_DBM = [-30, -20, -15, -10, -7, -5, -3, 0]
 SWEEP_START, SWEEP_STEP = 120e-9, 150e-9
-TRANSISTORS = "transistors, analog top with the extracted core, limiter and comparator"
+TRANSISTORS = "transistors, analog top on the five extracted blocks"
 
 
 class PlotError(Exception):

@@ -90,6 +90,19 @@ class ConversionTest(unittest.TestCase):
         self.assertAlmostEqual(figures["lo_feedthrough_dbc"], -40.0, delta=0.1)
         self.assertAlmostEqual(figures["rf_level_dbm"], -30.0, delta=0.05)
 
+    def test_known_small_signal_figures(self):
+        self.record(if_small=0.02828, if_large=0.2, feedthrough=0.0002828)
+        figures = spectrum.small_signal_figures(self.path, 100e-9, 200e-9)
+        self.assertEqual(sorted(figures), ["gain_db", "if_level_mv", "lo_feedthrough_dbc", "rf_level_dbm"])
+        self.assertAlmostEqual(figures["gain_db"], 6.02, delta=0.05)
+        self.assertAlmostEqual(figures["lo_feedthrough_dbc"], -40.0, delta=0.1)
+        self.assertAlmostEqual(figures["if_level_mv"], 28.28, delta=0.05)
+
+    def test_small_window_past_record_fails(self):
+        self.record(if_small=0.02828, if_large=0.2)
+        with self.assertRaisesRegex(spectrum.SpectrumError, "outside the record"):
+            spectrum.small_signal_figures(self.path, 600e-9, 200e-9)
+
     def test_swapped_columns_fail(self):
         self.record(if_small=0.02828, if_large=0.2)
         time, (intermediate, radio) = spectrum.read_wrdata(self.path)
@@ -143,6 +156,30 @@ class CommandTest(unittest.TestCase):
         figures = dict(line.split(" = ") for line in result.stdout.splitlines())
         self.assertAlmostEqual(float(figures["one_gain_db"]), 6.02, delta=0.05)
         self.assertAlmostEqual(float(figures["two_gain_db"]), 0.0, delta=0.05)
+
+    def test_small_window_alone(self):
+        with tempfile.TemporaryDirectory() as folder:
+            time = uneven_time(400e-9, count=40000)
+            radio = 0.01414 * np.sin(2 * math.pi * 450e6 * time)
+            intermediate = 0.02828 * np.sin(2 * math.pi * 10e6 * time)
+            write_record(os.path.join(folder, "record.dat"), time, intermediate, radio)
+            result = self.run_command(folder, "--data", "record.dat", "--span", "100e-9", "--small", "200e-9")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+        self.assertAlmostEqual(float(figures["gain_db"]), 6.02, delta=0.05)
+        self.assertNotIn("gain_drop_db", figures)
+
+    def test_small_window_with_cases_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result = self.run_command(folder, "--data", "record.dat", "--small", "200e-9", "100e-9,400e-9")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("either --small or", result.stderr)
+
+    def test_no_window_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result = self.run_command(folder, "--data", "record.dat")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("either --small or", result.stderr)
 
     def test_garbled_case_fails(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -15,16 +15,31 @@ successive-approximation loop trims the output offset through a current DAC on t
                                                (auto-zero, strobe)   CLK, RST_N, AZ, DONE
 ```
 
-Three blocks are drawn with the kit's PCells by short klayout.db scripts in `layout/`: the
-Gilbert core (`gilbert_core`: RF pair, tail, degeneration, quad, loads and dummies), the LO
-limiter (`lo_limiter`) and the offset comparator (`offset_comparator`, with the kit's gates copied
-from its GDS). Each is signed off alone in its own configuration, and every macro figure below is
-simulated on their extractions. The bias and the trim DAC are still schematics with estimated
-wire loads, and the analog top is not yet drawn as one cell.
+![duccalmix_analog](doc/duccalmix_analog_layout.png)
 
-| gilbert_core, 105 um by 86 um | lo_limiter, 117 um by 129 um | offset_comparator, 129 um by 156 um |
+The analog top (`duccalmix_analog`) is drawn as one cell of 409 um by 407 um (0.167 mm2) and
+signed off as a whole: DRC, LVS of every block and the wiring between them, capacitance
+extraction, a LEF abstract (`build/layout/duccalmix_analog.lef`, written by
+`scripts/lef_abstract.py`) and its conversion gain from the extracted top. Its five blocks are
+drawn with the kit's PCells by short klayout.db scripts in `layout/`, the DAC and the comparator
+with the kit's gates copied from its GDS, and each is signed off alone in its own configuration:
+the Gilbert core (`gilbert_core`: RF pair, tail, degeneration, quad, loads and dummies), the LO
+limiter (`lo_limiter`), the offset comparator (`offset_comparator`), the trim DAC (`offset_dac`,
+31 unit sinks and the half-LSB pair in a common-centroid array) and the bias (`bias`). The top
+script reads each block's GDS and places it: the limiter under the core, the comparator over it,
+and the bias, the DAC and the two 5 pF IF capacitors in the left column. The LO pair runs on
+Metal5 from the limiter straight up into the middle of the core, crossing the RF tracks at right
+angles, and VCC and VSS run on TopMetal2 straps to spines at the right and left edges. The
+register is not part of the analog top; its routed GDS joins the macro later.
+
+| Pin | Edge | Metal |
 |---|---|---|
-| ![gilbert_core](doc/gilbert_core_layout.png) | ![lo_limiter](doc/lo_limiter_layout.png) | ![offset_comparator](doc/offset_comparator_layout.png) |
+| LOP, LON | bottom | Metal4 |
+| RFP, RFN | right | Metal3 |
+| IFP, IFN | left | Metal3 |
+| STROBE, AZ, DEC, C5 to C0, HALF | top | Metal2 |
+| VDDL | top | Metal4 |
+| VCC, VSS | top, on the right and left spines | TopMetal2 |
 
 ## Results
 
@@ -204,14 +219,14 @@ reset.
 
 `signoff` is a required tool, installed on the machine; only its last line SIGNOFF PASS is a
 sign-off. The commands below do their own set-up (the Icarus build of the register and the GDS of
-the core).
+the blocks).
 
     make main            # the whole macro at tt: calibration from reset, then conversion, figures printed
     make test            # the project's tests, the logic bench and the generated-bench checks
     make check           # make test, then signoff run --release on every configuration (what CI runs)
-    make layout          # build/layout/CELL.gds for every drawn block, and the simplified extraction the macro runs on
-    make layout-rules    # the LU.b and wide-line spacing measurement on every drawn block's GDS
-    make layout-png      # doc/CELL_layout.png from every drawn block's GDS
+    make layout          # build/layout/CELL.gds for every drawn block and the analog top, the top's LEF, and the simplified extractions the macro runs on
+    make layout-rules    # the LU.b and wide-line spacing measurement on every drawn block's GDS and the top's
+    make layout-png      # doc/CELL_layout.png from every drawn block's GDS and the top's
     make logic           # the self-checking logic bench around the model and the reset test, in Icarus
     make flow            # the register through the stock OpenROAD flow, timed at slow and fast
     make model-params    # the model bench at the three corners; writes model/params
@@ -243,8 +258,8 @@ The crossing runs, which are not part of CI, are listed with their figures in
 | benches | ngspice decks for signoff, their sources, and the measurement scripts |
 | benches/blocks | block benches used while designing |
 | benches/crossings | configurations of the crossing runs, run by hand outside CI |
-| layout | klayout.db scripts that draw gilbert_core, lo_limiter and offset_comparator with the kit's PCells, and their shared drawing helpers |
-| scripts | generators of the stress and stability benches, the layout-rule measurement, the extraction simplifier, the layout pictures and the datasheet plots |
+| layout | klayout.db scripts that draw every block with the kit's PCells and assemble the analog top from their GDS, and their shared drawing helpers |
+| scripts | generators of the stress and stability benches, the layout-rule measurement, the extraction simplifier, the LEF abstract, the layout pictures and the datasheet plots |
 | signoff | configuration, locked limits and the pending list |
 | tests | tests of the measurement scripts and generated files, and the planted faults |
-| doc | datasheet and its plots, design review, design notes, crossing runs and the layout picture |
+| doc | datasheet and its plots, design review, design notes, crossing runs and the layout pictures |

@@ -308,6 +308,99 @@ Failures met while building the first cut, each with its cause and fix. Figures 
   both under the 0.5 mV of the row; the last CI run (old deck, old schematic) gave 0.194 mV. The
   split latch input pair and the new draws were not separated, so the rise is not explained.
 
+## Layout of the trim DAC
+
+- **Narrow units track the bias diode poorly.** One w=0.7u l=2u finger mirrors the bias
+  diode's 5 uA/um about 18% high: 4.22 uA at tt against 3.59 uA for each 0.7 um of the old
+  w=11.2u ng=2 MSB sink, in a DC deck of 50 uA into the w=10u l=2u VBN diode with the drains at
+  2.5 V. The old binary DAC had that excess on its bit 0 alone; with l=2u units every bit took it,
+  and the macro's DAC span at tt read 62.1 mV against the 53.0 mV of the last CI run. Units at
+  l=2.2u gave 3.69 uA at tt, but the clean-clone CI of commit 1e0c466 then read the span at
+  49.7 mV at fast_hot (under the 50 mV limit) and 61.4 mV at slow_cold, because the narrow
+  finger's excess moves with the corner: 3.66, 4.17 and 3.34 uA at tt, ss at -40 C and ff at
+  125 C in the same DC deck (2.2 V drains), against 3.57, 3.59 and 3.55 uA for a 0.7 um share of
+  the old wide sink. A wider, longer unit tracks: w=1.4u l=3.8u gives 3.60, 3.59 and 3.62 uA,
+  and within 1% at ss and ff at the other temperature as well, so the units are drawn that way.
+  The macro's dac bench then reads 53.6, 53.1 and 53.9 mV at tt, slow_cold and fast_hot
+  (`signoff sim` of the dac bench at each corner, on the tree of this change). The DAC is
+  70 um by 79 um against 47 um by 73 um with the narrow units.
+- **Tie row under the array.** The first array row sat 0.5 um above the tie row's bottom, so its
+  poly strap landed on the ptap; DRC reported contact, TGO and pSD errors, and Magic's extraction
+  ran for over 13 CPU-minutes without finishing. With the row 1.5 um above the tie row both are
+  clean and the extraction takes about a second.
+- **NWell and pSD of the level shifters.** Inside thick oxide the NWell must enclose the VCC tap
+  by 0.62 um (NW.e1), and separate pSD boxes at a 2.2 um pitch broke pSD.b. The NWell is wider
+  and one pSD band covers the PMOS row. The first top cell was built from an earlier GDS that
+  still had the narrow NWell, and the top's DRC found the same two NW.e1 errors there.
+- **Short tracks and an open source.** Tracks of single-pin nets broke the Metal3 minimum area,
+  so every track is at least 0.4 um long, and LVS left the last level-shifter PMOS source open
+  because the tap row's metal stopped short of it.
+- **DC sweep after the transient.** In the dac_steps bench a DC sweep of the codes run after the
+  transient read 2.71 mV a step and 18 LSB of DNL at tt; run before it, 2.02 mV and 0.01 LSB
+  (w=0.7u l=2u units). The sweep runs first, and the cause was not traced.
+- **Comparator load.** The dac_steps bench loads the IF pins with the comparator's input filter
+  alone (the 7.5 um rppd and the 50 by 50 um cmim a side), because with AZ high the comparator's
+  auto-zero switch shorts its inputs, which is not the state during a decision.
+
+## Layout of the bias
+
+- **Stall on the extracted bias.** Magic's extraction drops the schematic's `selft=0`, so the
+  block's own row runs with self-heating on, and with `method=gear` alone the fast_hot run at
+  3.0 V stopped 150 ns after the ramp ('timestep too small' on a Q2 unit). With `reltol=1e-4` it
+  runs through (0.35%, against 0.34% with the trapezoidal rule). The macro runs the simplified
+  extraction, which puts `selft=0` back on its 18 HBTs.
+- **A figure after an aborted run.** The first bias_taps deck built its largest error in a
+  vector filled element by element, and an aborted run printed `settle_error_pct = 5`. It now
+  uses `compose`, which leaves the figure undefined; the macro's settle bench had the same
+  pattern (its comment claimed otherwise) and was changed the same way. The bench also ends in an
+  error when the tail current is under 2 mA, which a run with the bar raised to 4 mA showed as
+  nine runs with no value.
+- **Thick oxide and ties.** Separate thick-oxide boxes sat under 0.86 um apart (TGO.e) and one
+  crossed a ptap (TGO.a); one box now covers the NMOS group and one each PMOS row. The PMOS rows
+  had ntaps only at their ends, over 20 um from some P+ (LU.a), so an ntap strip runs under each
+  row's gate straps, with the NWell grown for NW.e1.
+- **Gate contact beside short devices.** A side gate contact 0.45 um left of the fingers of the
+  0.5 um devices crowded the strip landings; the comparator's net-aware spacing check caught it
+  before DRC, and the contact moved to 0.9 um.
+- **Schematic for LVS.** The wide PMOS are drawn as 30 and 4 fingers and the schematic gives
+  their ng; the dummy HBT ring, the end units of the mirror row and the end strips are in the
+  schematic with all terminals on one supply, and LVS drops them. Extraction merges the two Q1
+  units into one Nx=2 device, and the 16 Q2 units stay separate.
+- **Wire loads gone.** With the estimated wire loads removed and the dummies added, the
+  stability bench's schematic bias reads 71.10, 72.46 and 69.51 degrees at tt, slow_cold and
+  fast_hot, against 71.10, 71.63 and 69.51 before (a scratch copy of the macro configuration
+  with the new schematic, against the clean-clone CI of commit b785fe2).
+- **Planted start-up fault on a drawn block.** The kick_gate_on_sense case patched only the
+  schematic, and once the macro ran the bias's extraction the clean-clone CI of commit 1e0c466
+  voided it: the patched schematic no longer matched the drawn bias, so every start-up run gave
+  no value. The patch now rewires the injector gate in the layout script and the schematic
+  alike and rebuilds the bias and its simplified extraction; a run of the start-up bench at tt on
+  a patched copy read 0.05 mA of tail current against the 2 mA bar. The DAC's planted case
+  (dac_msb_as_bit3) was moved the same way, with half of the bit 4 units tied off as dummies in
+  both.
+
+## Analog top
+
+- **Floorplan from the block sizes.** The bias came out 234 by 213 um, as tall as the limiter
+  and the core together, so it stands left of them; the DAC and both IF capacitors sit left of
+  the comparator, above the bias. The RF pins moved to the right edge, because the bias fills
+  the left edge at the core's RF height. The IF capacitors therefore hang on two Metal3 rows
+  that leave the IF pair under the comparator for the left edge, where the IF pins are, instead
+  of sitting at the core's IF ports.
+- **Ports on opposite edges.** The core takes LOQP, IFP and RFP on its left edge and the N nets
+  on its right, mirrored. The LO pair and the IF pair therefore enter the core's middle on
+  Metal5 and drop onto the base and collector tracks, which run the core's width, and RFP
+  crosses over the core on TopMetal1 to leave beside RFN. The LO pair crosses the core's RF and
+  tail tracks and the RFP crossing at right angles, and ends about 10 um under the IF pair's drops.
+- **Floating bottom plates.** The first LVS of the top with the core, limiter, comparator and
+  capacitors found both capacitors' Metal5 bottom plates as nets of their own; a Metal5 tab off
+  each plate now stacks up to a VSS strap.
+- **Run time of the top's bench.** Magic's netlist of the whole top keeps every finger and dummy
+  as a device, and the analog_top bench took 180 s a run in the clean-clone CI of commit
+  1e0c466 over 510 ns. The row needs only the -30 dBm window, so the bench ends at 311 ns
+  (`spectrum.py --small`): 90 s at tt, with the same gain (7.161 dB) and LO feedthrough
+  (-60.30 dBc) as the longer run (`signoff sim` at tt).
+
 ## Macro on the drawn blocks
 
 - **Every finger a device.** Magic extracts each finger of a multi-finger MOS as a device of its
@@ -336,6 +429,19 @@ Failures met while building the first cut, each with its cause and fix. Figures 
   `reltol=1e-4` all 20 conversion runs finish; the start-up runs at 125 C then stalled at tt and
   slow_cold after 4 to 6 us, so the start-up deck keeps the default reltol and caps the step at
   5 ns instead of 10 ns, with which its six runs finish (2 ns also finished them).
+- **Stress runs slowed by the bias's couplings.** With the bias and the DAC drawn, the stress
+  bench of the clean-clone CI of commit 1e0c466 took 3528 s for its six runs against 2244 s in
+  that of commit b785fe2, and its -40 C runs 710 to 918 s against 335 to 393 s at 125 C; the
+  whole CI took 206.9 CPU-minutes, over the 190 bar. Hand runs of the tt, 3.6 V, -40 C stress
+  netlist to 1.0 us took 374 s as extracted, 366 s with the DAC's old schematic in place of its
+  extraction and 233 s with the bias's old schematic, with the same 22,300 timepoints; Sparse's
+  factor time was 259 s against 130 s. The extracted bias couples its 50 nets to each other
+  through 258 small capacitors, 197 of them under 1 fF, against pF of mirror gates and cmim on
+  the same nets. The simplified bias netlist now moves every coupling under 1 fF to ground on
+  both of its nets (`--ground-below` of `scripts/simplify_extraction.py`), which cut a run of the
+  same netlist to 0.8 us from 139 s to 89 s (87 s with every coupling moved). The other blocks
+  keep their couplings, because their signal nets need them (the comparator's threshold moved
+  0.67 mV for 0.17 fF of clock coupling).
 
 ## Benches from the operating point
 - **The macro's operating point converges.** On the drawn blocks, ngspice finds the macro's
