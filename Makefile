@@ -37,13 +37,9 @@ build/layout/$(TOP).lef: build/layout/$(TOP).gds scripts/lef_abstract.py
 # The macro runs on each block's extraction with its MOS fingers merged, its shorted dummies
 # dropped and the schematic's selft settings back on its HBTs: one device a finger made every
 # macro run about a third slower, and extraction drops selft.
-# In the bias, whose nets are all DC, couplings under 1 fF go to ground: among its 50 nets they
-# doubled the Sparse factor time of the stress runs.
-GROUND_bias = --ground-below 1e-15
-
 build/extracted/%.simple.spice: build/layout/%.gds circuits/%.sp scripts/simplify_extraction.py
 	signoff extract signoff/$*.toml $*
-	$(PYTHON) scripts/simplify_extraction.py build/extracted/$*.spice circuits/$*.sp $@ $(GROUND_$*)
+	$(PYTHON) scripts/simplify_extraction.py build/extracted/$*.spice circuits/$*.sp $@
 
 # The layout tests need klayout, which only $(PYTHON_EXE) has.
 LAYOUT_TESTS = tests/test_layout_rules.py tests/test_lef_abstract.py

@@ -32,82 +32,82 @@ XLHD VCC VSS HALFB HALF HD HDX dac_level_up
 * SINKS
 * One unit sink repeated: 31 in binary groups on K0..K4 and two in series for the half LSB.
 * A narrow finger tracks the w=10u l=2u bias diode poorly: at w=0.7u the unit ran 14% high at
-* ss, -40 C and 9% low at ff, 125 C against tt. At w=1.4u l=3.8u it takes 3.6 uA within 1% at
-* every corner, as a 0.7 um share of the old wide MSB sink did, for about 1.8 mV a step at the
-* IF pins. The long gate also keeps the output resistance high at the 2.2 V drain.
-XU0 K0 VBN VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
+* ss, -40 C and 9% low at ff, 125 C against tt. At w=1.2u l=3.2u it takes 3.7 uA within 2% at
+* every corner, close to a 0.7 um share of the old wide MSB sink, for about 1.8 mV a step at
+* the IF pins. The long gate also keeps the output resistance high at the 2.2 V drain.
+XU0 K0 VBN VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
 
-XU1_0 K1 VBN VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XU1_1 K1 VBN VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
+XU1_0 K1 VBN VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XU1_1 K1 VBN VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
 
-XU2_0 K2 VBN VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XU2_1 K2 VBN VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XU2_2 K2 VBN VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XU2_3 K2 VBN VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
+XU2_0 K2 VBN VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XU2_1 K2 VBN VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XU2_2 K2 VBN VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XU2_3 K2 VBN VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
 
-XU3_0 K3 VBN VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XU3_1 K3 VBN VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XU3_2 K3 VBN VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XU3_3 K3 VBN VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XU3_4 K3 VBN VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XU3_5 K3 VBN VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XU3_6 K3 VBN VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XU3_7 K3 VBN VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
+XU3_0 K3 VBN VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XU3_1 K3 VBN VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XU3_2 K3 VBN VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XU3_3 K3 VBN VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XU3_4 K3 VBN VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XU3_5 K3 VBN VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XU3_6 K3 VBN VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XU3_7 K3 VBN VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
 
-XU4_0 K4 VBN VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XU4_1 K4 VBN VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XU4_2 K4 VBN VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XU4_3 K4 VBN VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XU4_4 K4 VBN VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XU4_5 K4 VBN VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XU4_6 K4 VBN VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XU4_7 K4 VBN VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XU4_8 K4 VBN VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XU4_9 K4 VBN VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XU4_10 K4 VBN VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XU4_11 K4 VBN VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XU4_12 K4 VBN VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XU4_13 K4 VBN VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XU4_14 K4 VBN VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XU4_15 K4 VBN VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
+XU4_0 K4 VBN VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XU4_1 K4 VBN VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XU4_2 K4 VBN VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XU4_3 K4 VBN VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XU4_4 K4 VBN VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XU4_5 K4 VBN VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XU4_6 K4 VBN VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XU4_7 K4 VBN VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XU4_8 K4 VBN VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XU4_9 K4 VBN VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XU4_10 K4 VBN VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XU4_11 K4 VBN VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XU4_12 K4 VBN VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XU4_13 K4 VBN VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XU4_14 K4 VBN VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XU4_15 K4 VBN VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
 
-XMH1 KH VBN KHM VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u  ; the LSB unit, so the width error is shared
-XMH2 KHM VBN VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u  ; second unit in series halves the current
+XMH1 KH VBN KHM VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u  ; the LSB unit, so the width error is shared
+XMH2 KHM VBN VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u  ; second unit in series halves the current
 
 * DUMMY RING
 * Every terminal on VSS, so LVS drops them as shorted devices.
-XDU0 VSS VSS VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XDU1 VSS VSS VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XDU2 VSS VSS VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XDU3 VSS VSS VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XDU4 VSS VSS VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XDU5 VSS VSS VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XDU6 VSS VSS VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XDU7 VSS VSS VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XDU8 VSS VSS VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XDU9 VSS VSS VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XDU10 VSS VSS VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XDU11 VSS VSS VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XDU12 VSS VSS VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XDU13 VSS VSS VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XDU14 VSS VSS VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XDU15 VSS VSS VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XDU16 VSS VSS VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XDU17 VSS VSS VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XDU18 VSS VSS VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XDU19 VSS VSS VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XDU20 VSS VSS VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XDU21 VSS VSS VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XDU22 VSS VSS VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XDU23 VSS VSS VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XDU24 VSS VSS VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XDU25 VSS VSS VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XDU26 VSS VSS VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XDU27 VSS VSS VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XDU28 VSS VSS VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XDU29 VSS VSS VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XDU30 VSS VSS VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
-XDU31 VSS VSS VSS VSS sg13_hv_nmos w=1.4u l=3.8u ng=1 as=0.7p ad=0.7p ps=3.8u pd=3.8u
+XDU0 VSS VSS VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XDU1 VSS VSS VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XDU2 VSS VSS VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XDU3 VSS VSS VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XDU4 VSS VSS VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XDU5 VSS VSS VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XDU6 VSS VSS VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XDU7 VSS VSS VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XDU8 VSS VSS VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XDU9 VSS VSS VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XDU10 VSS VSS VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XDU11 VSS VSS VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XDU12 VSS VSS VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XDU13 VSS VSS VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XDU14 VSS VSS VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XDU15 VSS VSS VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XDU16 VSS VSS VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XDU17 VSS VSS VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XDU18 VSS VSS VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XDU19 VSS VSS VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XDU20 VSS VSS VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XDU21 VSS VSS VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XDU22 VSS VSS VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XDU23 VSS VSS VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XDU24 VSS VSS VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XDU25 VSS VSS VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XDU26 VSS VSS VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XDU27 VSS VSS VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XDU28 VSS VSS VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XDU29 VSS VSS VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XDU30 VSS VSS VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
+XDU31 VSS VSS VSS VSS sg13_hv_nmos w=1.2u l=3.2u ng=1 as=0.6p ad=0.6p ps=3.4u pd=3.4u
 
 * MAGNITUDE STEERING
 * A bit that is off dumps to VCC, so its sink never leaves saturation.

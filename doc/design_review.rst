@@ -303,8 +303,9 @@ row that covers it. A figure names the run that made it.
      - Serious
      - The DAC's row is the settling of a 16 LSB step at the IF nodes, and the bias's its settle
        error 0.5 us after the supplies with a dead reference an error.
-     - Rows ``dac_settle_error_lsb`` and ``bias_settle_error_pct``, pending until the DAC and the
-       bias are drawn.
+     - Rows ``dac_settle_error_lsb`` (0.007, 0.034 and 0.004 LSB at tt, slow_cold and fast_hot)
+       and ``bias_settle_error_pct`` (at most 0.35%, fast_hot at 3.0 V) on the drawn blocks, in
+       the clean-clone CI of commit c3219d1.
    * - R27
      - The bias loops' phase margin cannot run on the extracted bias, because the loops are
        opened in a typed copy.
@@ -328,11 +329,13 @@ row that covers it. A figure names the run that made it.
    * - R30
      - Mirrored LO wires beside the IF wires would couple differentially, about -53 dBc, and no
        row of the analog top would see it.
-     - Minor (planned)
+     - Minor
      - The LO pair runs as one tight pair and crosses IF and RF wires only at right angles. The
        limiter's LOQP and LOQN already leave its top edge as one pair 1.8 um apart.
-     - An own row on the nominal extracted top's LO feedthrough at -40 dBc or better, with the
-       analog top's configuration.
+     - Own row ``analog_top_lo_feedthrough_dbc`` on the extracted top: -60.3, -61.3 and
+       -59.8 dBc at tt, slow_cold and fast_hot (clean-clone CI of commit c3219d1). The core's
+       ports are mirrored, so the pair enters the core's middle on Metal5 and drops onto its base
+       tracks, square to the RF tracks.
    * - R31
      - The pending ``operating_point`` row said that ngspice finds no full-supply operating point
        of the macro, yet gmin stepping finds it on the extracted blocks at every corner, supply,

@@ -18,8 +18,8 @@ UNITS = [
 UNIT_NETS = {"4": ("K4", "VSS"), "3": ("K3", "VSS"), "2": ("K2", "VSS"), "1": ("K1", "VSS"),
              "0": ("K0", "VSS"), "h": ("KH", "KHM"), "m": ("KHM", "VSS"), "d": ("VSS", "VSS")}
 
-UNIT_WIDTH = 1.4
-UNIT_LENGTH = 3.8
+UNIT_WIDTH = 1.2
+UNIT_LENGTH = 3.2
 UNIT_PITCH = UNIT_LENGTH + 1.3
 ARRAY_LEFT = 2.5
 COLUMNS = len(UNITS[0].split()) + 2

@@ -149,36 +149,11 @@ def merge(lines):
     return merged
 
 
-def ground_couplings(lines, below, ground="VSS"):
-    """The netlist with every capacitor between two signal nets that is smaller than below moved to
-    ground, its value added to a grounded capacitor on each of the two nets."""
-    kept = []
-    moved = {}
-    for number, line in enumerate(lines, 1):
-        fields = line.split()
-        if fields and fields[0][0] in "cC" and len(fields) >= 4 and ground not in fields[1:3]:
-            farads = value(fields[3], f"line {number}")
-            if farads < below:
-                for net in fields[1:3]:
-                    moved[net] = moved.get(net, 0.0) + farads
-                continue
-        kept.append(line)
-    ends = [index for index, line in enumerate(kept) if line.lower().startswith(".ends")]
-    if moved and not ends:
-        raise NetlistError("no .ends to put the grounded capacitors before")
-    grounded = [f"Cground{index} {net} {ground} {farads:.6g}" for index, (net, farads) in enumerate(sorted(moved.items()))]
-    if ends:
-        kept[ends[0]:ends[0]] = grounded
-    return kept
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("extracted", help="flat netlist from signoff extract")
     parser.add_argument("schematic", help="the cell's schematic, for its HBTs' simulation settings")
     parser.add_argument("output")
-    parser.add_argument("--ground-below", type=float, metavar="FARADS",
-                        help="move capacitors between signal nets smaller than this to ground")
     options = parser.parse_args(argv)
     try:
         with open(options.extracted) as handle:
@@ -189,8 +164,6 @@ def main(argv=None):
         with open(options.schematic) as handle:
             settings = hbt_settings(handle.read().splitlines(), cells[0])
         merged = restore(merge(lines), settings)
-        if options.ground_below is not None:
-            merged = ground_couplings(merged, options.ground_below)
     except (OSError, NetlistError) as error:
         print(f"simplify_extraction: {error}", file=sys.stderr)
         return 1

@@ -176,46 +176,5 @@ class SettingsTest(unittest.TestCase):
             simplify_extraction.hbt_settings(lines, "cell")
 
 
-COUPLED = [
-    ".subckt bias VCC VSS VBN VBT",
-    "C0 VBN VBT 0.4f",
-    "C1 VBT VCC 2.5e-15",
-    "C2 VBN VSS 0.3f",
-    "C3 VCC VBN 0.2f",
-    "X0 VBN VBN VSS VSS sg13_hv_nmos w=10u l=2u",
-    ".ends bias",
-]
-
-
-class GroundTest(unittest.TestCase):
-
-    def test_small_couplings_move_to_both_nets(self):
-        lines = simplify_extraction.ground_couplings(COUPLED, 1e-15)
-        self.assertNotIn("C0 VBN VBT 0.4f", lines)
-        self.assertNotIn("C3 VCC VBN 0.2f", lines)
-        self.assertIn("C1 VBT VCC 2.5e-15", lines)
-        self.assertIn("C2 VBN VSS 0.3f", lines)
-        grounded = {line.split()[1]: float(line.split()[3]) for line in lines if line.startswith("Cground")}
-        self.assertEqual(sorted(grounded), ["VBN", "VBT", "VCC"])
-        self.assertAlmostEqual(grounded["VBN"], 0.6e-15, delta=1e-20)
-        self.assertAlmostEqual(grounded["VBT"], 0.4e-15, delta=1e-20)
-        self.assertAlmostEqual(grounded["VCC"], 0.2e-15, delta=1e-20)
-        self.assertEqual(lines[-1], ".ends bias")
-        self.assertTrue(all(line.split()[2] == "VSS" for line in lines if line.startswith("Cground")))
-
-    def test_threshold_is_strict_in_both_orders(self):
-        self.assertIn("C0 VBN VBT 0.4f", simplify_extraction.ground_couplings(COUPLED, 0.4e-15))
-        self.assertNotIn("C1 VBT VCC 2.5e-15", simplify_extraction.ground_couplings(COUPLED, 3e-15))
-
-    def test_garbled_value_fails(self):
-        lines = [line.replace("0.4f", "0.4q") for line in COUPLED]
-        with self.assertRaisesRegex(simplify_extraction.NetlistError, "cannot read"):
-            simplify_extraction.ground_couplings(lines, 1e-15)
-
-    def test_missing_ends_fails(self):
-        with self.assertRaisesRegex(simplify_extraction.NetlistError, "no .ends"):
-            simplify_extraction.ground_couplings(COUPLED[:-1], 1e-15)
-
-
 if __name__ == "__main__":
     unittest.main()

@@ -319,11 +319,17 @@ Failures met while building the first cut, each with its cause and fix. Figures 
   49.7 mV at fast_hot (under the 50 mV limit) and 61.4 mV at slow_cold, because the narrow
   finger's excess moves with the corner: 3.66, 4.17 and 3.34 uA at tt, ss at -40 C and ff at
   125 C in the same DC deck (2.2 V drains), against 3.57, 3.59 and 3.55 uA for a 0.7 um share of
-  the old wide sink. A wider, longer unit tracks: w=1.4u l=3.8u gives 3.60, 3.59 and 3.62 uA,
-  and within 1% at ss and ff at the other temperature as well, so the units are drawn that way.
-  The macro's dac bench then reads 53.6, 53.1 and 53.9 mV at tt, slow_cold and fast_hot
-  (`signoff sim` of the dac bench at each corner, on the tree of this change). The DAC is
-  70 um by 79 um against 47 um by 73 um with the narrow units.
+  the old wide sink. A wider, longer unit tracks: w=1.4u l=3.8u gave 3.60, 3.59 and 3.62 uA,
+  and w=1.2u l=3.2u 3.72, 3.76 and 3.69 uA, each within 2% at ss and ff at the other
+  temperature as well.
+- **A unit size that slowed the settling bench.** With w=1.4u l=3.8u units the dac_settling runs
+  of the clean-clone CI of commit c3219d1 took 266 to 362 s against about 73 s before. The tt
+  netlist of that run took 486 s by hand, 72 s with the l=2.2u DAC's extraction in its place,
+  69 s with w=1.2u l=3.2u units and 67 s with w=1.0u l=2.86u, with the step error within
+  0.003 LSB of each other. The cause was not traced. The units are drawn at w=1.2u l=3.2u, and
+  the block's dac_steps bench reads 1.80, 1.80 and 1.79 mV a step at tt, slow_cold and
+  fast_hot, and the macro's dac bench a span of 55.3, 55.5 and 55.0 mV (`signoff sim` at each
+  corner, on the tree of this change).
 - **Tie row under the array.** The first array row sat 0.5 um above the tie row's bottom, so its
   poly strap landed on the ptap; DRC reported contact, TGO and pSD errors, and Magic's extraction
   ran for over 13 CPU-minutes without finishing. With the row 1.5 um above the tie row both are
@@ -434,14 +440,21 @@ Failures met while building the first cut, each with its cause and fix. Figures 
   that of commit b785fe2, and its -40 C runs 710 to 918 s against 335 to 393 s at 125 C; the
   whole CI took 206.9 CPU-minutes, over the 190 bar. Hand runs of the tt, 3.6 V, -40 C stress
   netlist to 1.0 us took 374 s as extracted, 366 s with the DAC's old schematic in place of its
-  extraction and 233 s with the bias's old schematic, with the same 22,300 timepoints; Sparse's
+  extraction and 233 s with the bias's old schematic, with the same 76,900 iterations; Sparse's
   factor time was 259 s against 130 s. The extracted bias couples its 50 nets to each other
-  through 258 small capacitors, 197 of them under 1 fF, against pF of mirror gates and cmim on
-  the same nets. The simplified bias netlist now moves every coupling under 1 fF to ground on
-  both of its nets (`--ground-below` of `scripts/simplify_extraction.py`), which cut a run of the
-  same netlist to 0.8 us from 139 s to 89 s (87 s with every coupling moved). The other blocks
-  keep their couplings, because their signal nets need them (the comparator's threshold moved
-  0.67 mV for 0.17 fF of clock coupling).
+  through 258 small capacitors, 197 of them under 1 fF.
+  - Moving every bias coupling under 1 fF to ground in the simplified netlist cut a run of the
+    same netlist to 0.8 us from 139 s to 89 s, and the stress bench of the clean-clone CI of
+    commit c3219d1 to 2562 s. But in that run the calibration at slow_cold (nominal and draw 1)
+    stopped at 555 ns ('timestep too small' on the bias's Q1) and the code bench at fast_hot at
+    644 ns (on a quad HBT), and the CI took 215.1 CPU-minutes. The same two netlists with the
+    couplings kept ran through (offset after trim -0.049 mV, code 0), so the grounding was
+    taken out again.
+  - KLU at the stress deck's `reltol=1e-4` runs the six stress netlists of that CI, with the
+    couplings kept, in 160 to 193 s each, and reads the peaks within 0.9 mV of the Sparse runs
+    of commit 1e0c466 (slow_cold, -40 C: 1.35549 V against 1.3546 V). With sixteen steps an LO
+    period KLU had stalled at -40 C, before the blocks were drawn; at 32 steps it did not on any
+    of the six, so the stress deck now selects it.
 
 ## Benches from the operating point
 - **The macro's operating point converges.** On the drawn blocks, ngspice finds the macro's
