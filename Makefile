@@ -18,7 +18,7 @@ build/offset_search.vvp: rtl/offset_search.sv
 	$(IVERILOG) -g2012 -o $@ $<
 
 # The kit's PCells need the klayout module, which $(PYTHON_EXE) has.
-layout: $(GDS) $(SIMPLE) build/layout/$(TOP).lef
+layout: $(GDS) $(SIMPLE) build/layout/$(TOP).lef build/extracted/$(TOP).simple.spice
 
 build/layout/%.gds: layout/%.py layout/drawing.py
 	mkdir -p build/layout
@@ -30,6 +30,16 @@ build/layout/bias.gds build/layout/offset_dac.gds: layout/offset_comparator.py
 # The analog top reads each block's GDS and places it.
 build/layout/$(TOP).gds: layout/$(TOP).py layout/drawing.py $(DRAWN:%=build/layout/%.gds)
 	PYTHONPYCACHEPREFIX=build/pycache $(PYTHON_EXE) layout/$(TOP).py $@
+
+# The top's own simplified extraction, for its bench: HBTs inside the blocks take their selft
+# back by their flat names.
+TOP_SCHEMATICS = circuits/bias.sp circuits/lo_limiter.sp circuits/gilbert_core.sp circuits/rf_pair.sp \
+  circuits/switching_quad.sp circuits/offset_dac.sp circuits/offset_comparator.sp
+
+build/extracted/$(TOP).simple.spice: build/layout/$(TOP).gds circuits/$(TOP).sp $(TOP_SCHEMATICS) scripts/simplify_extraction.py
+	signoff extract signoff/$(TOP).toml $(TOP) -D top_netlist= --to build/extracted/raw
+	$(PYTHON) scripts/simplify_extraction.py build/extracted/raw/$(TOP).spice circuits/$(TOP).sp $@ \
+	  $(TOP_SCHEMATICS:%=--include %)
 
 build/layout/$(TOP).lef: build/layout/$(TOP).gds scripts/lef_abstract.py
 	$(PYTHON_EXE) scripts/lef_abstract.py $< $(TOP) $@

@@ -57,30 +57,61 @@ def shorted(line):
     return len(nets) > 1 and len(set(nets)) == 1
 
 
-def hbt_settings(schematic, cell):
-    """Parameters of the cell's HBTs that no layout carries (selft), keyed by collector, base and emitter."""
-    settings = {}
-    inside = False
+def subcircuits(schematic):
+    """Ports and device lines of every subcircuit in the schematic lines, by lower-case name."""
+    joined = []
     for line in schematic:
-        fields = line.split(";")[0].split()
-        if not fields:
-            continue
+        text = line.split(";")[0].rstrip()
+        if text.lstrip().startswith("+") and joined:
+            joined[-1] += " " + text.lstrip()[1:]
+        elif text.strip() and not text.lstrip().startswith("*"):
+            joined.append(text)
+    cells = {}
+    current = None
+    for text in joined:
+        fields = text.split()
         if fields[0].lower() == ".subckt":
-            inside = fields[1].lower() == cell
-            continue
-        if fields[0].lower() == ".ends":
-            inside = False
-            continue
-        words = [field for field in fields if "=" not in field]
-        if not inside or words[-1].lower() != HBT:
-            continue
-        extra = tuple(sorted(field.lower() for field in fields if "=" in field
-                             and field.split("=")[0].lower() not in DRAWN_PARAMETERS))
-        nets = tuple(words[1:4])
-        if settings.get(nets, extra) != extra:
-            raise NetlistError(f"{cell}: HBTs on {' '.join(nets)} differ in {extra}")
-        settings[nets] = extra
+            current = fields[1].lower()
+            cells[current] = ([field.lower() for field in fields[2:] if "=" not in field], [])
+        elif fields[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            cells[current][1].append(fields)
+    return cells
+
+
+def hbt_settings(schematic, cell):
+    """Parameters of the cell's HBTs that no layout carries (selft), keyed by the lower-case nets of
+    collector, base and emitter. HBTs inside subcircuits that the schematic defines are found too,
+    on the extraction's flat names (an inner net n of instance X1 is x1_n)."""
+    cells = subcircuits(schematic)
+    settings = {}
+    if cell in cells:
+        collect(cells, cell, {}, "", settings, cell)
     return settings
+
+
+def collect(cells, name, ports, prefix, settings, top):
+    def net(text):
+        return ports.get(text.lower(), prefix + text.lower())
+
+    for fields in cells[name][1]:
+        words = [field for field in fields if "=" not in field]
+        model = words[-1].lower()
+        if model == HBT:
+            extra = tuple(sorted(field.lower() for field in fields if "=" in field
+                                 and field.split("=")[0].lower() not in DRAWN_PARAMETERS))
+            nets = tuple(net(word) for word in words[1:4])
+            if settings.get(nets, extra) != extra:
+                raise NetlistError(f"{top}: HBTs on {' '.join(nets)} differ in {extra}")
+            settings[nets] = extra
+        elif fields[0][0] in "xX" and model in cells and model != name:
+            inner = cells[model][0]
+            actual = words[1:-1]
+            if len(actual) != len(inner):
+                raise NetlistError(f"{top}: {words[0]} gives {len(actual)} nets to {model}, which has {len(inner)}")
+            collect(cells, model, {port: net(word) for port, word in zip(inner, actual)},
+                    prefix + words[0].lower() + "_", settings, top)
 
 
 def restore(lines, settings):
@@ -92,7 +123,7 @@ def restore(lines, settings):
         fields = line.split()
         words = [field for field in fields if "=" not in field]
         if fields and fields[0][0] in "xX" and words[-1].lower() == HBT:
-            nets = tuple(words[1:4])
+            nets = tuple(word.lower() for word in words[1:4])
             extra = settings.get(nets, ())
             if extra:
                 used.add(nets)
@@ -154,6 +185,8 @@ def main(argv=None):
     parser.add_argument("extracted", help="flat netlist from signoff extract")
     parser.add_argument("schematic", help="the cell's schematic, for its HBTs' simulation settings")
     parser.add_argument("output")
+    parser.add_argument("--include", action="append", default=[], metavar="SCHEMATIC",
+                        help="a file that defines subcircuits the cell's schematic instantiates")
     options = parser.parse_args(argv)
     try:
         with open(options.extracted) as handle:
@@ -161,8 +194,11 @@ def main(argv=None):
         cells = [line.split()[1].lower() for line in lines if line.lower().startswith(".subckt")]
         if not cells:
             raise NetlistError(f"{options.extracted}: no subcircuit")
-        with open(options.schematic) as handle:
-            settings = hbt_settings(handle.read().splitlines(), cells[0])
+        schematic = []
+        for path in [options.schematic, *options.include]:
+            with open(path) as handle:
+                schematic += handle.read().splitlines()
+        settings = hbt_settings(schematic, cells[0])
         merged = restore(merge(lines), settings)
     except (OSError, NetlistError) as error:
         print(f"simplify_extraction: {error}", file=sys.stderr)

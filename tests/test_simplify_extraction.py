@@ -176,5 +176,59 @@ class SettingsTest(unittest.TestCase):
             simplify_extraction.hbt_settings(lines, "cell")
 
 
+HIERARCHY = [
+    ".subckt top VCC VSS IN",
+    "XB VCC VSS IN TAP block",
+    "XC VCC VSS TAP other",
+    ".ends top",
+    ".subckt block VCC VSS A B",
+    "XQ1 base base VSS VSS npn13G2 Nx=1 selft=0",
+    "XQ2 VCC A B VSS npn13G2 Nx=1 selft=0",
+    "XI VCC inner VSS leaf",
+    ".ends block",
+    ".subckt leaf P M N",
+    "XQ3 P M N VSS npn13G2 Nx=2 selft=0",
+    "XQ5 P own N VSS npn13G2 Nx=1 selft=0",
+    ".ends leaf",
+    ".subckt other VCC VSS T",
+    "XQ4 VCC T VSS VSS npn13G2 Nx=2",
+    ".ends other",
+]
+
+
+class HierarchyTest(unittest.TestCase):
+
+    def test_inner_nets_take_instance_prefixes(self):
+        settings = simplify_extraction.hbt_settings(HIERARCHY, "top")
+        self.assertEqual(settings[("xb_base", "xb_base", "vss")], ("selft=0",))
+        self.assertEqual(settings[("vcc", "in", "tap")], ("selft=0",))
+        self.assertEqual(settings[("vcc", "xb_inner", "vss")], ("selft=0",))
+        self.assertEqual(settings[("vcc", "xb_xi_own", "vss")], ("selft=0",))
+        self.assertEqual(settings[("vcc", "tap", "vss")], ())
+        self.assertEqual(len(settings), 5)
+
+    def test_restored_on_flat_names_in_any_case(self):
+        settings = simplify_extraction.hbt_settings(HIERARCHY, "top")
+        flat = [".subckt top VCC VSS IN",
+                "X1 xb_base xb_base VSS VSS npn13g2 nx=1",
+                "X2 VCC IN tap VSS npn13g2 nx=1",
+                "X3 VCC xb_inner VSS VSS npn13g2 nx=2",
+                "X5 VCC xb_xi_own VSS VSS npn13g2 nx=1",
+                "X4 VCC tap VSS VSS npn13g2 nx=2",
+                ".ends top"]
+        restored = simplify_extraction.restore(flat, settings)
+        self.assertEqual(sum(line.endswith("selft=0") for line in restored), 4)
+        self.assertIn("X4 VCC tap VSS VSS npn13g2 nx=2", restored)
+
+    def test_wrong_net_count_fails(self):
+        lines = [line.replace("XC VCC VSS TAP other", "XC VCC TAP other") for line in HIERARCHY]
+        with self.assertRaisesRegex(simplify_extraction.NetlistError, "gives 2 nets to other"):
+            simplify_extraction.hbt_settings(lines, "top")
+
+    def test_continuation_line_read(self):
+        lines = [".subckt top VCC", "+ VSS", "XQ1 a b VSS VSS npn13G2", "+ Nx=1 selft=0", ".ends top"]
+        self.assertEqual(simplify_extraction.hbt_settings(lines, "top"), {("a", "b", "vss"): ("selft=0",)})
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -1,5 +1,11 @@
 # duccalmix
 
+![duccalmix_analog](doc/duccalmix_analog_layout.png)
+
+The analog top of duccalmix, 409 um by 407 um (0.167 mm2), with the bias at the lower left, the
+trim DAC and the two IF capacitors above it, and the LO limiter, the Gilbert core and the offset
+comparator from bottom to top.
+
 duccalmix is a self-calibrating double-balanced down-conversion mixer macro on IHP SG13G2 for the
 low-IF receiver of a telemetry chip: RF 450 MHz, LO 440 MHz, IF 10 MHz. An npn13G2 Gilbert cell is
 switched hard by a limited LO, so its conversion gain is set by the ratio of its rppd loads to its
@@ -15,10 +21,7 @@ successive-approximation loop trims the output offset through a current DAC on t
                                                (auto-zero, strobe)   CLK, RST_N, AZ, DONE
 ```
 
-![duccalmix_analog](doc/duccalmix_analog_layout.png)
-
-The analog top (`duccalmix_analog`) is drawn as one cell of 409 um by 407 um (0.167 mm2) and
-signed off as a whole: DRC, LVS of every block and the wiring between them, capacitance
+The analog top (`duccalmix_analog`) is drawn as one cell and signed off as a whole: DRC, LVS of every block and the wiring between them, capacitance
 extraction, a LEF abstract (`build/layout/duccalmix_analog.lef`, written by
 `scripts/lef_abstract.py`) and its conversion gain from the extracted top. Its five blocks are
 drawn with the kit's PCells by short klayout.db scripts in `layout/`, the DAC and the comparator

@@ -10,10 +10,17 @@ rather than temperature. The IF output is DC-coupled to the following filter, so
 on the IF nodes.
 
 These notes give what a receiver team needs to integrate the macro. Every figure names the run
-and the netlist it comes from. "Extracted blocks" means the analog top with the drawn Gilbert
-core, LO limiter and offset comparator extracted by Magic (capacitance only), and the bias and the
-DAC as their schematics with estimated wire loads; "model" means the real-number SystemVerilog
-model fitted at that corner.
+and the netlist it comes from. "Extracted blocks" means the analog top's schematic with each of
+its five drawn blocks (Gilbert core, LO limiter, offset comparator, trim DAC and bias) extracted
+by Magic (capacitance only); "extracted top" means the analog top drawn and extracted as one
+cell, with the wiring between the blocks; "model" means the real-number SystemVerilog model
+fitted at that corner.
+
+The analog top is 409 um by 407 um (0.167 mm2). Its LEF abstract (`make layout` writes
+`build/layout/duccalmix_analog.lef`) gives each pin on its metal and the rest of the metal as
+obstruction; the pins are LOP and LON on the bottom edge (Metal4), RFP and RFN on the right
+(Metal3), IFP and IFN on the left (Metal3), the register's lines and VDDL on the top (Metal2 and
+Metal4), and VCC and VSS on TopMetal2 spines along the right and left edges.
 
 ## Ports and supplies
 
@@ -63,9 +70,9 @@ From then on AZ stays low, the strobe is stopped and the code is held until the 
 From the first magnitude trial until DONE the register holds HALF high, and the DAC then sinks
 half an LSB on the side opposite the sign's sink. The comparator therefore sees the residue plus
 half an LSB, and the search ends on the nearest code, with the residue within half an LSB of zero
-on either side. HALF falls with DONE. One LSB is about 2 mV at the IF pins (the bit-0 sink runs
-17 to 36% above the mean step of the binary sinks, and the half sink is 0.49 of bit 0, in the
-model parameters of commit cd9e1da).
+on either side. HALF falls with DONE. One LSB is about 1.8 mV at the IF pins. The DAC is 31 repeated unit sinks
+in a common-centroid array, so each bit is within 0.3% of its binary weight and the half sink is
+0.50 to 0.51 of bit 0 (model parameters of commit d78d518).
 
 ## Results
 
@@ -126,8 +133,8 @@ slow_cold, -40 C.
 ## Curves
 
 Each curve names its run in its footer. The transistor curves are simulated on the analog top
-with the extracted core, limiter and comparator; the model curves are from the records of
-`make yield` and `make lo-feedthrough`.
+with the five extracted blocks; the model curves are from the records of `make yield` and
+`make lo-feedthrough`.
 
 ![Gain against input level at the three corners](plots/compression.png)
 
@@ -153,6 +160,10 @@ at tt with the largest offset before trim, which the search takes to the nearest
 ![Layout of lo_limiter, 117 um by 129 um](lo_limiter_layout.png)
 
 ![Layout of offset_comparator, 129 um by 156 um](offset_comparator_layout.png)
+
+![Layout of offset_dac, 63 um by 76 um](offset_dac_layout.png)
+
+![Layout of bias, 234 um by 213 um](bias_layout.png)
 
 ## Model
 
@@ -193,11 +204,12 @@ The fitted parameters of each corner are committed in `model/params` (`make mode
 the logic bench reads the typical ones. The calibration-yield and LO-feedthrough records run the
 model over 200 fixed-seed draws a corner, with the IF offset, the pair offset, the DAC weights and
 the comparator threshold drawn from the sigmas that block runs over 8 mismatch draws measure
-(`make mismatch`, `model/records/mismatch_sigmas.csv`, recorded before the limiter and the
-comparator were drawn, and not rerun since). At tt those sigmas are 1.9 mV for the IF offset with
-the quad switching, 2.5 mV for the RF pair offset, 1 to 2.6% for the DAC weights and 0.19 mV for
-the comparator (0.27 mV mean); the half sink's error is drawn with bit 0's sigma. Every one of the
-600 yield draws ends within 4 mV, the worst at 1.87 mV (fast_hot), and 15 end above 1.5 mV.
+(`make mismatch`, `model/records/mismatch_sigmas.csv`, all three records of commit d78d518). At
+tt those sigmas are 2.75 mV for the IF offset with the quad switching, 2.50 mV for the RF pair
+offset, 1.2 to 2.5% for the DAC weights and 0.33 mV for the comparator (-0.05 mV mean); at
+fast_hot the comparator's is 0.59 mV. The half sink's error is drawn with bit 0's sigma. Every
+one of the 600 yield draws ends within 4 mV, the worst at 2.51 mV (fast_hot), and 18 end above
+1.5 mV, all at fast_hot.
 
 ## Logic and flow
 
@@ -221,11 +233,12 @@ one thread.
 
 ## Known limits
 
-- **Comparator threshold and DAC steps.** The comparator's threshold (0.27 mV mean and 0.19 mV
-  sigma at tt, 0.49 and 0.31 mV at fast_hot, from the mismatch record) and the binary DAC's
-  carry steps move the decision levels off the midpoints, so the residue can end a little over
-  half an LSB. In the model's 600 draws 15 end above 1.5 mV (worst 1.87 mV, fast_hot), each
-  with a comparator threshold of 0.63 mV or more.
+- **Comparator threshold.** The comparator's threshold (-0.05 mV mean and 0.33 mV sigma at tt,
+  -0.15 and 0.59 mV at fast_hot, from the mismatch record of commit d78d518) moves the decision
+  levels off the midpoints, so the residue can end over half an LSB. In the model's 600 draws
+  18 end above 1.5 mV (worst 2.51 mV), all at fast_hot and each with a threshold of 0.79 mV or
+  more. The comparator's own row holds its sigma at tt only (0.5 mV); the earlier record, on
+  other draws, gave 0.31 mV at fast_hot, so 8 draws leave the fast_hot sigma uncertain.
 - **LO feedthrough under mismatch** misses its -40 dBc stretch goal. Its ratio to the IF tone is
   about twice the RF pair offset over the RF amplitude, so it is limited by mismatch, and the
   model record (median -30 dBc at tt) agrees with the transistor draws.

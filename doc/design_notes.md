@@ -406,6 +406,17 @@ Failures met while building the first cut, each with its cause and fix. Figures 
   1e0c466 over 510 ns. The row needs only the -30 dBm window, so the bench ends at 311 ns
   (`spectrum.py --small`): 90 s at tt, with the same gain (7.161 dB) and LO feedthrough
   (-60.30 dBc) as the longer run (`signoff sim` at tt).
+- **The top's bench stopped at its first step.** After the DAC's units went to w=1.2u l=3.2u,
+  the clean-clone CI of commit d78d518 stopped every analog_top run 36 fs after the operating
+  point ('timestep too small'). On Magic's netlist every HBT heats itself, and a hand run with
+  `gmin=1e-15` reported NaN in the temperature limiting. The top now has its own simplified
+  extraction, as the macro's blocks do: `scripts/simplify_extraction.py` follows the top's
+  instances into the block schematics and puts `selft=0` back on the 20 HBTs of the bias and the
+  comparator by their flat names (xbias_base and so on). With KLU that netlist still stopped at
+  tt at 0.7 ps (a comparator preamp HBT) and ran at slow_cold and fast_hot in about 65 s; with
+  Sparse at the default reltol all three ran, in 116, 286 and 125 s at tt, slow_cold and
+  fast_hot, reading 7.162, 7.178 and 6.946 dB and -60.25, -61.23 and -59.78 dBc (`signoff sim`
+  at each corner).
 
 ## Macro on the drawn blocks
 
