@@ -13,9 +13,10 @@ XLOAD ifp ifn if_load
 XCODE c5 c4 c3 c2 c1 c0 half az strobe vddl 0 code_sequence first=1 second=1
 X1 vcc vddl 0 rfp rfn lop lon ifp ifn strobe az c5 c4 c3 c2 c1 c0 half dec duccalmix_analog
 
-* KLU stopped at the first step after the operating point at tt ('timestep too small' on a
-* comparator preamp HBT) on the netlist with the DAC's w=1.2u units, and ran through at the other
-* two corners; Sparse at the default reltol runs all three.
+* rshunt ties every node to ground through 1 Tohm. Without it KLU stopped at the first step
+* after the operating point at tt ('timestep too small' on a comparator preamp HBT), and Sparse
+* took up to 286 s a run.
+.options klu rshunt=1e12
 
 .control
 save v(ifp) v(ifn) v(rfp) v(rfn) i(vcc)

@@ -416,7 +416,16 @@ Failures met while building the first cut, each with its cause and fix. Figures 
   tt at 0.7 ps (a comparator preamp HBT) and ran at slow_cold and fast_hot in about 65 s; with
   Sparse at the default reltol all three ran, in 116, 286 and 125 s at tt, slow_cold and
   fast_hot, reading 7.162, 7.178 and 6.946 dB and -60.25, -61.23 and -59.78 dBc (`signoff sim`
-  at each corner).
+  at each corner). KLU with `rshunt=1e12` (below) runs all three in 41 to 51 s and reads the
+  same figures to the last printed digit, so the bench uses it.
+- **Operating point on two new mismatch draws.** With the bias and the DAC drawn, the draws fall
+  on other devices, and in the clean-clone CI of commit d78d518 KLU found no operating point on
+  calibration fast_hot draw 7 and conversion tt draw 6: dynamic and true gmin stepping and
+  source stepping met a singular matrix at the bias's replica HBT. Sparse found it on both, and so
+  did KLU with `rshunt=1e12`, which ties every node to ground through 1 Tohm (first-point tail
+  current 3.1513 and 2.8719 mA, the same as Sparse's). The five KLU decks that start from the
+  operating point now set it. On the tt netlists of the same run it moved the offset after trim
+  by 0.0004 mV (calibration) and the gain by 0.0001 dB (conversion).
 
 ## Macro on the drawn blocks
 
