@@ -46,16 +46,18 @@ register is not part of the analog top; its routed GDS joins the macro later.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit b785fe2 with an empty
+Every figure below comes from one run: `.ci/run` on a clean clone of commit bb403f7 with an empty
 HOME, on this 8-core machine on 2026-12-26. It ran `signoff run --release` on the configurations
-of the three drawn blocks and of the macro, and each ended SIGNOFF PASS. Each block row is on
-that block's own extraction, loaded by its neighbours. The macro figures ("extracted blocks")
-are simulated on the analog top with the extracted core, limiter and comparator (their MOS
-fingers merged and shorted dummies dropped, see the design notes) and with the bias and the DAC
-as schematics with estimated wire loads; signoff's own table calls that "schematic" because not
-every block is drawn. Every bench but settle, startup and stress starts from the macro's DC
-operating point. Mismatch rows use 8 draws, each at the three corners (signoff draws the same 8
-mismatch vectors at every corner). `doc/datasheet.md` gives the curves and the model's records.
+of the five drawn blocks, of the analog top and of the macro, and each ended SIGNOFF PASS. Each
+block row is on that block's own extraction, loaded by its neighbours, and the top's rows on the
+top's extraction ("extracted top"). The macro figures ("extracted blocks") are simulated on the
+analog top's schematic with all five blocks extracted (their MOS fingers merged and shorted
+dummies dropped, see the design notes), so the wiring between the blocks is judged only in the
+top's own rows; signoff's table still says "schematic" there, because the register's boundary
+buffers are kit cells simulated from their SPICE netlists. Every bench but settle, startup and
+stress starts from the macro's DC operating point. Mismatch rows use 8 draws, each at the three
+corners (signoff draws the same 8 mismatch vectors at every corner). `doc/datasheet.md` gives
+the curves and the model's records.
 
 | Figure | Limit | Netlist | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|

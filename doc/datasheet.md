@@ -76,12 +76,13 @@ in a common-centroid array, so each bit is within 0.3% of its binary weight and 
 
 ## Results
 
-The figures below come from one run: `.ci/run` on a clean clone of commit b785fe2 with an empty
-HOME (8 cores, 2026-12-26), which ran `signoff run --release` on the configurations of the three
-drawn blocks and of the macro, each with SIGNOFF PASS. Typical is tt (3.3 V, 27 C); slow_cold is
-ss with worst-case passives and HBTs at 3.0 V and -40 C; fast_hot is ff with best-case passives
-and HBTs at 3.6 V and 125 C. Mismatch rows use 8 draws, each at the three corners. The model rows
-are from the records of `make yield` and `make lo-feedthrough` on commit cd9e1da.
+The figures below come from one run: `.ci/run` on a clean clone of commit bb403f7 with an empty
+HOME (8 cores, 2026-12-26), which ran `signoff run --release` on the configurations of the five
+drawn blocks, of the analog top and of the macro, each with SIGNOFF PASS. Typical is tt (3.3 V,
+27 C); slow_cold is ss with worst-case passives and HBTs at 3.0 V and -40 C; fast_hot is ff
+with best-case passives and HBTs at 3.6 V and 125 C. Mismatch rows use 8 draws, each at the
+three corners. The model rows are from the records of `make yield` and `make lo-feedthrough` on
+commit d78d518.
 
 | Figure | Limit | Netlist | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
