@@ -305,7 +305,7 @@ row that covers it. A figure names the run that made it.
        error 0.5 us after the supplies with a dead reference an error.
      - Rows ``dac_settle_error_lsb`` (0.007, 0.034 and 0.004 LSB at tt, slow_cold and fast_hot)
        and ``bias_settle_error_pct`` (at most 0.35%, fast_hot at 3.0 V) on the drawn blocks, in
-       the clean-clone CI of commit c3219d1.
+       the clean-clone CI of commit 2eae2d6.
    * - R27
      - The bias loops' phase margin cannot run on the extracted bias, because the loops are
        opened in a typed copy.
@@ -332,8 +332,8 @@ row that covers it. A figure names the run that made it.
      - Minor
      - The LO pair runs as one tight pair and crosses IF and RF wires only at right angles. The
        limiter's LOQP and LOQN already leave its top edge as one pair 1.8 um apart.
-     - Own row ``analog_top_lo_feedthrough_dbc`` on the extracted top: -60.3, -61.3 and
-       -59.8 dBc at tt, slow_cold and fast_hot (clean-clone CI of commit c3219d1). The core's
+     - Own row ``analog_top_lo_feedthrough_dbc`` on the extracted top: -60.3, -61.2 and
+       -59.8 dBc at tt, slow_cold and fast_hot (clean-clone CI of commit 2eae2d6). The core's
        ports are mirrored, so the pair enters the core's middle on Metal5 and drops onto its base
        tracks, square to the RF tracks.
    * - R31

@@ -61,133 +61,139 @@ the curves and the model's records.
 
 | Figure | Limit | Netlist | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| Core alone, gain with the LO at the quad bases | 5 to 9 dB | extracted core alone | 7.60 dB | 7.76 dB | 7.25 dB |
-| LO swing at the quad bases, -3 dBm, into the core | 200 mV min | extracted limiter and core | 292 mV | 294 mV | 285 mV |
+| Core alone, gain with the LO at the quad bases | 5 to 9 dB | extracted core alone | 7.60 dB | 7.77 dB | 7.26 dB |
+| LO swing at the quad bases, -3 dBm, into the core | 200 mV min | extracted limiter and core | 294 mV | 296 mV | 286 mV |
 | Comparator threshold after auto-zero, nominal | within 0.3 mV | extracted comparator | -0.146 mV | -0.084 mV | -0.182 mV |
-| Conversion gain, -30 dBm, trimmed (code 0) | 5 to 9 dB | core, limiter, comparator extracted | 7.16 dB | 7.17 dB | 6.94 dB |
-| Gain over 3.0 to 3.6 V and -40 to 125 C (tt) | typical +-1 dB | core, limiter, comparator extracted | 6.68 to 7.44 dB |  |  |
-| Small-signal gain less gain at -10 dBm | within 1 dB | core, limiter, comparator extracted | 0.025 dB | 0.014 dB | 0.054 dB |
-| Gain at trim codes +31, -31 | 5 to 9 dB | core, limiter, comparator extracted | 7.16, 7.16 dB | 7.18, 7.18 dB | 6.93, 6.93 dB |
-| Offset after calibration, nominal | within 4 mV | core, limiter, comparator extracted | -0.033 mV | -0.051 mV | -0.018 mV |
-| Offset after calibration, 8 draws | within 4 mV | core, limiter, comparator extracted | -0.46 to 0.48 mV | -0.89 to 0.90 mV | -0.96 to 0.99 mV |
-| Offset before trim, 8 draws (printed) |  | core, limiter, comparator extracted | -6.03 to 4.93 mV | -5.88 to 4.49 mV | -6.80 to 6.04 mV |
-| Calibration time from reset release | 1 us | core, limiter, comparator extracted | 0.850 us | 0.850 us | 0.850 us |
-| Supply power, LO running | 30 mW | core, limiter, comparator extracted | 23.9 mW |  |  |
-| DAC span, smaller direction | 50 mV min | core, limiter, comparator extracted | 53.0 mV | 53.3 mV | 52.7 mV |
-| DAC step error at the latch, 16 and 8 LSB | 0.25 LSB | core, limiter, comparator extracted | 0.040 LSB | 0.031 LSB | 0.086 LSB |
-| Comparator offset at the IF pins, sigma of 8 draws | 0.5 mV | extracted comparator in the macro | 0.309 mV |  |  |
-| Latch-gate difference when auto-zero ends, 8 draws | within 5 mV | core, limiter, comparator extracted | -0.06 to 0.08 mV | -0.05 to 0.05 mV | -0.06 to 0.11 mV |
-| Highest HBT Vce at 3.6 V, -40 and 125 C | 1.5 V | core, limiter, comparator extracted | 1.35, 1.21 V | 1.36, 1.25 V | 1.34, 1.19 V |
-| Bias phase margin, smaller loop | 45 deg min | bias schematic | 71.1 deg | 71.6 deg | 69.5 deg |
-| Settle error 0.5 us after the supplies, 3.0 to 3.6 V | 1% | core, limiter, comparator extracted | 0.061% | 0.138% | 0.099% |
-| VCC current after a 10 us ramp | 4 mA min | core, limiter, comparator extracted | 7.24 mA | 6.59 mA | 7.95 mA |
-| Tail current after the ramp, and from zero current | 2 mA min | core, limiter, comparator extracted | 2.95, 2.95 mA | 2.70, 2.70 mA | 3.22, 3.22 mA |
-| Tail current from zero with 1 Mohm leakage, 125 C | 2 mA min | core, limiter, comparator extracted | 2.90 mA | 2.65 mA | 3.21 mA |
-| Tail current at the first timepoint, every operating-point run | 2 mA min | core, limiter, comparator extracted | 2.72 to 3.19 mA | 2.61 to 2.91 mA | 3.09 to 3.51 mA |
-| VCC current at the first timepoint, every operating-point run | 5.5 to 9.5 mA | core, limiter, comparator extracted | 6.94 to 7.50 mA | 6.50 to 6.74 mA | 7.79 to 8.14 mA |
-| VCC change before the first event, every operating-point run | within 1% | core, limiter, comparator extracted | 0.00 to 0.09% | 0.00 to 0.10% | 0.00 to 0.08% |
-| Model gain less transistor gain | within 0.5 dB | model and core, limiter, comparator extracted | +0.032 dB | +0.028 dB | +0.028 dB |
+| DAC step error, 16 LSB back to zero, 45 ns | 0.25 LSB | extracted DAC | 0.007 LSB | 0.034 LSB | 0.004 LSB |
+| DAC largest DNL, 31 steps each sign (own row) | 0.25 LSB | extracted DAC | 0.005 LSB | 0.008 LSB | 0.008 LSB |
+| DAC step at the IF pins (printed) |  | extracted DAC | 1.80 mV | 1.80 mV | 1.79 mV |
+| Bias settle error 0.5 us after a 200 ns ramp, 3.0 to 3.6 V | 1% | extracted bias | 0.053% | 0.074% | 0.345% |
+| Analog top gain, -30 dBm, code 0 | 5 to 9 dB | extracted top | 7.16 dB | 7.18 dB | 6.95 dB |
+| Analog top LO feedthrough, nominal (own row) | -40 dBc | extracted top | -60.3 dBc | -61.2 dBc | -59.8 dBc |
+| Conversion gain, -30 dBm, trimmed (code 0) | 5 to 9 dB | five blocks extracted | 7.17 dB | 7.18 dB | 6.95 dB |
+| Gain over 3.0 to 3.6 V and -40 to 125 C (tt) | typical +-1 dB | five blocks extracted | 6.69 to 7.45 dB |  |  |
+| Small-signal gain less gain at -10 dBm | within 1 dB | five blocks extracted | 0.024 dB | 0.013 dB | 0.054 dB |
+| Gain at trim codes +31, -31 | 5 to 9 dB | five blocks extracted | 7.17, 7.17 dB | 7.19, 7.19 dB | 6.94, 6.95 dB |
+| Offset after calibration, nominal | within 4 mV | five blocks extracted | -0.032 mV | -0.053 mV | -0.018 mV |
+| Offset after calibration, 8 draws | within 4 mV | five blocks extracted | -1.28 to 0.42 mV | -0.86 to 1.01 mV | -1.12 to 0.43 mV |
+| Offset before trim, 8 draws (printed) |  | five blocks extracted | -6.01 to 2.82 mV | -5.95 to 2.79 mV | -6.36 to 2.80 mV |
+| Calibration time from reset release | 1 us | five blocks extracted | 0.850 us | 0.850 us | 0.850 us |
+| Supply power, LO running | 30 mW | five blocks extracted | 24.1 mW |  |  |
+| DAC span, smaller direction | 50 mV min | five blocks extracted | 55.3 mV | 55.5 mV | 55.0 mV |
+| DAC step error at the latch, 16 and 8 LSB | 0.25 LSB | five blocks extracted | 0.046 LSB | 0.043 LSB | 0.088 LSB |
+| Comparator offset at the IF pins, sigma of 8 draws | 0.5 mV | extracted comparator in the macro | 0.327 mV |  |  |
+| Latch-gate difference when auto-zero ends, 8 draws | within 5 mV | five blocks extracted | -0.08 to 0.02 mV | -0.06 to 0.02 mV | -0.11 to 0.03 mV |
+| Highest HBT Vce at 3.6 V, -40 and 125 C | 1.5 V | five blocks extracted | 1.34, 1.21 V | 1.35, 1.24 V | 1.34, 1.19 V |
+| Bias phase margin, smaller loop | 45 deg min | bias schematic | 71.1 deg | 72.5 deg | 69.5 deg |
+| Settle error 0.5 us after the supplies, 3.0 to 3.6 V | 1% | five blocks extracted | 0.090% | 0.163% | 0.250% |
+| VCC current after a 10 us ramp | 4 mA min | five blocks extracted | 7.29 mA | 6.64 mA | 7.99 mA |
+| Tail current after the ramp, and from zero current | 2 mA min | five blocks extracted | 2.98, 2.98 mA | 2.73, 2.73 mA | 3.24, 3.24 mA |
+| Tail current from zero with 1 Mohm leakage, 125 C | 2 mA min | five blocks extracted | 2.91 mA | 2.66 mA | 3.23 mA |
+| Tail current at the first timepoint, every operating-point run | 2 mA min | five blocks extracted | 2.80 to 3.14 mA | 2.62 to 2.86 mA | 3.09 to 3.46 mA |
+| VCC current at the first timepoint, every operating-point run | 5.5 to 9.5 mA | five blocks extracted | 6.97 to 7.53 mA | 6.48 to 6.83 mA | 7.77 to 8.30 mA |
+| VCC change before the first event, every operating-point run | within 1% | five blocks extracted | -0.18 to 0.00% | -0.20 to -0.00% | -0.13 to 0.00% |
+| Model gain less transistor gain | within 0.5 dB | model and five blocks extracted | +0.032 dB | +0.025 dB | +0.026 dB |
 | Logic bench failures (78 cases), unknown outputs after reset | 0, 0 | RTL and model | 0, 0 |  |  |
 | Flow: route violations, worst slack slow and fast, 5% derate | 0, 0 ns min | routed register | 0, +0.426 ns, +0.181 ns |  |  |
-| LO feedthrough, nominal (stretch) | -40 dBc | core, limiter, comparator extracted | -59.0 dBc | -59.9 dBc | -58.6 dBc |
-| LO feedthrough, 8 draws at code 0 (stretch) | -40 dBc | core, limiter, comparator extracted | -44.8 to -23.1 dBc |  |  |
-| DSB noise figure, estimate with the quad switching (stretch) | 14 dB | core, limiter, comparator extracted | 8.31 dB | 7.69 dB | 9.20 dB |
-| DSB noise figure with the quad held switched (printed) |  | core, limiter, comparator extracted | 8.08 dB | 7.47 dB | 8.92 dB |
-| Conversion gain of the noise instants, from the source EMF (printed) |  | core, limiter, comparator extracted | 6.86 dB | 6.91 dB | 6.61 dB |
-| Smallest tail current over the noise instants | 2 mA min | core, limiter, comparator extracted | 2.95 mA | 2.70 mA | 3.22 mA |
+| LO feedthrough, nominal (stretch) | -40 dBc | five blocks extracted | -58.9 dBc | -59.8 dBc | -58.5 dBc |
+| LO feedthrough, 8 draws at code 0 (stretch) | -40 dBc | five blocks extracted | -35.7 to -24.5 dBc |  |  |
+| DSB noise figure, estimate with the quad switching (stretch) | 14 dB | five blocks extracted | 8.31 dB | 7.70 dB | 9.19 dB |
+| DSB noise figure with the quad held switched (printed) |  | five blocks extracted | 8.08 dB | 7.47 dB | 8.91 dB |
+| Conversion gain of the noise instants, from the source EMF (printed) |  | five blocks extracted | 6.87 dB | 6.92 dB | 6.62 dB |
+| Smallest tail current over the noise instants | 2 mA min | five blocks extracted | 2.98 mA | 2.73 mA | 3.24 mA |
 
-The gain spread goals (highest less typical, typical less lowest) are 0.28 and 0.47 dB against 1
+The gain spread goals (highest less typical, typical less lowest) are 0.28 and 0.48 dB against 1
 dB. The search rounds to the nearest code: over the 8 draws, each at the three corners, the
-offset after calibration is within 0.99 mV, against 2.28 mV when it truncated (CI run of
-7a80150), and the model's yield record (`make yield`, 200 draws a corner, record of commit
-cd9e1da) ends every calibration within 4 mV, worst 1.87 mV at fast_hot, against 2.60 mV before
-(record of 7a80150). The plan's goal of 1.5 mV for every draw is met by the transistor draws of
-this run, within the step error given below, but not by the model: 15 of its 600 draws end above
-it. Each such model draw has a comparator threshold of 0.63 mV or more, and the binary DAC's
-bit 0 runs 17 to 36% above its mean step (model parameters of commit cd9e1da), which moves the
-decision levels off the midpoints; the unit-array DAC of the next phase removes the second
-cause.
+offset after calibration is within 1.28 mV, and the model's yield record (`make yield`, 200 draws
+a corner, record of commit d78d518) ends every calibration within 4 mV, worst 2.51 mV at
+fast_hot. The plan's goal of 1.5 mV for every draw is met by the transistor draws of this run,
+within the step error given below, but not by the model: 18 of its 600 draws end above it, all
+at fast_hot, each with a comparator threshold of 0.79 mV or more. The unit-array DAC removed the
+binary DAC's bit-0 excess (every bit is now within 0.3% of its weight in the model parameters),
+so the comparator's threshold is what is left; its sigma at fast_hot is 0.59 mV over the 8 draws
+of that record, against 0.31 mV over the earlier record's.
 
 Three figures depend on the simulator's step, and their errors were measured against finer runs
-of the same netlists (design notes, "Benches from the operating point"). The calibration deck's
-50 ps cap ends slow_cold draw 7 one code above a 5 ps run at `reltol=1e-4`, with the offset after
-trim 0.30 mV and before trim 1.69 mV off (earlier 10 ps runs of the ramped deck gave up to 0.46
-and 1.5 mV on five draws). The conversion deck's 25 ps cap reads the gain within 0.004 dB and
-the LO feedthrough within 0.33 dB of a 12.5 ps run. The stress deck's 32 steps an LO period read
-the highest Vce at slow_cold, -40 C at least 2.4 mV under a 128-step run, which had not itself
-converged (1.3627 V).
+of the netlists of the clean-clone CI of commit b785fe2, before the bias and the DAC were drawn,
+and not repeated since (design notes, "Benches from the operating point"). The calibration
+deck's 50 ps cap ended slow_cold draw 7 one code above a 5 ps run at `reltol=1e-4`, with the
+offset after trim 0.30 mV and before trim 1.69 mV off. The conversion deck's 25 ps cap read the
+gain within 0.004 dB and the LO feedthrough within 0.33 dB of a 12.5 ps run. The stress deck's
+32 steps an LO period read the highest Vce at slow_cold, -40 C at least 2.4 mV under a 128-step
+run, which had not itself converged (1.3627 V); the stress deck now runs KLU, which read the six
+peaks within 0.9 mV of Sparse.
 
 The LO feedthrough over mismatch draws misses its stretch goal. Its ratio to the IF tone is about
 twice the RF pair's offset over the RF amplitude, so the row is limited by mismatch; the model's
-record (`make lo-feedthrough`, commit cd9e1da) gives a median of -29.8 dBc at tt.
+record (`make lo-feedthrough`, commit d78d518) gives a median of -29.9 dBc at tt.
 
 The noise figure is a quasi-static `.noise` estimate, labelled so. The noise bench holds the quad
 at 32 instants of one LO period, taken from a transient of the limiter driving its own core, and
 averages `.noise` of the analog top without the limiter over the period, with the conversion gain
 from the signed `.ac` gain of the same instants and the source resistors at 290 K. The LO's own
 noise is left out, and in that bench alone the RF coupling is 100 pF a pin. The conversion gain
-of the instants is 0.30, 0.27 and 0.33 dB under the conversion bench's gain of the same run
+of the instants is 0.30, 0.26 and 0.33 dB under the conversion bench's gain of the same run
 (tt, slow_cold, fast_hot), of which about 0.25 dB is the source divider at 10 MHz, so the
 quasi-static hold describes the quad within the 0.5 dB that the estimate is held to. The quad's
-switching noise adds 0.22 to 0.28 dB to the held-switch figure.
+switching noise adds 0.23 to 0.28 dB to the held-switch figure.
 
 Every bench that starts from the operating point reads the tail and VCC currents at its first
 timepoint and VCC again at least 50 ns later, before its first event, and own rows hold them in
-every run. The calibration bench's VCC current changes by about 0.1% between its two readings,
-against under 0.00001% in the other benches; there the register's outputs start at zero at
-the operating point and take their reset values after it, and the change was not traced
-further.
+every run. The calibration bench's VCC current changes by 0.12 to 0.20% between its two
+readings, against under 0.00001% in the other benches; there the register's outputs start at
+zero at the operating point and take their reset values after it, and the change was not traced
+further. These decks tie every node to ground through 1 Tohm (10 Gohm in calibration), which
+moved no figure by more than 0.0007 mV or 0.0001 dB where it was compared (design notes).
 Extraction merges repeated instances that share all their nets (the quad halves, the
-comparator's preamp halves), so each such group gets one mismatch draw in the macro runs;
-whether that widens or narrows the macro's mismatch spread against separate draws was not
-measured.
+comparator's preamp halves, the bias's two Q1 units and each binary group of the DAC's units),
+so each such group gets one mismatch draw in the macro runs; whether that widens or narrows the
+macro's mismatch spread against separate draws was not measured.
 
 ## Run time
 
-The CI run above took 1415 s (23.6 minutes) of wall time, inside the 30-minute aim, and 159.3
+The CI run above took 1586 s (26.4 minutes) of wall time, inside the 30-minute aim, and 171.2
 CPU-minutes of user time on 8 cores, inside the 190 CPU-minute bar. The transistor runs of every
-configuration, faults included, come to about 157 CPU-minutes by the table below, against the
-120 allowed and the 100 to 110 aimed at, so that budget is not met and stands in the pending
-list. On a 2-core machine the same work would need about 80 minutes (this run's CPU time over two
-cores; CI was not run on a 2-core machine). An earlier clean-clone run of commit 47c53c1, whose
-planted zero-current case ran nine conversion runs in place of three, gave the same figures in
-1576 s and 159.3 CPU-minutes.
+configuration, faults included, come to about 167 CPU-minutes by the table below (the model
+bench's three corners, 515 s, included), against the 120 allowed and the 100 to 110 aimed at, so
+that budget is not met and stands in the pending list. On a 2-core machine the same work would
+need about 86 minutes (this run's CPU time over two cores; CI was not run on a 2-core machine).
 
 The table gives each bench's runs and their wall seconds, read from the times of the files in
 each run folder, with eight runs at once on eight cores, so each is close to the run's CPU time.
-The clean-clone CI run of commit 0672fd8, before the operating-point start, is given beside it.
+The clean-clone CI run of commit b785fe2, with only the core, limiter and comparator drawn, is
+given beside it.
 
 | Configuration | Bench | Runs | Seconds | Per run | Before |
 |---|---|---|---|---|---|
-| duccalmix | calibration | 27 | 2561 | 95 | 3658 |
-| duccalmix | stress | 6 | 2244 | 374 | 2193 |
-| duccalmix | conversion | 20 | 1587 | 79 | 2058 |
-| duccalmix | model | 3 | 447 | 149 | 541 |
-| duccalmix | noise | 3 | 411 | 137 | 4 |
-| duccalmix | conversion_codes | 3 | 399 | 133 | 335 |
-| duccalmix | fault dac_msb_as_bit3 (dac bench) | 3 | 252 | 84 | 248 |
-| duccalmix | dac | 3 | 249 | 83 | 268 |
-| duccalmix | comparator | 8 | 242 | 30 | 285 |
-| duccalmix | dac_settling | 3 | 237 | 79 | 227 |
-| duccalmix | fault reference_held_at_zero (conversion bench) | 3 | 232 | 77 | |
-| duccalmix | startup | 6 | 202 | 34 | 219 |
-| duccalmix | fault kick_gate_on_sense (startup bench) | 3 | 95 | 32 | 87 |
-| offset_comparator | comparator | 3 | 94 | 31 | 130 |
-| gilbert_core | core | 3 | 93 | 31 | 80 |
-| lo_limiter | limiter | 3 | 39 | 13 | 40 |
-| duccalmix | settle | 9 | 38 | 4 | 37 |
-| duccalmix | stability | 3 | 3 | 1 | 3 |
-| All | | 112 | 9422 (157.0 minutes) | | 10413 |
+| duccalmix | calibration | 27 | 3307 | 122 | 2561 |
+| duccalmix | conversion | 20 | 1779 | 89 | 1587 |
+| duccalmix | stress | 6 | 1102 | 184 | 2244 |
+| duccalmix | noise | 3 | 697 | 232 | 411 |
+| duccalmix | model | 3 | 515 | 172 | 447 |
+| duccalmix | conversion_codes | 3 | 371 | 124 | 399 |
+| duccalmix | dac_settling | 3 | 289 | 96 | 237 |
+| duccalmix | dac | 3 | 289 | 96 | 249 |
+| duccalmix | startup | 6 | 277 | 46 | 202 |
+| duccalmix | fault dac_msb_as_bit3 (dac bench) | 3 | 256 | 85 | 252 |
+| duccalmix | comparator | 8 | 250 | 31 | 242 |
+| duccalmix | fault reference_held_at_zero (conversion bench) | 3 | 244 | 81 | 232 |
+| duccalmix_analog | analog_top | 3 | 156 | 52 | |
+| offset_comparator | comparator | 3 | 104 | 35 | 94 |
+| duccalmix | fault kick_gate_on_sense (startup bench) | 3 | 103 | 34 | 95 |
+| gilbert_core | core | 3 | 100 | 33 | 93 |
+| duccalmix | settle | 9 | 63 | 7 | 38 |
+| lo_limiter | limiter | 3 | 49 | 16 | 39 |
+| offset_dac | dac_steps | 3 | 44 | 15 | |
+| bias | bias_taps | 9 | 29 | 3 | |
+| duccalmix | stability | 3 | 4 | 1 | 3 |
+| All | | 127 | 10028 (167.1 minutes) | | 9422 |
 
-The operating-point start cut the calibration and comparator runs by about a third, and the
-conversion runs by a quarter with a 25 ps cap in place of the step pacer. It saved little on the
-DAC and code benches, whose settle phase already ran under a 1 ns cap. The noise estimate with
-the quad switching (7 CPU-minutes) and the zero-current planted case (4) are new. The levers
-tried and not kept, each judged against a finer run of the same netlists, are a 50 ns stress
-dwell (half an IF period, which read the peak 3.2 and 5.2 mV under the finer runs), a 100 ps cap
-in calibration (it stalled at slow_cold and moved two codes at tt), and the LO feedthrough taken
-from the calibration draws (as much LO time added as it saves). The design notes give each
-deck's old and new figures.
+The drawn bias and DAC made every macro run slower: the extracted bias couples its nets through
+about 260 small capacitors, which doubled Sparse's factor time in the stress runs at -40 C. The
+stress deck now runs KLU, which took it from 59 CPU-minutes (clean-clone CI of commit 1e0c466)
+to 18 with the peaks within 0.9 mV, and the analog top's bench runs one window on the top's own
+simplified extraction. Moving the bias's small couplings to ground instead was tried and taken
+out again, because calibration and code runs stalled with it. The design notes give the runs.
 
 ## Use
 

@@ -86,56 +86,65 @@ commit d78d518.
 
 | Figure | Limit | Netlist | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| Core alone, gain with the LO at the quad bases | 5 to 9 dB | extracted core alone | 7.60 dB | 7.76 dB | 7.25 dB |
-| LO swing at the quad bases, -3 dBm, into the core | 200 mV min | extracted limiter and core | 292 mV | 294 mV | 285 mV |
+| Core alone, gain with the LO at the quad bases | 5 to 9 dB | extracted core alone | 7.60 dB | 7.77 dB | 7.26 dB |
+| LO swing at the quad bases, -3 dBm, into the core | 200 mV min | extracted limiter and core | 294 mV | 296 mV | 286 mV |
 | Comparator threshold after auto-zero, nominal | within 0.3 mV | extracted comparator | -0.146 mV | -0.084 mV | -0.182 mV |
-| Conversion gain, -30 dBm, trimmed (code 0) | 5 to 9 dB | core, limiter, comparator extracted | 7.16 dB | 7.17 dB | 6.94 dB |
-| Gain over 3.0 to 3.6 V and -40 to 125 C (tt) | typical +-1 dB | core, limiter, comparator extracted | 6.68 to 7.44 dB |  |  |
-| Small-signal gain less gain at -10 dBm | within 1 dB | core, limiter, comparator extracted | 0.025 dB | 0.014 dB | 0.054 dB |
-| Gain at trim codes +31, -31 | 5 to 9 dB | core, limiter, comparator extracted | 7.16, 7.16 dB | 7.18, 7.18 dB | 6.93, 6.93 dB |
-| Offset after calibration, nominal | within 4 mV | core, limiter, comparator extracted | -0.033 mV | -0.051 mV | -0.018 mV |
-| Offset after calibration, 8 draws | within 4 mV | core, limiter, comparator extracted | -0.46 to 0.48 mV | -0.89 to 0.90 mV | -0.96 to 0.99 mV |
-| Offset before trim, 8 draws (printed) |  | core, limiter, comparator extracted | -6.03 to 4.93 mV | -5.88 to 4.49 mV | -6.80 to 6.04 mV |
-| Calibration time from reset release | 1 us | core, limiter, comparator extracted | 0.850 us | 0.850 us | 0.850 us |
-| Supply power, LO running | 30 mW | core, limiter, comparator extracted | 23.9 mW |  |  |
-| DAC span, smaller direction | 50 mV min | core, limiter, comparator extracted | 53.0 mV | 53.3 mV | 52.7 mV |
-| DAC step error at the latch, 16 and 8 LSB | 0.25 LSB | core, limiter, comparator extracted | 0.040 LSB | 0.031 LSB | 0.086 LSB |
-| Comparator offset at the IF pins, sigma of 8 draws | 0.5 mV | extracted comparator in the macro | 0.309 mV |  |  |
-| Latch-gate difference when auto-zero ends, 8 draws | within 5 mV | core, limiter, comparator extracted | -0.06 to 0.08 mV | -0.05 to 0.05 mV | -0.06 to 0.11 mV |
-| Highest HBT Vce at 3.6 V, -40 and 125 C | 1.5 V | core, limiter, comparator extracted | 1.35, 1.21 V | 1.36, 1.25 V | 1.34, 1.19 V |
-| Bias phase margin, smaller loop | 45 deg min | bias schematic | 71.1 deg | 71.6 deg | 69.5 deg |
-| Settle error 0.5 us after the supplies, 3.0 to 3.6 V | 1% | core, limiter, comparator extracted | 0.061% | 0.138% | 0.099% |
-| VCC current after a 10 us ramp | 4 mA min | core, limiter, comparator extracted | 7.24 mA | 6.59 mA | 7.95 mA |
-| Tail current after the ramp, and from zero current | 2 mA min | core, limiter, comparator extracted | 2.95, 2.95 mA | 2.70, 2.70 mA | 3.22, 3.22 mA |
-| Tail current from zero with 1 Mohm leakage, 125 C | 2 mA min | core, limiter, comparator extracted | 2.90 mA | 2.65 mA | 3.21 mA |
-| Tail current at the first timepoint, every operating-point run | 2 mA min | core, limiter, comparator extracted | 2.72 to 3.19 mA | 2.61 to 2.91 mA | 3.09 to 3.51 mA |
-| VCC current at the first timepoint, every operating-point run | 5.5 to 9.5 mA | core, limiter, comparator extracted | 6.94 to 7.50 mA | 6.50 to 6.74 mA | 7.79 to 8.14 mA |
-| VCC change before the first event, every operating-point run | within 1% | core, limiter, comparator extracted | 0.00 to 0.09% | 0.00 to 0.10% | 0.00 to 0.08% |
-| Model gain less transistor gain | within 0.5 dB | model and core, limiter, comparator extracted | +0.032 dB | +0.028 dB | +0.028 dB |
+| DAC step error, 16 LSB back to zero, 45 ns | 0.25 LSB | extracted DAC | 0.007 LSB | 0.034 LSB | 0.004 LSB |
+| DAC largest DNL, 31 steps each sign (own row) | 0.25 LSB | extracted DAC | 0.005 LSB | 0.008 LSB | 0.008 LSB |
+| DAC step at the IF pins (printed) |  | extracted DAC | 1.80 mV | 1.80 mV | 1.79 mV |
+| Bias settle error 0.5 us after a 200 ns ramp, 3.0 to 3.6 V | 1% | extracted bias | 0.053% | 0.074% | 0.345% |
+| Analog top gain, -30 dBm, code 0 | 5 to 9 dB | extracted top | 7.16 dB | 7.18 dB | 6.95 dB |
+| Analog top LO feedthrough, nominal (own row) | -40 dBc | extracted top | -60.3 dBc | -61.2 dBc | -59.8 dBc |
+| Conversion gain, -30 dBm, trimmed (code 0) | 5 to 9 dB | five blocks extracted | 7.17 dB | 7.18 dB | 6.95 dB |
+| Gain over 3.0 to 3.6 V and -40 to 125 C (tt) | typical +-1 dB | five blocks extracted | 6.69 to 7.45 dB |  |  |
+| Small-signal gain less gain at -10 dBm | within 1 dB | five blocks extracted | 0.024 dB | 0.013 dB | 0.054 dB |
+| Gain at trim codes +31, -31 | 5 to 9 dB | five blocks extracted | 7.17, 7.17 dB | 7.19, 7.19 dB | 6.94, 6.95 dB |
+| Offset after calibration, nominal | within 4 mV | five blocks extracted | -0.032 mV | -0.053 mV | -0.018 mV |
+| Offset after calibration, 8 draws | within 4 mV | five blocks extracted | -1.28 to 0.42 mV | -0.86 to 1.01 mV | -1.12 to 0.43 mV |
+| Offset before trim, 8 draws (printed) |  | five blocks extracted | -6.01 to 2.82 mV | -5.95 to 2.79 mV | -6.36 to 2.80 mV |
+| Calibration time from reset release | 1 us | five blocks extracted | 0.850 us | 0.850 us | 0.850 us |
+| Supply power, LO running | 30 mW | five blocks extracted | 24.1 mW |  |  |
+| DAC span, smaller direction | 50 mV min | five blocks extracted | 55.3 mV | 55.5 mV | 55.0 mV |
+| DAC step error at the latch, 16 and 8 LSB | 0.25 LSB | five blocks extracted | 0.046 LSB | 0.043 LSB | 0.088 LSB |
+| Comparator offset at the IF pins, sigma of 8 draws | 0.5 mV | extracted comparator in the macro | 0.327 mV |  |  |
+| Latch-gate difference when auto-zero ends, 8 draws | within 5 mV | five blocks extracted | -0.08 to 0.02 mV | -0.06 to 0.02 mV | -0.11 to 0.03 mV |
+| Highest HBT Vce at 3.6 V, -40 and 125 C | 1.5 V | five blocks extracted | 1.34, 1.21 V | 1.35, 1.24 V | 1.34, 1.19 V |
+| Bias phase margin, smaller loop | 45 deg min | bias schematic | 71.1 deg | 72.5 deg | 69.5 deg |
+| Settle error 0.5 us after the supplies, 3.0 to 3.6 V | 1% | five blocks extracted | 0.090% | 0.163% | 0.250% |
+| VCC current after a 10 us ramp | 4 mA min | five blocks extracted | 7.29 mA | 6.64 mA | 7.99 mA |
+| Tail current after the ramp, and from zero current | 2 mA min | five blocks extracted | 2.98, 2.98 mA | 2.73, 2.73 mA | 3.24, 3.24 mA |
+| Tail current from zero with 1 Mohm leakage, 125 C | 2 mA min | five blocks extracted | 2.91 mA | 2.66 mA | 3.23 mA |
+| Tail current at the first timepoint, every operating-point run | 2 mA min | five blocks extracted | 2.80 to 3.14 mA | 2.62 to 2.86 mA | 3.09 to 3.46 mA |
+| VCC current at the first timepoint, every operating-point run | 5.5 to 9.5 mA | five blocks extracted | 6.97 to 7.53 mA | 6.48 to 6.83 mA | 7.77 to 8.30 mA |
+| VCC change before the first event, every operating-point run | within 1% | five blocks extracted | -0.18 to 0.00% | -0.20 to -0.00% | -0.13 to 0.00% |
+| Model gain less transistor gain | within 0.5 dB | model and five blocks extracted | +0.032 dB | +0.025 dB | +0.026 dB |
 | Logic bench failures (78 cases), unknown outputs after reset | 0, 0 | RTL and model | 0, 0 |  |  |
 | Flow: route violations, worst slack slow and fast, 5% derate | 0, 0 ns min | routed register | 0, +0.426 ns, +0.181 ns |  |  |
-| LO feedthrough, nominal (stretch) | -40 dBc | core, limiter, comparator extracted | -59.0 dBc | -59.9 dBc | -58.6 dBc |
-| LO feedthrough, 8 draws at code 0 (stretch) | -40 dBc | core, limiter, comparator extracted | -44.8 to -23.1 dBc |  |  |
-| DSB noise figure, estimate with the quad switching (stretch) | 14 dB | core, limiter, comparator extracted | 8.31 dB | 7.69 dB | 9.20 dB |
-| DSB noise figure with the quad held switched (printed) |  | core, limiter, comparator extracted | 8.08 dB | 7.47 dB | 8.92 dB |
-| Conversion gain of the noise instants, from the source EMF (printed) |  | core, limiter, comparator extracted | 6.86 dB | 6.91 dB | 6.61 dB |
-| Smallest tail current over the noise instants | 2 mA min | core, limiter, comparator extracted | 2.95 mA | 2.70 mA | 3.22 mA |
-| Offset after calibration, 200 draws a corner | within 4 mV | model | 200 within, worst 1.65 mV | 200 within, 1.47 mV | 200 within, 1.87 mV |
-| LO feedthrough, 200 draws (stretch, printed) | -40 dBc | model | median -29.8, worst -14.3 dBc | median -32.1, worst -20.5 dBc | median -26.3, worst -14.4 dBc |
+| LO feedthrough, nominal (stretch) | -40 dBc | five blocks extracted | -58.9 dBc | -59.8 dBc | -58.5 dBc |
+| LO feedthrough, 8 draws at code 0 (stretch) | -40 dBc | five blocks extracted | -35.7 to -24.5 dBc |  |  |
+| DSB noise figure, estimate with the quad switching (stretch) | 14 dB | five blocks extracted | 8.31 dB | 7.70 dB | 9.19 dB |
+| DSB noise figure with the quad held switched (printed) |  | five blocks extracted | 8.08 dB | 7.47 dB | 8.91 dB |
+| Conversion gain of the noise instants, from the source EMF (printed) |  | five blocks extracted | 6.87 dB | 6.92 dB | 6.62 dB |
+| Smallest tail current over the noise instants | 2 mA min | five blocks extracted | 2.98 mA | 2.73 mA | 3.24 mA |
+| Offset after calibration, 200 draws a corner | within 4 mV | model | 200 within, worst 1.35 mV | 200 within, 1.19 mV | 200 within, 2.51 mV |
+| LO feedthrough, 200 draws (stretch, printed) | -40 dBc | model | median -29.9, worst -14.3 dBc | median -32.3, worst -20.7 dBc | median -26.2, worst -14.3 dBc |
 
-The gain spread across supply and temperature is +0.28 and -0.47 dB around the typical value.
-The block rows hold each drawn block alone: the limiter's swing at -3 dBm into the drawn core, and
-the comparator's threshold after auto-zero on its nominal extraction, where the clock's coupling
-into one latch output leaves about 0.12 mV of margin at fast_hot. The calibration offsets carry
-the step error that the README gives (up to 0.30 mV after trim and 1.69 mV before it, and one
-code on one draw, against a 5 ps run), and the highest Vce reads at least 2.4 mV low at
-slow_cold, -40 C.
+The gain spread across supply and temperature is +0.28 and -0.48 dB around the typical value.
+The block rows hold each drawn block alone: the limiter's swing at -3 dBm into the drawn core,
+the comparator's threshold after auto-zero on its nominal extraction (where the clock's coupling
+into one latch output leaves about 0.12 mV of margin at fast_hot), the DAC's 16 LSB step through
+its drawn switches into the IF load, and the bias's settling after a fast ramp, loaded by the
+bases and tails it feeds. The analog top's rows run the whole top as drawn, wiring between the
+blocks included, at code 0. The calibration offsets carry the step error that the README gives,
+measured on the netlists before the bias and the DAC were drawn.
 
 ## Curves
 
-Each curve names its run in its footer. The transistor curves are simulated on the analog top
-with the five extracted blocks; the model curves are from the records of `make yield` and
-`make lo-feedthrough`.
+Each curve names its run in its footer. The transistor curves were drawn from the clean-clone CI
+of commit b785fe2, on the analog top with the core, limiter and comparator extracted and the bias
+and DAC as schematics, and have not been redrawn since the DAC and the bias were drawn; the
+model curves are from the records of `make yield` and `make lo-feedthrough` of that time, before
+the records of commit d78d518 that the tables above give.
 
 ![Gain against input level at the three corners](plots/compression.png)
 
@@ -193,9 +202,9 @@ The gains of the CI run above:
 
 | Corner | Model | Transistors | Difference | eta | Gm | RL |
 |---|---|---|---|---|---|---|
-| tt | 7.188 dB | 7.156 dB | +0.032 dB | 0.998 | 7.96 mS | 483 ohm |
-| slow_cold | 7.201 dB | 7.173 dB | +0.028 dB | 0.999 | 7.53 mS | 523 ohm |
-| fast_hot | 6.967 dB | 6.939 dB | +0.028 dB | 0.994 | 8.30 mS | 445 ohm |
+| tt | 7.199 dB | 7.167 dB | +0.032 dB | 0.999 | 7.97 mS | 483 ohm |
+| slow_cold | 7.209 dB | 7.184 dB | +0.025 dB | 0.999 | 7.53 mS | 523 ohm |
+| fast_hot | 6.977 dB | 6.951 dB | +0.026 dB | 0.995 | 8.31 mS | 445 ohm |
 
 The LO reaches the quad bases at 0.30 V differential peak with edges steep enough that eta is
 within 0.6% of one, so the gain is set by Gm times RL and the IF network's 0.5 to 0.7 dB loss at
@@ -219,7 +228,7 @@ the sign-magnitude search and the HALF output, with its registers on the falling
 the strobe gated from the clock. In the macro benches it runs in Icarus through ngspice's d_cosim, with kit buffers
 on both sides of the bridges.
 
-| Check | Result (clean-clone CI of commit b785fe2) |
+| Check | Result (clean-clone CI of commit 2eae2d6) |
 |---|---|
 | Self-checking bench around the model (78 cases: zero, code centres, the nearest code away from the decision levels, beyond full scale, random offsets, resets in mid-search, HALF from the first magnitude trial to DONE) | 0 failures |
 | Reset test in Icarus, from an all-X start, with and without the clock | 0 unknown outputs |
@@ -248,7 +257,9 @@ one thread.
   It leaves the LO's own noise out, and the RF coupling in that bench is 100 pF a pin.
 - **Operating point.** ngspice finds the macro's full-supply operating point by gmin stepping
   with KLU at the default reltol; with `reltol=1e-4` it fails at slow_cold, and with the tail at
-  zero current it fails at fast_hot. Every bench that starts from it checks the tail and supply
-  currents at its first timepoint.
+  zero current it fails at fast_hot. With the bias and the DAC drawn, two mismatch draws found it
+  only once every node was tied to ground through 1 Tohm, which those decks now do (10 Gohm in
+  calibration, where one draw stalled at 1 Tohm). Every bench that starts from it checks the
+  tail and supply currents at its first timepoint.
 - **Quad mismatch on the extraction.** Extraction merges the two halves of each quad device, so
   quad mismatch is drawn once per device, which overstates it.

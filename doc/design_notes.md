@@ -425,7 +425,13 @@ Failures met while building the first cut, each with its cause and fix. Figures 
   did KLU with `rshunt=1e12`, which ties every node to ground through 1 Tohm (first-point tail
   current 3.1513 and 2.8719 mA, the same as Sparse's). The five KLU decks that start from the
   operating point now set it. On the tt netlists of the same run it moved the offset after trim
-  by 0.0004 mV (calibration) and the gain by 0.0001 dB (conversion).
+  by 0.0004 mV (calibration) and the gain by 0.0001 dB (conversion). In the clean-clone CI of
+  commit bb403f7 the calibration's tt draw 6 then stopped at 826 ns ('timestep too small' on the
+  bias's Q1), with KLU and with Sparse alike at 1 Tohm; at 10 Gohm, or at 1 Tohm with
+  `reltol=1e-4` (151 s against 93 s), it ends on code -3 like the other two corners. The
+  calibration deck uses 10 Gohm, which read the same codes on four other netlists of that run
+  (tt and slow_cold nominal, fast_hot draw 7, slow_cold draw 1) and the offsets within
+  0.015 mV before trim and 0.0007 mV after.
 
 ## Macro on the drawn blocks
 
