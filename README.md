@@ -2,7 +2,7 @@
 
 ![duccalmix_analog](doc/duccalmix_analog_layout.png)
 
-The analog top of duccalmix, 409 um by 407 um (0.167 mm2), with the bias at the lower left, the
+The analog top of duccalmix, 409 um by 407 um (0.167 mm2 by the LVS check of the CI run below), with the bias at the lower left, the
 trim DAC and the two IF capacitors above it, and the LO limiter, the Gilbert core and the offset
 comparator from bottom to top.
 

@@ -677,6 +677,13 @@ Failures met while building the first cut, each with its cause and fix. Figures 
   half sink) the search ended at code -2 and +1.11 mV where code -1 would have left -0.28 mV,
   because the 1-to-2 step is 1.49 mV against bit 0's 2.0 mV. The unit-array DAC removes the
   cause.
+- **Mismatch record stopped on a row it does not hold.** `make mismatch` on the drawn bias and
+  DAC stopped before writing its record: the comparator's 8 draws at fast_hot gave a sigma of
+  0.59 mV, over the 0.5 mV that the macro's row holds at tt only, so `signoff sim` exited
+  non-zero on the loop's last command. The draws are new ones, because the extracted bias and
+  DAC change the order in which ngspice hands out mismatch; the same bench at tt gave 0.33 mV
+  against 0.19 mV over the earlier draws. The target now goes on to `records.py`, which still
+  fails when fewer than 4 samples of a bench finished, and the record keeps the 0.59 mV.
 
 ## Logic and flow
 
