@@ -423,7 +423,11 @@ def build():
 
 def draw():
     board, top, right_edge = build()
-    board.checked()
+    faults = board.check()
+    for fault in faults:
+        print(fault, file=sys.stderr)
+    if faults:
+        sys.exit(f"{len(faults)} spacing faults between the drawn wires")
 
     # The block is drawn with its pins on the left and then mirrored, so that the pins and the
     # tap capacitors face the core's VBT and VBRF ports on its right edge.

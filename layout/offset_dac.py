@@ -343,7 +343,12 @@ def draw():
         counts = needed
     else:
         sys.exit("track counts did not settle")
-    return board.checked()
+    faults = board.check()
+    for fault in faults:
+        print(fault, file=sys.stderr)
+    if faults:
+        sys.exit(f"{len(faults)} spacing faults between the drawn wires")
+    return board.drawing
 
 
 if __name__ == "__main__":
