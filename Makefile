@@ -41,7 +41,7 @@ build/extracted/$(TOP).simple.spice: build/layout/$(TOP).gds circuits/$(TOP).sp 
 	$(PYTHON) scripts/simplify_extraction.py build/extracted/raw/$(TOP).spice circuits/$(TOP).sp $@ \
 	  $(TOP_SCHEMATICS:%=--include %)
 
-build/layout/$(TOP).lef: build/layout/$(TOP).gds scripts/lef_abstract.py
+build/layout/$(TOP).lef: build/layout/$(TOP).gds scripts/lef_abstract.py scripts/layout_rules.py
 	$(PYTHON_EXE) scripts/lef_abstract.py $< $(TOP) $@
 
 # The macro runs on each block's extraction with its MOS fingers merged, its shorted dummies

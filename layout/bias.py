@@ -184,6 +184,16 @@ def resistor(board, x, y, w, l, b=0):
     board.drawing.place("rppd", {"w": f"{w}u", "l": f"{l}u", "b": b}, x, y)
 
 
+def strip_row(router, board, x, y, channel, net, w, length, bends, tail, pitch):
+    """Five folded strips of net between two VSS dummies, each strip's low end and its far end
+    (tail: x and depth from the strip's origin) taken down to channel."""
+    for index in range(7):
+        resistor(board, x, y, w, length, bends)
+        router.down(channel, "VSS" if index in (0, 6) else net, x + w / 2, y - 0.28)
+        router.down(channel, "VSS", x + tail[0], y - tail[1])
+        x += pitch
+
+
 class Layout:
     def __init__(self, channel_heights=None):
         self.board = Board("bias")
@@ -219,12 +229,7 @@ def build_rows(heights, left):
         router.up(1, net_high, x + 1.0, row + length + 0.28)
         x += STRIP_PITCH
     x += 1.0
-    for index in range(7):
-        net = "VSS" if index in (0, 6) else "vbe_node"
-        resistor(board, x, row, 1, 31.8, 9)
-        router.down(0, net, x + 0.5, row - 0.28)
-        router.down(0, "VSS", x + 11.12, row - 0.33)
-        x += 12.6
+    strip_row(router, board, x, row, 0, "vbe_node", 1, 31.8, 9, (11.12, 0.33), 12.6)
     row_top = row + 43.4
     y = layout.channel(1, row_top)
 
@@ -263,12 +268,7 @@ def build_rows(heights, left):
     router.up(2, "VSS", x + 0.5, nmos_row + 10.3)
     board.drawing.box(THICK_OXIDE, left - 0.3, nmos_row - 1.3, x + 1.3, nmos_row + 10.8)
     x += 3.0
-    for index in range(7):
-        net = "VSS" if index in (0, 6) else "wide_emitter"
-        resistor(board, x, row, 2, 24, 3)
-        router.down(1, net, x + 1.0, row - 0.28)
-        router.down(1, "VSS", x + 7.54, row - 0.3)
-        x += 9.6
+    strip_row(router, board, x, row, 1, "wide_emitter", 2, 24, 3, (7.54, 0.3), 9.6)
     row_top = max(row + 27.8, nmos_row + 10.8)
     y = layout.channel(2, row_top)
 
@@ -423,11 +423,7 @@ def build():
 
 def draw():
     board, top, right_edge = build()
-    faults = board.check()
-    for fault in faults:
-        print(fault, file=sys.stderr)
-    if faults:
-        sys.exit(f"{len(faults)} spacing faults between the drawn wires")
+    board.checked()
 
     # The block is drawn with its pins on the left and then mirrored, so that the pins and the
     # tap capacitors face the core's VBT and VBRF ports on its right edge.

@@ -1,11 +1,23 @@
 import os
+import shutil
 import sys
+import tempfile
 
 PDK_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path += [PDK_PYTHON, os.path.join(PDK_PYTHON, "pycell4klayout-api", "source", "python")]
 
 import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
+
+# The kit's PCell loader writes each preprocessed module under one fixed name in the temporary
+# directory, loads it and deletes it. Two layout builds at once (the planted faults redraw blocks
+# side by side) then race on that file, so each process loads the kit from a directory of its own.
+_kit_load_dir = tempfile.mkdtemp(prefix="duccalmix_kit_")
+tempfile.tempdir = _kit_load_dir
+try:
+    import sg13g2_pycell_lib  # noqa: E402,F401
+finally:
+    tempfile.tempdir = None
+    shutil.rmtree(_kit_load_dir, ignore_errors=True)
 
 LIBRARY = "SG13_dev"
 STDCELL_GDS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell",

@@ -99,6 +99,15 @@ class Board:
                                       f"{pair.first.p1.y * dbu:.3f}")
         return faults
 
+    def checked(self):
+        """The drawing, once check finds nothing; otherwise the faults and an exit."""
+        faults = self.check()
+        for fault in faults:
+            print(fault, file=sys.stderr)
+        if faults:
+            sys.exit(f"{len(faults)} spacing faults between the drawn wires")
+        return self.drawing
+
 
 class Mos:
     """A kit MOS PCell with upright fingers and a poly strap across their near ends.
@@ -683,13 +692,7 @@ def build():
 
 
 def draw():
-    board = build()
-    faults = board.check()
-    for fault in faults:
-        print(fault, file=sys.stderr)
-    if faults:
-        sys.exit(f"{len(faults)} spacing faults between the drawn wires")
-    return board.drawing
+    return build().checked()
 
 
 if __name__ == "__main__":

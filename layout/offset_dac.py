@@ -343,12 +343,7 @@ def draw():
         counts = needed
     else:
         sys.exit("track counts did not settle")
-    faults = board.check()
-    for fault in faults:
-        print(fault, file=sys.stderr)
-    if faults:
-        sys.exit(f"{len(faults)} spacing faults between the drawn wires")
-    return board.drawing
+    return board.checked()
 
 
 if __name__ == "__main__":

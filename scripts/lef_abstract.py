@@ -6,9 +6,9 @@ import sys
 
 import klayout.db as db
 
-INPUT_ERROR = 2
+from layout_rules import InputError, load_top
 
-GDS_HEADER = b"\x00\x06\x00\x02"
+INPUT_ERROR = 2
 
 # Manufacturing grid of the kit's technology LEF
 GRID_UM = 0.005
@@ -57,29 +57,9 @@ DIRECTIONS = {
 }
 
 
-class InputError(Exception):
-    pass
-
-
 def load_cell(path, name):
-    if not os.path.isfile(path):
-        raise InputError(f"{path}: no such file")
-    try:
-        with open(path, "rb") as handle:
-            header = handle.read(4)
-    except OSError as error:
-        raise InputError(f"{path}: {error.strerror}")
-    if header != GDS_HEADER:
-        raise InputError(f"{path}: not a GDS stream")
-
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise InputError(f"{path}: unreadable ({str(error).splitlines()[0]})")
-    cell = layout.cell(name)
-    if cell is None:
-        raise InputError(f"{path}: no cell {name}")
+    """The GDS's cell, read by the rule script's loader, which must also not be empty."""
+    layout, cell = load_top(path, name)
     if cell.bbox().empty():
         raise InputError(f"{path}: cell {name} is empty")
     return layout, cell

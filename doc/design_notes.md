@@ -622,6 +622,21 @@ Failures met while building the first cut, each with its cause and fix. Figures 
   every part within 20 um. The script reports both, and on the core it gives 2.10 um for LU.b and
   0.225 um as the closest space beside a wide Metal1 line.
 
+- **Two layout builds at once raced in the kit's PCell loader.** The clean-clone CI of 26f1601
+  failed the planted fault kick_gate_on_sense: its copy's `make -B build/layout/bias.gds` stopped
+  in the kit's PCell library, which writes each preprocessed module to one fixed name in the
+  temporary directory, loads it and deletes it. The fault dac_msb_as_bit3 redraws the DAC in its
+  own copy at the same moment, so one process deleted the file that the other was loading (the CI
+  of 3d7e4e7 showed the same with /tmp/bondpad_code_pre.py missing in the DAC's copy). 26f1601
+  had taken back the Board.checked() cleanup of the layout scripts as the cause; it was not, and
+  the cleanup is back. `layout/drawing.py` now loads the kit from a temporary directory of its own
+  for each process and removes it after the load. The six GDS files rebuilt with `make -B -j8`
+  compare equal to the ones before, shape for shape (KLayout's layout diff), and the two fault
+  builds ran side by side and both finished in a `signoff run --only faults` that was stopped
+  after its builds.
+- **A planted patch that applied only with fuzz.** The patch of reference_held_at_zero still had
+  a comment line of the conversion bench as it read before the rshunt commit, so it applied only
+  with fuzz 2. It now carries the bench's lines as they are and applies cleanly.
 
 ## Real-number model
 
