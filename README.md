@@ -46,8 +46,9 @@ register is not part of the analog top; its routed GDS joins the macro later.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit bb403f7 with an empty
-HOME, on this 8-core machine on 2026-12-26. It ran `signoff run --release` on the configurations
+Every figure below comes from one run: `.ci/run` on a clean clone of commit 7dd3987 with an empty
+HOME, on this 8-core machine on 2026-12-26 (the clean-clone CI of commit 2eae2d6, on the same
+circuits and decks, printed the same figures). It ran `signoff run --release` on the configurations
 of the five drawn blocks, of the analog top and of the macro, and each ended SIGNOFF PASS. Each
 block row is on that block's own extraction, loaded by its neighbours, and the top's rows on the
 top's extraction ("extracted top"). The macro figures ("extracted blocks") are simulated on the
@@ -151,12 +152,16 @@ macro's mismatch spread against separate draws was not measured.
 
 ## Run time
 
-The CI run above took 1586 s (26.4 minutes) of wall time, inside the 30-minute aim, and 171.2
+The CI run above took 1427 s (23.8 minutes) of wall time, inside the 30-minute aim, and 150.9
 CPU-minutes of user time on 8 cores, inside the 190 CPU-minute bar. The transistor runs of every
-configuration, faults included, come to about 167 CPU-minutes by the table below (the model
+configuration, faults included, come to about 147 CPU-minutes by the table below (the model
 bench's three corners, 515 s, included), against the 120 allowed and the 100 to 110 aimed at, so
-that budget is not met and stands in the pending list. On a 2-core machine the same work would
-need about 86 minutes (this run's CPU time over two cores; CI was not run on a 2-core machine).
+that budget is not met and stands in the pending list. The clean-clone CI of commit 2eae2d6 ran
+the same circuits and decks in 1586 s and 171.2 CPU-minutes (167 in transistor runs), with the
+calibration runs at 122 s each against 97 here. The simulations are the same, so the spread is
+the machine's (whether its load or its clock was not measured); the pending row gives both runs. On a 2-core machine
+the same work would need about 75 to 86 minutes (the two runs' CPU time over two cores; CI was
+not run on a 2-core machine).
 
 The table gives each bench's runs and their wall seconds, read from the times of the files in
 each run folder, with eight runs at once on eight cores, so each is close to the run's CPU time.
@@ -165,28 +170,28 @@ given beside it.
 
 | Configuration | Bench | Runs | Seconds | Per run | Before |
 |---|---|---|---|---|---|
-| duccalmix | calibration | 27 | 3307 | 122 | 2561 |
-| duccalmix | conversion | 20 | 1779 | 89 | 1587 |
-| duccalmix | stress | 6 | 1102 | 184 | 2244 |
-| duccalmix | noise | 3 | 697 | 232 | 411 |
+| duccalmix | calibration | 27 | 2630 | 97 | 2561 |
+| duccalmix | conversion | 20 | 1563 | 78 | 1587 |
+| duccalmix | stress | 6 | 1057 | 176 | 2244 |
+| duccalmix | noise | 3 | 597 | 199 | 411 |
 | duccalmix | model | 3 | 515 | 172 | 447 |
-| duccalmix | conversion_codes | 3 | 371 | 124 | 399 |
-| duccalmix | dac_settling | 3 | 289 | 96 | 237 |
-| duccalmix | dac | 3 | 289 | 96 | 249 |
-| duccalmix | startup | 6 | 277 | 46 | 202 |
-| duccalmix | fault dac_msb_as_bit3 (dac bench) | 3 | 256 | 85 | 252 |
-| duccalmix | comparator | 8 | 250 | 31 | 242 |
-| duccalmix | fault reference_held_at_zero (conversion bench) | 3 | 244 | 81 | 232 |
-| duccalmix_analog | analog_top | 3 | 156 | 52 | |
-| offset_comparator | comparator | 3 | 104 | 35 | 94 |
-| duccalmix | fault kick_gate_on_sense (startup bench) | 3 | 103 | 34 | 95 |
-| gilbert_core | core | 3 | 100 | 33 | 93 |
-| duccalmix | settle | 9 | 63 | 7 | 38 |
-| lo_limiter | limiter | 3 | 49 | 16 | 39 |
-| offset_dac | dac_steps | 3 | 44 | 15 | |
-| bias | bias_taps | 9 | 29 | 3 | |
+| duccalmix | conversion_codes | 3 | 362 | 121 | 399 |
+| duccalmix | dac_settling | 3 | 226 | 75 | 237 |
+| duccalmix | dac | 3 | 250 | 83 | 249 |
+| duccalmix | startup | 6 | 240 | 40 | 202 |
+| duccalmix | fault dac_msb_as_bit3 (dac bench) | 3 | 248 | 83 | 252 |
+| duccalmix | comparator | 8 | 266 | 33 | 242 |
+| duccalmix | fault reference_held_at_zero (conversion bench) | 3 | 228 | 76 | 232 |
+| duccalmix_analog | analog_top | 3 | 137 | 46 | |
+| offset_comparator | comparator | 3 | 105 | 35 | 94 |
+| duccalmix | fault kick_gate_on_sense (startup bench) | 3 | 105 | 35 | 95 |
+| gilbert_core | core | 3 | 92 | 31 | 93 |
+| duccalmix | settle | 9 | 61 | 7 | 38 |
+| lo_limiter | limiter | 3 | 42 | 14 | 39 |
+| offset_dac | dac_steps | 3 | 47 | 16 | |
+| bias | bias_taps | 9 | 26 | 3 | |
 | duccalmix | stability | 3 | 4 | 1 | 3 |
-| All | | 127 | 10028 (167.1 minutes) | | 9422 |
+| All | | 127 | 8801 (146.7 minutes) | | 9422 |
 
 The drawn bias and DAC made every macro run slower: the extracted bias couples its nets through
 about 260 small capacitors, which doubled Sparse's factor time in the stress runs at -40 C. The

@@ -76,8 +76,9 @@ in a common-centroid array, so each bit is within 0.3% of its binary weight and 
 
 ## Results
 
-The figures below come from one run: `.ci/run` on a clean clone of commit bb403f7 with an empty
-HOME (8 cores, 2026-12-26), which ran `signoff run --release` on the configurations of the five
+The figures below come from one run: `.ci/run` on a clean clone of commit 7dd3987 with an empty
+HOME (8 cores, 2026-12-26; the clean-clone CI of commit 2eae2d6, on the same circuits and decks,
+printed the same figures), which ran `signoff run --release` on the configurations of the five
 drawn blocks, of the analog top and of the macro, each with SIGNOFF PASS. Typical is tt (3.3 V,
 27 C); slow_cold is ss with worst-case passives and HBTs at 3.0 V and -40 C; fast_hot is ff
 with best-case passives and HBTs at 3.6 V and 125 C. Mismatch rows use 8 draws, each at the
@@ -140,11 +141,11 @@ measured on the netlists before the bias and the DAC were drawn.
 
 ## Curves
 
-Each curve names its run in its footer. The transistor curves were drawn from the clean-clone CI
-of commit b785fe2, on the analog top with the core, limiter and comparator extracted and the bias
-and DAC as schematics, and have not been redrawn since the DAC and the bias were drawn; the
-model curves are from the records of `make yield` and `make lo-feedthrough` of that time, before
-the records of commit d78d518 that the tables above give.
+Each curve names its run in its footer. The transistor curves are drawn from the clean-clone CI
+of commit 7dd3987, on the analog top with all five blocks extracted, and the RF level sweep from
+`make datasheet-runs` on the same commit (the sweep prints no figure of its own, so `signoff sim`
+notes that no line was printed; its waveform file is what the plot reads). The model curves are
+from the records of commit d78d518 that the tables above give.
 
 ![Gain against input level at the three corners](plots/compression.png)
 
@@ -228,7 +229,7 @@ the sign-magnitude search and the HALF output, with its registers on the falling
 the strobe gated from the clock. In the macro benches it runs in Icarus through ngspice's d_cosim, with kit buffers
 on both sides of the bridges.
 
-| Check | Result (clean-clone CI of commit 2eae2d6) |
+| Check | Result (clean-clone CI of commit 7dd3987) |
 |---|---|
 | Self-checking bench around the model (78 cases: zero, code centres, the nearest code away from the decision levels, beyond full scale, random offsets, resets in mid-search, HALF from the first magnitude trial to DONE) | 0 failures |
 | Reset test in Icarus, from an all-X start, with and without the clock | 0 unknown outputs |
