@@ -47,8 +47,7 @@ register is not part of the analog top; its routed GDS joins the macro later.
 ## Results
 
 Every figure below comes from one run: `.ci/run` on a clean clone of commit 7dd3987 with an empty
-HOME, on this 8-core machine on 2026-12-26 (the clean-clone CI of commit 2eae2d6, on the same
-circuits and decks, printed the same figures). It ran `signoff run --release` on the configurations
+HOME, on this 8-core machine on 2026-12-26. It ran `signoff run --release` on the configurations
 of the five drawn blocks, of the analog top and of the macro, and each ended SIGNOFF PASS. Each
 block row is on that block's own extraction, loaded by its neighbours, and the top's rows on the
 top's extraction ("extracted top"). The macro figures ("extracted blocks") are simulated on the

@@ -77,8 +77,7 @@ in a common-centroid array, so each bit is within 0.3% of its binary weight and 
 ## Results
 
 The figures below come from one run: `.ci/run` on a clean clone of commit 7dd3987 with an empty
-HOME (8 cores, 2026-12-26; the clean-clone CI of commit 2eae2d6, on the same circuits and decks,
-printed the same figures), which ran `signoff run --release` on the configurations of the five
+HOME (8 cores, 2026-12-26), which ran `signoff run --release` on the configurations of the five
 drawn blocks, of the analog top and of the macro, each with SIGNOFF PASS. Typical is tt (3.3 V,
 27 C); slow_cold is ss with worst-case passives and HBTs at 3.0 V and -40 C; fast_hot is ff
 with best-case passives and HBTs at 3.6 V and 125 C. Mismatch rows use 8 draws, each at the
