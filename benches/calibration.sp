@@ -22,11 +22,8 @@ X1 vcc vddl 0 rfp rfn lop lon ifp ifn clk rst_n done c5 c4 c3 c2 c1 c0 duccalmix
 * The 50 ps cap holds the whole run. A 1 ns cap with a breakpoint at the LO start
 * stalled ('timestep too small') in the limiter at tt, and breakpoints every 50 ps
 * from the LO start, through the step pacer, took longer than the cap alone.
-* rshunt ties every node to ground. Without it KLU's gmin and source stepping met a singular
-* matrix at the bias's replica HBT on two mismatch draws of the drawn bias and DAC (calibration
-* fast_hot draw 7, conversion tt draw 6), where Sparse converged to the same point. At 1 Tohm the
-* tt draw 6 then stopped at 826 ns ('timestep too small' on the bias's Q1), with KLU and with
-* Sparse alike, and at 10 Gohm it runs through to the code of the other two corners.
+* rshunt lets KLU find the operating point on every draw; here it is 10 Gohm, because at 1 Tohm
+* the tt draw 6 stopped at 826 ns (design notes, "Operating point on two new mismatch draws").
 .options klu rshunt=1e10
 
 .control

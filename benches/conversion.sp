@@ -20,9 +20,8 @@ X1 vcc vddl 0 rfp rfn lop lon ifp ifn strobe az c5 c4 c3 c2 c1 c0 half dec ducca
 * where reltol=1e-4 fails it at slow_cold and at tt, 3.0 V, 125 C. A 25 ps cap over
 * the whole run, without the step pacer, then reads the gain and the LO feedthrough
 * as close to a 12.5 ps run at reltol=1e-4 as the old ramped deck did.
-* rshunt ties every node to ground through 1 Tohm. Without it KLU's gmin and source stepping
-* met a singular matrix at the bias's replica HBT on two mismatch draws of the drawn bias and DAC
-* (calibration fast_hot draw 7, conversion tt draw 6), where Sparse converged to the same point.
+* rshunt (1 Tohm from every node to ground) lets KLU find the operating point on every draw
+* (design notes, "Operating point on two new mismatch draws").
 .options klu rshunt=1e12
 
 .control

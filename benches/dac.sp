@@ -18,9 +18,8 @@ XPACE step_pacer start=60n
 
 * KLU at the default reltol finds the operating point at the three corners, where
 * reltol=1e-4 fails it on the conversion bench's slow_cold netlist.
-* rshunt ties every node to ground through 1 Tohm. Without it KLU's gmin and source stepping
-* met a singular matrix at the bias's replica HBT on two mismatch draws of the drawn bias and DAC
-* (calibration fast_hot draw 7, conversion tt draw 6), where Sparse converged to the same point.
+* rshunt (1 Tohm from every node to ground) lets KLU find the operating point on every draw
+* (design notes, "Operating point on two new mismatch draws").
 .options klu rshunt=1e12
 
 .control

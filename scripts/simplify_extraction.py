@@ -72,6 +72,9 @@ def subcircuits(schematic):
         fields = text.split()
         if fields[0].lower() == ".subckt":
             current = fields[1].lower()
+            if current in cells:
+                # ngspice keeps the first definition, so taking either one could read the wrong HBTs
+                raise NetlistError(f"subcircuit {current} is defined twice")
             cells[current] = ([field.lower() for field in fields[2:] if "=" not in field], [])
         elif fields[0].lower() == ".ends":
             current = None

@@ -225,6 +225,11 @@ class HierarchyTest(unittest.TestCase):
         with self.assertRaisesRegex(simplify_extraction.NetlistError, "gives 2 nets to other"):
             simplify_extraction.hbt_settings(lines, "top")
 
+    def test_repeated_subcircuit_fails(self):
+        lines = HIERARCHY + [".subckt LEAF P M N", "XQ3 P M N VSS npn13G2 Nx=2", ".ends leaf"]
+        with self.assertRaisesRegex(simplify_extraction.NetlistError, "subcircuit leaf is defined twice"):
+            simplify_extraction.hbt_settings(lines, "top")
+
     def test_continuation_line_read(self):
         lines = [".subckt top VCC", "+ VSS", "XQ1 a b VSS VSS npn13G2", "+ Nx=1 selft=0", ".ends top"]
         self.assertEqual(simplify_extraction.hbt_settings(lines, "top"), {("a", "b", "vss"): ("selft=0",)})
