@@ -161,39 +161,42 @@ calibration runs at 122 s each against 97 here. The simulations are the same, so
 the machine's (whether its load or its clock was not measured); the pending row gives both runs.
 A later clean-clone CI, of commit a0df335 (deck comments, a guard in the extraction's
 simplification and documents changed), printed the same figures in every row above, in 1397 s
-and 150.1 CPU-minutes of user time, 146 of them in transistor runs. On a 2-core machine
-the same work would need about 75 to 86 minutes (the two runs' CPU time over two cores; CI was
-not run on a 2-core machine).
+and 150.1 CPU-minutes of user time, 146 of them in transistor runs. The clean-clone CI of commit
+430fe33 (only this section changed since a0df335) printed the same worst figure for every row of
+its seven reports and took 1277 s and 135.8 CPU-minutes of user time, 132 of them in transistor
+runs (the last column of the table), the lowest so far and still over the 120 allowed. On a
+2-core machine the same work would need about 68 to 86 minutes (the three runs' CPU time over
+two cores; CI was not run on a 2-core machine).
 
 The table gives each bench's runs and their wall seconds, read from the times of the files in
 each run folder, with eight runs at once on eight cores, so each is close to the run's CPU time.
 The clean-clone CI run of commit b785fe2, with only the core, limiter and comparator drawn, is
-given beside it.
+given beside it ("Before"), and that of commit 430fe33 after it.
 
-| Configuration | Bench | Runs | Seconds | Per run | Before |
-|---|---|---|---|---|---|
-| duccalmix | calibration | 27 | 2630 | 97 | 2561 |
-| duccalmix | conversion | 20 | 1563 | 78 | 1587 |
-| duccalmix | stress | 6 | 1057 | 176 | 2244 |
-| duccalmix | noise | 3 | 597 | 199 | 411 |
-| duccalmix | model | 3 | 515 | 172 | 447 |
-| duccalmix | conversion_codes | 3 | 362 | 121 | 399 |
-| duccalmix | dac_settling | 3 | 226 | 75 | 237 |
-| duccalmix | dac | 3 | 250 | 83 | 249 |
-| duccalmix | startup | 6 | 240 | 40 | 202 |
-| duccalmix | fault dac_msb_as_bit3 (dac bench) | 3 | 248 | 83 | 252 |
-| duccalmix | comparator | 8 | 266 | 33 | 242 |
-| duccalmix | fault reference_held_at_zero (conversion bench) | 3 | 228 | 76 | 232 |
-| duccalmix_analog | analog_top | 3 | 137 | 46 | |
-| offset_comparator | comparator | 3 | 105 | 35 | 94 |
-| duccalmix | fault kick_gate_on_sense (startup bench) | 3 | 105 | 35 | 95 |
-| gilbert_core | core | 3 | 92 | 31 | 93 |
-| duccalmix | settle | 9 | 61 | 7 | 38 |
-| lo_limiter | limiter | 3 | 42 | 14 | 39 |
-| offset_dac | dac_steps | 3 | 47 | 16 | |
-| bias | bias_taps | 9 | 26 | 3 | |
-| duccalmix | stability | 3 | 4 | 1 | 3 |
-| All | | 127 | 8801 (146.7 minutes) | | 9422 |
+| Configuration | Bench | Runs | Seconds, 7dd3987 | Per run | Before | 430fe33 |
+|---|---|---|---|---|---|---|
+| duccalmix | calibration | 27 | 2630 | 97 | 2561 | 2470 |
+| duccalmix | conversion | 20 | 1563 | 78 | 1587 | 1408 |
+| duccalmix | stress | 6 | 1057 | 176 | 2244 | 967 |
+| duccalmix | noise | 3 | 597 | 199 | 411 | 476 |
+| duccalmix | model | 3 | 515 | 172 | 447 | 446 |
+| duccalmix | conversion_codes | 3 | 362 | 121 | 399 | 319 |
+| duccalmix | dac_settling | 3 | 226 | 75 | 237 | 201 |
+| duccalmix | dac | 3 | 250 | 83 | 249 | 231 |
+| duccalmix | startup | 6 | 240 | 40 | 202 | 182 |
+| duccalmix | fault dac_msb_as_bit3 (dac bench) | 3 | 248 | 83 | 252 | 228 |
+| duccalmix | comparator | 8 | 266 | 33 | 242 | 232 |
+| duccalmix | fault reference_held_at_zero (conversion bench) | 3 | 228 | 76 | 232 | 209 |
+| duccalmix_analog | analog_top | 3 | 137 | 46 | | 129 |
+| offset_comparator | comparator | 3 | 105 | 35 | 94 | 95 |
+| duccalmix | fault kick_gate_on_sense (startup bench) | 3 | 105 | 35 | 95 | 80 |
+| gilbert_core | core | 3 | 92 | 31 | 93 | 92 |
+| duccalmix | settle | 9 | 61 | 7 | 38 | 46 |
+| lo_limiter | limiter | 3 | 42 | 14 | 39 | 43 |
+| offset_dac | dac_steps | 3 | 47 | 16 | | 38 |
+| bias | bias_taps | 9 | 26 | 3 | | 22 |
+| duccalmix | stability | 3 | 4 | 1 | 3 | 3 |
+| All | | 127 | 8801 (146.7 minutes) | | 9422 | 7917 (132.0 minutes) |
 
 The drawn bias and DAC made every macro run slower: the extracted bias couples its nets through
 about 260 small capacitors, which doubled Sparse's factor time in the stress runs at -40 C. The

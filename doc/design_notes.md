@@ -376,6 +376,17 @@ Failures met while building the first cut, each with its cause and fix. Figures 
   stability bench's schematic bias reads 71.10, 72.46 and 69.51 degrees at tt, slow_cold and
   fast_hot, against 71.10, 71.63 and 69.51 before (a scratch copy of the macro configuration
   with the new schematic, against the clean-clone CI of commit b785fe2).
+- **The macro's settle error moved with the drawn bias.** The macro's settle row read 0.061,
+  0.138 and 0.099% at tt, slow_cold and fast_hot in the clean-clone CI of commit b785fe2, and
+  0.090, 0.163 and 0.250% once the bias and the DAC were drawn (clean-clone CI of commits 7dd3987
+  and 430fe33), inside the 1% limit but moved. On the netlists of the CI of 430fe33, `signoff sim`
+  of the settle bench at fast_hot read 0.250% (3.0 V) with the extracted bias and 0.095% with the
+  bias's schematic in its place, the rest unchanged. The largest error is the tail current's,
+  0.25% under its final value 0.5 us after the ramp, and every bias voltage is two to three times
+  further from its final value than on the schematic. So the extracted bias settles more slowly
+  at its last fraction of a percent. Which of its capacitances does that was not traced. No
+  change was made, because the row is met with margin. The block's own bias_taps row, on Magic's
+  netlist with self-heating on, reads 0.345% there.
 - **Planted start-up fault on a drawn block.** The kick_gate_on_sense case patched only the
   schematic, and once the macro ran the bias's extraction the clean-clone CI of commit 1e0c466
   voided it: the patched schematic no longer matched the drawn bias, so every start-up run gave
