@@ -162,8 +162,9 @@ the machine's (whether its load or its clock was not measured); the pending row 
 A later clean-clone CI, of commit a0df335 (deck comments, a guard in the extraction's
 simplification and documents changed), printed the same figures in every row above, in 1397 s
 and 150.1 CPU-minutes of user time, 146 of them in transistor runs. The clean-clone CI of commit
-430fe33 (only this section changed since a0df335) printed the same worst figure for every row of
-its seven reports and took 1277 s and 135.8 CPU-minutes of user time, 132 of them in transistor
+430fe33 (only this section changed since a0df335) printed, for every row of its seven reports, a
+worst figure that the README's tables give at their printed precision, or, for four rows that
+they give only as a range over draws or benches, one inside that range; it took 1277 s and 135.8 CPU-minutes of user time, 132 of them in transistor
 runs (the last column of the table), the lowest so far and still over the 120 allowed. On a
 2-core machine the same work would need about 68 to 86 minutes (the three runs' CPU time over
 two cores; CI was not run on a 2-core machine).
