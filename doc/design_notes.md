@@ -382,7 +382,7 @@ Failures met while building the first cut, each with its cause and fix. Figures 
   and 430fe33), inside the 1% limit but moved. On the netlists of the CI of 430fe33, `signoff sim`
   of the settle bench at fast_hot read 0.250% (3.0 V) with the extracted bias and 0.095% with the
   bias's schematic in its place, the rest unchanged. The largest error is the tail current's,
-  0.25% under its final value 0.5 us after the ramp, and every bias voltage is two to three times
+  0.25% under its final value 0.5 us after the ramp, and every bias voltage is 2.2 to 3.1 times
   further from its final value than on the schematic. So the extracted bias settles more slowly
   at its last fraction of a percent. Which of its capacitances does that was not traced. No
   change was made, because the row is met with margin. The block's own bias_taps row, on Magic's
