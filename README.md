@@ -158,7 +158,7 @@ bench's three corners, 515 s, included), against the 120 allowed and the 100 to 
 that budget is not met and stands in the pending list. The clean-clone CI of commit 2eae2d6 ran
 the same circuits and decks in 1586 s and 171.2 CPU-minutes (167 in transistor runs), with the
 calibration runs at 122 s each against 97 here. The simulations are the same, so the spread is
-the machine's (whether its load or its clock was not measured); the pending row gives both runs.
+the machine's (whether its load or its clock was not measured); the pending row gives the runs.
 A later clean-clone CI, of commit a0df335 (deck comments, a guard in the extraction's
 simplification and documents changed), printed the same figures in every row above, in 1397 s
 and 150.1 CPU-minutes of user time, 146 of them in transistor runs. The clean-clone CI of commit
