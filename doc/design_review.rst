@@ -427,3 +427,9 @@ row that covers it. A figure names the run that made it.
      - Serious (planned)
      - A lean set of about 21 runs in which one run serves both channels and several rows.
      - The CI time of the third phase.
+   * - R40
+     - Auto-zero stores about 1.3% of the IF offset, so offsets near the DAC's span ends can miss
+       the nearest code; auto-zero's switch lowers the gain in reset.
+     - Minor
+     - None in the circuit; the datasheet states both.
+     - Datasheet, Calibration section.

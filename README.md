@@ -103,15 +103,15 @@ the curves and the model's records.
 | Smallest tail current over the noise instants | 2 mA min | five blocks extracted | 2.98 mA | 2.73 mA | 3.24 mA |
 
 The gain spread goals (highest less typical, typical less lowest) are 0.28 and 0.48 dB against 1
-dB. The search rounds to the nearest code: over the 8 draws, each at the three corners, the
-offset after calibration is within 1.28 mV, and the model's yield record (`make yield`, 200 draws
-a corner, record of commit d78d518) ends every calibration within 4 mV, worst 2.51 mV at
-fast_hot. The plan's goal of 1.5 mV for every draw is met by the transistor draws of this run,
-within the step error given below, but not by the model: 18 of its 600 draws end above it, all
-at fast_hot, each with a comparator threshold of 0.79 mV or more. The unit-array DAC removed the
-binary DAC's bit-0 excess (every bit is now within 0.3% of its weight in the model parameters),
-so the comparator's threshold is what is left; its sigma at fast_hot is 0.59 mV over the 8 draws
-of that record, against 0.31 mV over the earlier record's.
+dB. For the offsets that mismatch gives, the search rounds to the nearest code: over the 8
+draws, each at the three corners, the offset after calibration is within 1.28 mV, and the model's
+yield record (`make yield`, 200 draws a corner, record of commit d78d518) ends every calibration
+within 4 mV, worst 2.51 mV at fast_hot. The plan's goal of 1.5 mV for every draw is met by the
+transistor draws of this run, within the step error given below, but not by the model: 18 of its
+600 draws end above it, all at fast_hot, each with a comparator threshold of 0.79 mV or more.
+The unit-array DAC removed the binary DAC's bit-0 excess (every bit is now within 0.3% of its
+weight in the model parameters), so the comparator's threshold is what is left; its sigma at
+fast_hot is 0.59 mV over the 8 draws of that record, against 0.31 mV over the earlier record's.
 
 Three figures depend on the simulator's step, and their errors were measured against finer runs
 of the netlists of the clean-clone CI of commit b785fe2, before the bias and the DAC were drawn,
@@ -232,8 +232,8 @@ less, because the input bias resistors charge it from the VBRF tap during the se
 
 After RST_N rises, the register waits two clock cycles in auto-zero, then decides the sign with the
 magnitude at zero and the magnitude bits 4 to 0, one bit a clock. During the magnitude trials a
-half-LSB sink is held on the side opposite the sign's sink, so the search ends on the nearest
-code. DONE rises 850 ns after release.
+half-LSB sink is held on the side opposite the sign's sink, so for the offsets that mismatch
+gives the search ends on the nearest code. DONE rises 850 ns after release.
 From then on AZ stays low, the comparator strobe is stopped and the code is held until the next
 reset.
 

@@ -59,18 +59,23 @@ RST_N at 0.1 us and starts the LO at 0.25 us, 100 ns before auto-zero ends.
 
 ## Calibration
 
-With RST_N low the code is zero and the comparator is in auto-zero: its inputs are shorted and the
-preamp's output offset is stored on the coupling capacitors at the latch. RF must be muted and the
-LO running. After release the register waits two clock cycles in auto-zero, then decides the sign
-with the magnitude at zero and the magnitude bits 4 to 0, one bit a clock. The latch strobes on
-the rising clock edge and the register moves on the falling edge, so the IF nodes and the two
-comparator poles settle in the 50 ns low phase. DONE rises 850 ns after release at every corner.
-From then on AZ stays low, the strobe is stopped and the code is held until the next reset.
+With RST_N low the code is zero and the comparator is in auto-zero: its inputs are shorted, which
+loads the IF pins with about 2 kohm differential and lowers the gain, and the preamp's output
+offset is stored on the coupling capacitors at the latch. The gain rows and the model hold with
+RST_N high after DONE. RF must be muted and the LO running. After release the register waits two
+clock cycles in auto-zero, then decides the sign with the magnitude at zero and the magnitude bits
+4 to 0, one bit a clock. The latch strobes on the rising clock edge and the register moves on the
+falling edge, so the IF nodes and the two comparator poles settle in the 50 ns low phase. DONE
+rises 850 ns after release at every corner. From then on AZ stays low, the strobe is stopped and
+the code is held until the next reset.
 
-From the first magnitude trial until DONE the register holds HALF high, and the DAC then sinks
-half an LSB on the side opposite the sign's sink. The comparator therefore sees the residue plus
-half an LSB, and the search ends on the nearest code, with the residue within half an LSB of zero
-on either side. HALF falls with DONE. One LSB is about 1.8 mV at the IF pins. The DAC is 31 repeated unit sinks
+From the first magnitude trial until DONE the register holds HALF high, and the DAC then sinks half
+an LSB on the side opposite the sign's sink. The comparator therefore sees the residue plus half an
+LSB, and for offsets of the size that mismatch gives the search ends on the nearest code, with the
+residue within half an LSB of zero on either side. Auto-zero stores about 1.3% of the IF offset
+present in that state as comparator offset, so an offset near the ends of the DAC's span can end
+one code from the nearest, with the residue over half an LSB; an offset of about -50 mV at tt ends
+so. HALF falls with DONE. One LSB is about 1.8 mV at the IF pins. The DAC is 31 repeated unit sinks
 in a common-centroid array, so each bit is within 0.3% of its binary weight and the half sink is
 0.50 to 0.51 of bit 0 (model parameters of commit d78d518).
 
