@@ -73,11 +73,12 @@ From the first magnitude trial until DONE the register holds HALF high, and the 
 an LSB on the side opposite the sign's sink. The comparator therefore sees the residue plus half an
 LSB, and for offsets of the size that mismatch gives the search ends on the nearest code, with the
 residue within half an LSB of zero on either side. Auto-zero stores about 1.3% of the IF offset
-present in that state as comparator offset, so an offset near the ends of the DAC's span can end
-one code from the nearest, with the residue over half an LSB; an offset of about -50 mV at tt ends
-so. HALF falls with DONE. One LSB is about 1.8 mV at the IF pins. The DAC is 31 repeated unit sinks
-in a common-centroid array, so each bit is within 0.3% of its binary weight and the half sink is
-0.50 to 0.51 of bit 0 (model parameters of commit d78d518).
+present in that state as comparator offset (the comparator netlist's estimate), so an offset near
+the ends of the DAC's span can end one code from the nearest, with the residue over half an LSB, as
+an offset near the negative end of the span does at tt. HALF falls with DONE. One LSB is about
+1.8 mV at the IF pins. The DAC is 31 repeated unit sinks in a common-centroid array, so each bit is
+within 0.3% of its binary weight and the half sink is 0.50 to 0.51 of bit 0 (model parameters of
+commit d78d518).
 
 ## Results
 
